@@ -1,0 +1,26 @@
+lna gain from the 50 ohm port's incident wave to the mixer load
+.include ../netlist/coil.spice
+.include ../netlist/lna.spice
+
+* supply
+vsupply supply 0 {vdd}
+rsupply supply vdd 0.2
+
+* port, 2 v emf so that the incident wave is 1 v
+vport src 0 dc 0 ac 2
+rport src rfin 50
+
+xdut rfin rfout vdd 0 lna
+cmixer rfout 0 250f
+
+.control
+set num_threads=1
+ac lin 81 2.40g 2.48g
+
+let gain = db(v(rfout))
+let d1_gain = abs(v(xdut.d1) / v(xdut.g))
+meas ac gain_244_db find gain at=2.44g
+meas ac gain_band_min_db min gain
+meas ac d1_gain_max max d1_gain
+.endc
+.end

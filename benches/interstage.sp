@@ -1,0 +1,72 @@
+lna interstage coil against a short, same bias
+.include ../netlist/coil.spice
+.include ../netlist/lna.spice
+
+vsupply supply 0 {vdd}
+rsupply supply vdd 0.2
+
+vport src 0 dc 0 ac 2
+rport src rfin 50 noisy=0
+
+xdut rfin rfout vdd 0 lna
+cmixer rfout 0 250f
+
+.control
+set num_threads=1
+let source_density = 4 * 1.380649e-23 * 290 * 50
+
+* with the coil
+ac lin 9 2.40g 2.48g
+let zin = v(rfin) / (-i(vport))
+let s11 = db((zin - 50) / (zin + 50))
+meas ac s11_with_db max s11
+meas ac gain_with_db find vdb(rfout) at=2.44g
+let core = mag(v(rfout) / v(xdut.g))
+meas ac core_with find core at=2.44g
+noise v(rfout) vport lin 1 2.44g 2.44g 1
+setplot noise1
+let nf = 10 * log10(1 + inoise_spectrum^2 / const.source_density)
+let m2 = onoise.m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8
+set nf_with = "$&nf"
+set m2_with = "$&m2"
+
+* coil shorted, same gate network
+alter l.xdut.xlm.lcoil = 1e-15
+alter r.xdut.xlm.rloss = 1e-6
+ac lin 9 2.40g 2.48g
+let zin = v(rfin) / (-i(vport))
+let s11 = db((zin - 50) / (zin + 50))
+meas ac s11_short_db max s11
+meas ac gain_short_db find vdb(rfout) at=2.44g
+let core = mag(v(rfout) / v(xdut.g))
+meas ac core_short find core at=2.44g
+noise v(rfout) vport lin 1 2.44g 2.44g 1
+setplot noise2
+let nf = 10 * log10(1 + inoise_spectrum^2 / const.source_density)
+let m2 = onoise.m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8
+set nf_short = "$&nf"
+set m2_short = "$&m2"
+
+* coil shorted, gate network retuned at tt to the same s11
+alter l.xdut.xlg.lcoil = 4.8n
+alter r.xdut.xlg.rloss = 7.359
+alter c.xdut.xcin.c1 = 0.76p
+ac lin 9 2.40g 2.48g
+let zin = v(rfin) / (-i(vport))
+let s11 = db((zin - 50) / (zin + 50))
+meas ac s11_retuned_db max s11
+meas ac gain_retuned_db find vdb(rfout) at=2.44g
+noise v(rfout) vport lin 1 2.44g 2.44g 1
+setplot noise3
+let nf = 10 * log10(1 + inoise_spectrum^2 / const.source_density)
+set nf_retuned = "$&nf"
+
+* m2's noise is referred to m1's gate, so neither figure depends on the gate network
+let lm_core_gain_db = 20 * log10(ac1.core_with / ac2.core_short)
+let lm_m2_noise_db = 20 * log10(($m2_short / ac2.core_short) / ($m2_with / ac1.core_with))
+let nf_with_db = $nf_with
+let nf_short_db = $nf_short
+let nf_retuned_db = $nf_retuned
+print lm_core_gain_db lm_m2_noise_db nf_with_db nf_short_db nf_retuned_db
+.endc
+.end

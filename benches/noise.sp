@@ -1,0 +1,26 @@
+lna noise figure at 2.44 ghz
+.include ../netlist/coil.spice
+.include ../netlist/lna.spice
+
+vsupply supply 0 {vdd}
+rsupply supply vdd 0.2
+
+* the port resistor is noiseless here and its 290 k noise is added below, because ngspice
+* takes an instance temp on a resistor as an offset from the circuit temperature
+vport src 0 dc 0 ac 1
+rport src rfin 50 noisy=0
+
+xdut rfin rfout vdd 0 lna
+cmixer rfout 0 250f
+
+.control
+set num_threads=1
+noise v(rfout) vport lin 1 2.44g 2.44g
+setplot noise1
+
+let source_density = 4 * 1.380649e-23 * 290 * 50
+let factor = 1 + inoise_spectrum^2 / source_density
+let nf_244_db = 10 * log10(factor)
+print nf_244_db
+.endc
+.end

@@ -1,0 +1,26 @@
+lna two-port s-parameters referred to 50 ohm
+.include ../netlist/coil.spice
+.include ../netlist/lna.spice
+
+vsupply supply 0 {vdd}
+rsupply supply vdd 0.2
+
+* ports, no mixer load; the input's own series capacitor blocks dc at port 1
+vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+vport2 p2 0 dc 0 ac 1 portnum 2 z0 50
+cblock rfout p2 1n
+
+xdut rfin rfout vdd 0 lna
+
+.control
+set num_threads=1
+sp lin 81 2.40g 2.48g
+let s11_db = db(s_1_1)
+meas sp s11_band_max_db max s11_db
+
+sp lin 1981 0.1g 10g
+let delta = s_1_1 * s_2_2 - s_1_2 * s_2_1
+let mu = (1 - mag(s_1_1)^2) / (mag(s_2_2 - delta * conj(s_1_1)) + mag(s_1_2 * s_2_1))
+meas sp mu_min min mu
+.endc
+.end

@@ -1,0 +1,152 @@
+LNA design
+==========
+
+Core
+----
+
+M1 is one row of 256 fingers of 1.5 um at L = 0.15 um (384 um), biased at 4.5 mA, where
+gm/Id is near 13. In exploratory runs with ideal bias sources, which are not kept in the
+repository, M1 widths of 290 to 580 um at the same current moved the noise figure by about
+0.15 dB. The 256 short fingers give a replica of 8 fingers the ratio 32, which keeps the
+bias branch at 140 uA. M2 is 256 fingers of 3 um. Its width lowers its
+gate-source voltage, which leaves M1 0.35 to 0.5 V of drain voltage at 1.62 V, and its larger
+source capacitance is what the interstage coil tunes out.
+
+The replica fingers sit in M1's row. The replica is cascoded by a device at M2's current
+density, with its gate on vcas, so its drain sits at M1's drain voltage. Its source returns
+through two res_high_po of about 50 ohm in parallel, 32 times the 1.53 ohm DC resistance of
+Ls. The settled cascode current is 4.54 mA at tt against 32 x 140.6 uA = 4.50 mA.
+
+The gate network is Cin = 0.70 pF, Lg = 4.4 nH and Ls = 1 nH. Lg resonates the gate, and
+Cin then takes the real part to 50 ohm. In exploratory runs on this netlist at tt, the exact
+match (Cin = 0.66 pF) gave S11 of -24 dB and 2.78 dB, and a larger Cin moved toward the noise
+optimum (2.53 dB at S11 of -11 dB). Cin = 0.70 pF holds S11 near -18 dB at tt and -12 dB at
+the slow corners.
+
+The load tank is Ld = 2 nH with Ct = 1.68 pF and Rq of about 400 ohm. In the exploratory
+runs the tank with Q = 10 alone gave 26 dB, which leaves less margin on mu and on the later
+linearity rows. Rq sets 22 dB
+at tt and widens the band, so the band edges lose at most 0.9 dB at ss_hot.
+
+The buffer is an nfet_01v8_lvt follower (150 um) with a 40-finger sink of 2.4 mA at tt. The
+lvt device lifts the output by about 0.09 V at ss_cold, which the sink needs for headroom.
+
+Interstage coil
+---------------
+
+At 2.44 GHz the cascode node shunts little, because wC_s2 is about 0.15 of gm2 by hand
+estimate, so Lm can do no more than a few tenths of a dB. Lm = 2 nH keeps M1's drain gain at 1.1 to 1.6 in band
+and puts the d1 resonance above the band. The interstage bench compares it with Lm shorted
+at the same bias. Its two figures are taken from M1's gate on, so the gate network does not
+enter them, and both are rows of the project's own with a least value of 0.1 dB.
+
+The whole amplifier is compared too. With Lm shorted the Miller load at the gate falls, and
+the gate network tuned for Lm is then off. Retuned at tt (Lg = 4.8 nH, Cin = 0.76 pF) to the
+same S11, the shorted design has 0.07 dB less noise figure and 1.2 dB less gain. The benefit
+of Lm in this design is therefore gain, and not noise figure.
+
+.. list-table:: Interstage bench, schematic, ``signoff sim signoff/lna.toml interstage``
+   :header-rows: 1
+
+   * - corner
+     - gain from M1's gate, change (dB)
+     - M2 noise at M1's gate, change (dB)
+     - gain, with / shorted / retuned (dB)
+     - NF, with / shorted / retuned (dB)
+     - S11 in band, with / shorted / retuned (dB)
+   * - tt
+     - +0.39
+     - -0.44
+     - 22.56 / 21.19 / 21.41
+     - 2.70 / 2.83 / 2.64
+     - -17.9 / -15.4 / -19.6
+   * - ss_hot
+     - +0.59
+     - -0.54
+     - 19.49 / 18.06 / 18.26
+     - 3.30 / 3.50 / 3.43
+     - -12.0 / -17.3 / -17.6
+   * - ss_cold
+     - +0.55
+     - -0.54
+     - 19.69 / 18.30 / 18.48
+     - 2.27 / 2.41 / 2.37
+     - -11.9 / -17.9 / -17.5
+   * - ff_cold
+     - +0.13
+     - -0.18
+     - 22.75 / 21.33 / 21.71
+     - 2.27 / 2.35 / 1.97
+     - -21.7 / -10.8 / -17.8
+
+Noise
+-----
+
+The noise figure is taken from ``.noise`` with the port resistor noiseless, and the port's
+290 K noise is added to the input-referred density. The table gives each part's share of the
+noise factor F - 1 at 2.44 GHz.
+
+.. list-table:: Noise factor shares, schematic, ``make noise-table`` and the same bench at tt
+   :header-rows: 1
+
+   * - part
+     - ss_hot
+     - tt
+   * - Lg loss
+     - 0.398
+     - 0.407
+   * - M1
+     - 0.379
+     - 0.242
+   * - buffer (follower and sink)
+     - 0.113
+     - 0.036
+   * - M2
+     - 0.100
+     - 0.058
+   * - tank (Ld loss and Rq)
+     - 0.062
+     - 0.046
+   * - gate and source metal estimates
+     - 0.040
+     - 0.039
+   * - Ls loss
+     - 0.035
+     - 0.030
+   * - Lm loss
+     - 0.004
+     - 0.004
+   * - rest (bias, supply)
+     - 0.006
+     - 0.003
+   * - total F - 1
+     - 1.136
+     - 0.864
+   * - noise figure (dB)
+     - 3.30
+     - 2.70
+
+The shunt coil's loss is the largest term, as the plan expected. M1's share grows at ss_hot
+with temperature and the lower gain. The ss_hot margin to 4.0 dB is 0.7 dB.
+
+Bias and start-up
+-----------------
+
+cgm_ref is a beta multiplier with k = 8, lvt NMOS cascodes and an lvt PMOS mirror of L = 8 um,
+trimmed for 20 uA at tt. Its current follows 1/R^2, and the high resistor corner at ss_cold
+lowers the settled cascode current to 3.44 mA against 4.54 mA at tt. The gain there is still
+19.7 dB because the reference holds gm rather than current. The start-up
+circuit is one injecting device from the PMOS gate to vss, enabled while the NMOS gate is low.
+With its drain on the wrong node the reference stays at zero at every corner, which is the
+planted fault.
+
+Over 10 mismatch samples at tt the settled cascode current spans 4.17 to 4.77 mA (sigma
+0.20 mA) and the supply power 11.9 to 13.4 mW (``signoff sim signoff/lna.toml startup``).
+
+Run times
+---------
+
+On 8 cores the whole ``signoff run signoff/lna.toml`` took 42 s for the spec check, all four
+corners and the mismatch samples included. Single runs at tt with ``signoff sim``: gain 1.4 s
+(with its 10 mismatch samples), noise 0.9 s, sparam 0.8 s, startup 1.8 s (with 10 samples),
+interstage 0.9 s and tran 35 s, whose 10 ps step over 3.4 us is the longest run.

@@ -1,0 +1,77 @@
+Design notes
+============
+
+Failures met while building the first circuit, each with its cause and fix.
+
+Core and benches
+----------------
+
+Noise figure 0.2 dB high
+   Cause: ngspice takes ``temp=16.85`` on a resistor instance as an offset from the circuit
+   temperature, so the port resistor ran at 317 K. Fix: the port resistor is noiseless and its
+   290 K noise is added to the input-referred density. A test case with a matched resistor at
+   16.85 C checks for exactly 3.01 dB.
+
+M1 20 to 40 % short of 32 times the replica
+   Cause: the diode-connected replica sat at a drain voltage of 0.65 to 0.79 V and M1 at 0.34
+   to 0.48 V, and DIBL at L = 0.15 um made the difference. Fix: the replica is cascoded by a
+   device at M2's current density with its gate on vcas.
+
+Lm raised the noise figure
+   Cause: in exploratory runs Lm of 3 to 4 nH gave a drain gain of 2 to 4, and the Miller term
+   cut the real part of the gate impedance from 34 to 10 ohm, so the match needed a higher Q
+   and Lg lost more. Fix: Lm = 2 nH with a drain gain of 1.1 to 1.6, and the gate network
+   tuned with it.
+
+Gain of 26 dB and more
+   Cause: a tank of Q = 10 alone is about 300 ohm at 2.44 GHz. Fix: Ld = 2 nH with Rq of about
+   400 ohm, 22.6 dB at tt.
+
+S-parameter operating point fell back to a transient one
+   Cause: a DC block between port 1 and rfin left rfin with no DC path, since Cin blocks DC
+   too. Fix: port 1 connects to rfin directly.
+
+Bias current read with the wrong sign
+   Cause: the load coil's branch current runs from out to vdd. Fix: the bench negates it, and
+   the test cases instantiate the coil in the product's orientation.
+
+Reference and bias
+------------------
+
+cgm_ref stuck in a low state at ss_cold
+   Cause: a pfet_01v8 mirror with a threshold near 1.15 V at ss_cold settled at 0.46 uA at
+   1.62 V. Fix: pfet_01v8_lvt mirror.
+
+cgm_ref moved 3.5 % over the supply range
+   Cause: low output resistance of the wide NMOS even at L = 2 um. Fix: lvt NMOS cascodes and
+   PMOS of L = 8 um, 0.9 % at tt.
+
+cgm_ref started late or stuck
+   Cause: injecting into the NMOS gate tripped the start-up sense on the injected current,
+   about 18 pF of mirror gate held the PMOS gate on the ramp, and injection through a source
+   follower stuck at ss_cold. Fix: one small device sinks from the PMOS gate to vss.
+
+cgm_ref overshoot on a 100 ns ramp
+   Cause: an injector of w = 4 um, l = 1 um gave 490 uA at ff_cold. Fix: w = 0.42 um,
+   l = 2 um, which holds the peak under 3 times the settled current.
+
+Kit model error on a long narrow pfet
+   Cause: a pfet of w = 0.42 um, l = 20 um gives a negative Pclm at ss. Fix: l = 8 um for the
+   start-up pull-up.
+
+Bias mirror ratio 5.5 % low
+   Cause: an nf = 2 diode against an nf = 1 output differ through nf-dependent model terms.
+   Fix: identical nf = 1 units, repeated.
+
+Replica current moved 3.7 % over the supply range
+   Cause: mirrors of L = 2 um. Fix: L = 4 um on both NMOS and PMOS, 2 % or less.
+
+Bias fold out of saturation at 1.62 V
+   Cause: pfet_01v8 needs a source-gate voltage of 1.28 to 1.37 V at 5 uA. Fix:
+   pfet_01v8_lvt.
+
+M1's gate settled in 440 ns at hot corners
+   Cause: 8 um PMOS fingers put 12 pF on the mirror gate. Fix: 4 um fingers.
+
+M1's drain voltage 0.28 V at ss_cold with low resistors
+   Cause: a 15 kohm offset under the vcas diode. Fix: l = 35 um (about 0.34 V).

@@ -1,0 +1,31 @@
+.subckt lna_core g s d1 s2 out vcas vrep vss
+
+* common-source device and its replica, one row of 1.5 um fingers
+xm1 d1 g s vss sky130_fd_pr__nfet_01v8 l=0.15 w=384 nf=256 ad=55.68 as=56.11 pd=458.2 ps=461.8 $ 4.5 ma at gm/id near 13, best nf over 96 to 256 fingers
+xrep repd vrep vrs vss sky130_fd_pr__nfet_01v8 l=0.15 w=12 nf=8 ad=1.74 as=2.175 pd=14.32 ps=17.9 $ 8 of m1's fingers, ratio 32
+
+* replica cascode
+* a plain diode replica sits at vds 0.75 v against m1's 0.4 v, and dibl at l = 0.15 um then
+* leaves m1 20 to 40 % short, so the replica drain is held at m1's drain voltage
+xrepcas vrep vcas repd vss sky130_fd_pr__nfet_01v8 l=0.15 w=24 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9 $ m2's fingers at m2's current density
+
+* ls drop copy
+* the replica's source is lifted by 32 times the dc resistance of ls (1.53 ohm), so that m1
+* keeps 32 times the replica current
+xrs1 vrs vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5 $ two in parallel give about 50 ohm
+xrs2 vrs vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+
+* row end dummies
+xdum1 vss vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ two fingers each end
+xdum2 vss vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
+
+* common-gate device
+xm2 out vcas s2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=768 nf=256 ad=111.4 as=112.2 pd=842.2 ps=848.8 $ twice m1, low vgs for headroom, lm then trims its noise
+
+* wire estimates until drawn
+cwire_g g vss 30f $ wire estimate, gate straps along a 140 um row
+cwire_s s vss 25f $ wire estimate
+cwire_d1 d1 vss 10f $ wire estimate
+cwire_s2 s2 vss 10f $ wire estimate
+cwire_out out vss 15f $ wire estimate
+.ends lna_core

@@ -1,0 +1,4 @@
+* a netlist cut off in the middle of a line
+.subckt lna rfin rfout vdd vss
+rin rfin vss
+eout rfout vss rfin

@@ -1,0 +1,7 @@
+* a reference that never starts: 1 ua through the load coil from start to end
+.subckt lna rfin rfout vdd vss
+rin rfin vss 50
+xld out vdd coil l=2n
+iload out vss 1u
+rfoutload rfout vss 1k
+.ends lna

@@ -1,0 +1,8 @@
+* load coil current steps to 4 ma at 5 us and stays, plus a 1 kohm supply load
+.subckt lna rfin rfout vdd vss
+rin rfin vss 50
+xld out vdd coil l=2n
+iload out vss pwl(0 0 5u 0 5.1u 4m)
+rsupply vdd vss 1k
+rfoutload rfout vss 1k
+.ends lna

@@ -1,0 +1,7 @@
+* resistive tee with a shunt capacitor, so that s11 and mu move across frequency
+.subckt lna rfin rfout vdd vss
+rseries1 rfin mid 20
+rshunt mid vss 100
+cshunt mid vss 1p
+rseries2 mid rfout 10
+.ends lna

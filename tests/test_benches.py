@@ -1,0 +1,248 @@
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+FIGURE = re.compile(r"^(\w+)\s+=\s+([-+0-9.eE]+)", re.M)
+
+
+def run_bench(tmp_path, bench, case, temp=27.0, vdd=1.8):
+    deck = (ROOT / "benches" / f"{bench}.sp").read_text()
+    title, body = deck.split("\n", 1)
+    body = body.replace(".include ../netlist/lna.spice", f".include {CASES / case}")
+    body = body.replace(".include ../netlist/coil.spice", f".include {ROOT / 'netlist' / 'coil.spice'}")
+    assert str(CASES / case) in body
+    text = f"{title}\n.param vdd={vdd}\n.temp {temp}\n{body}"
+    path = tmp_path / f"{bench}.sp"
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=600)
+    output = result.stdout + result.stderr
+    figures = {name: float(value) for name, value in FIGURE.findall(result.stdout)}
+    failed = result.returncode != 0 or re.search(r"\berror\b", output, re.I) is not None
+    return figures, failed
+
+
+def db(value):
+    return 20 * math.log10(abs(value))
+
+
+def one_pole(frequency, corner):
+    return 1 / abs(1 + 1j * frequency / corner)
+
+
+def high_pass(frequency, corner):
+    ratio = 1j * frequency / corner
+    return abs(ratio / (1 + ratio))
+
+
+# gain bench
+
+def test_gain_flat(tmp_path):
+    figures, failed = run_bench(tmp_path, "gain", "amp_flat.spice")
+    assert not failed
+    assert figures["gain_244_db"] == pytest.approx(db(4), abs=0.01)
+    assert figures["gain_band_min_db"] == pytest.approx(db(4), abs=0.01)
+    assert figures["d1_gain_max"] == pytest.approx(1.5, rel=1e-3)
+
+
+def test_gain_band_worst_at_top_edge(tmp_path):
+    figures, failed = run_bench(tmp_path, "gain", "amp_falling.spice")
+    assert not failed
+    assert figures["gain_244_db"] == pytest.approx(db(4 * one_pole(2.44e9, 2e9)), abs=0.01)
+    assert figures["gain_band_min_db"] == pytest.approx(db(4 * one_pole(2.48e9, 2e9)), abs=0.01)
+    assert figures["d1_gain_max"] == pytest.approx(1.5 * one_pole(2.40e9, 2e9), rel=1e-3)
+
+
+def test_gain_band_worst_at_bottom_edge(tmp_path):
+    figures, failed = run_bench(tmp_path, "gain", "amp_rising.spice")
+    assert not failed
+    assert figures["gain_band_min_db"] == pytest.approx(db(4 * high_pass(2.40e9, 3e9)), abs=0.01)
+    assert figures["d1_gain_max"] == pytest.approx(1.5 * high_pass(2.48e9, 3e9), rel=1e-3)
+
+
+def test_gain_missing_probe_fails(tmp_path):
+    figures, failed = run_bench(tmp_path, "gain", "amp_no_drain.spice")
+    assert failed or "d1_gain_max" not in figures
+
+
+def test_gain_garbled_netlist_fails(tmp_path):
+    figures, failed = run_bench(tmp_path, "gain", "amp_garbled.spice")
+    assert failed
+    assert "gain_244_db" not in figures
+
+
+# noise bench
+
+def test_noise_matched_resistor_at_290k(tmp_path):
+    figures, failed = run_bench(tmp_path, "noise", "amp_noisy_input.spice", temp=16.85)
+    assert not failed
+    assert figures["nf_244_db"] == pytest.approx(10 * math.log10(2), abs=0.01)
+
+
+def test_noise_matched_resistor_at_room_temperature(tmp_path):
+    figures, failed = run_bench(tmp_path, "noise", "amp_noisy_input.spice", temp=85)
+    assert not failed
+    expected = 10 * math.log10(1 + (85 + 273.15) / 290)
+    assert figures["nf_244_db"] == pytest.approx(expected, abs=0.01)
+
+
+def test_noise_noiseless_amplifier_is_0_db(tmp_path):
+    figures, failed = run_bench(tmp_path, "noise", "amp_flat.spice")
+    assert not failed
+    assert figures["nf_244_db"] == pytest.approx(0, abs=0.01)
+
+
+def test_noise_garbled_netlist_fails(tmp_path):
+    figures, failed = run_bench(tmp_path, "noise", "amp_garbled.spice")
+    assert failed
+    assert "nf_244_db" not in figures
+
+
+# s-parameter bench
+
+def mu_of(s11, s12, s21, s22):
+    delta = s11 * s22 - s12 * s21
+    return (1 - abs(s11) ** 2) / (abs(s22 - delta * np.conj(s11)) + abs(s12 * s21))
+
+
+def series(impedance):
+    return np.array([[1, impedance], [0, 1]], dtype=complex)
+
+
+def shunt(impedance):
+    return np.array([[1, 0], [1 / impedance, 1]], dtype=complex)
+
+
+def sparameters(chain, z0=50.0):
+    ((a, b), (c, d)) = chain
+    denominator = a + b / z0 + c * z0 + d
+    s11 = (a + b / z0 - c * z0 - d) / denominator
+    s12 = 2 * (a * d - b * c) / denominator
+    s21 = 2 / denominator
+    s22 = (-a + b / z0 - c * z0 + d) / denominator
+    return s11, s12, s21, s22
+
+
+def with_block(network, frequency):
+    block = series(1 / (2j * np.pi * frequency * 1e-9))
+    return sparameters(network @ block)
+
+
+def tee(frequency):
+    capacitor = 1 / (2j * np.pi * frequency * 1e-12)
+    middle = shunt(1 / (1 / 100 + 1 / capacitor))
+    return with_block(series(20) @ middle @ series(10), frequency)
+
+
+def tee_inductor(frequency):
+    inductor = 2j * np.pi * frequency * 10e-9
+    middle = shunt(1 / (1 / 100 + 1 / inductor))
+    return with_block(series(20) @ middle @ series(10), frequency)
+
+
+def pad(frequency):
+    return with_block(shunt(150) @ series(37.5) @ shunt(150), frequency)
+
+
+def test_sparam_matched_pad(tmp_path):
+    figures, failed = run_bench(tmp_path, "sparam", "pad_6db.spice")
+    assert not failed
+    # a matched 6 db pad has mu = 4, less the output dc block's reactance at the low end
+    assert mu_of(*sparameters(shunt(150) @ series(37.5) @ shunt(150))) == pytest.approx(4.0, rel=1e-3)
+    wide = np.linspace(0.1e9, 10e9, 1981)
+    assert figures["mu_min"] == pytest.approx(min(mu_of(*pad(f)) for f in wide), rel=0.01)
+    assert figures["s11_band_max_db"] < -40
+
+
+def test_sparam_tee_with_capacitor(tmp_path):
+    figures, failed = run_bench(tmp_path, "sparam", "tee_rc.spice")
+    assert not failed
+    band = np.linspace(2.40e9, 2.48e9, 81)
+    s11_band = max(db(tee(f)[0]) for f in band)
+    wide = np.linspace(0.1e9, 10e9, 1981)
+    mu_wide = min(mu_of(*tee(f)) for f in wide)
+    assert figures["s11_band_max_db"] == pytest.approx(s11_band, abs=0.02)
+    assert figures["mu_min"] == pytest.approx(mu_wide, rel=0.01)
+
+
+@pytest.mark.parametrize("case, model", [("tee_rc.spice", tee), ("tee_rl.spice", tee_inductor)])
+def test_sparam_worst_picked_in_both_orders(tmp_path, case, model):
+    band = np.linspace(2.40e9, 2.48e9, 81)
+    s11 = [db(model(f)[0]) for f in band]
+    figures, failed = run_bench(tmp_path, "sparam", case)
+    assert not failed
+    assert figures["s11_band_max_db"] == pytest.approx(max(s11), abs=0.02)
+    wide = np.linspace(0.1e9, 10e9, 1981)
+    assert figures["mu_min"] == pytest.approx(min(mu_of(*model(f)) for f in wide), rel=0.01)
+
+
+def test_sparam_cases_have_opposite_slopes():
+    rising = db(tee(2.48e9)[0]) - db(tee(2.40e9)[0])
+    falling = db(tee_inductor(2.48e9)[0]) - db(tee_inductor(2.40e9)[0])
+    assert rising * falling < 0
+
+
+def test_sparam_garbled_netlist_fails(tmp_path):
+    figures, failed = run_bench(tmp_path, "sparam", "amp_garbled.spice")
+    assert failed
+    assert "mu_min" not in figures
+
+
+# start-up bench
+
+def test_startup_settled(tmp_path):
+    figures, failed = run_bench(tmp_path, "startup", "bias_settled.spice")
+    assert not failed
+    assert figures["ibias_ma"] == pytest.approx(4.0, rel=1e-3)
+    assert figures["ibias_err_pct"] == pytest.approx(0, abs=0.05)
+    assert figures["ibias_slope_pct_per_us"] == pytest.approx(0, abs=0.05)
+    current = (1.8 + 1000 * 4e-3) / 1000.2
+    vdd = 1.8 - 0.2 * current
+    assert figures["power_mw"] == pytest.approx(vdd * current * 1e3, rel=2e-3)
+
+
+def test_startup_slow_ramp_undershoot(tmp_path):
+    figures, failed = run_bench(tmp_path, "startup", "bias_slow.spice")
+    assert not failed
+    assert figures["ibias_ma"] == pytest.approx(5.0, rel=1e-3)
+    assert figures["ibias_err_pct"] == pytest.approx(50, abs=0.5)
+
+
+def test_startup_overshoot(tmp_path):
+    figures, failed = run_bench(tmp_path, "startup", "bias_overshoot.spice")
+    assert not failed
+    assert figures["ibias_ma"] == pytest.approx(5.0, rel=1e-3)
+    assert figures["ibias_err_pct"] == pytest.approx(10, abs=0.2)
+
+
+def test_startup_dead_reference_is_full_error(tmp_path):
+    figures, failed = run_bench(tmp_path, "startup", "bias_dead.spice")
+    assert not failed
+    assert figures["ibias_ma"] == pytest.approx(0.001, rel=1e-2)
+    assert figures["ibias_err_pct"] == 100
+
+
+def test_startup_missing_coil_fails(tmp_path):
+    figures, failed = run_bench(tmp_path, "startup", "bias_no_coil.spice")
+    assert failed or "ibias_err_pct" not in figures
+
+
+# transient bench
+
+def test_tran_gain_of_4(tmp_path):
+    figures, failed = run_bench(tmp_path, "tran", "amp_flat.spice")
+    assert not failed
+    assert figures["gain_tran_db"] == pytest.approx(db(4), abs=0.05)
+
+
+def test_tran_garbled_netlist_fails(tmp_path):
+    figures, failed = run_bench(tmp_path, "tran", "amp_garbled.spice")
+    assert failed
+    assert "gain_tran_db" not in figures
