@@ -2,18 +2,18 @@
 
 * reference fold
 xrefdiode1 iref iref vss vss sky130_fd_pr__nfet_01v8 l=4 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long l for mirror accuracy over supply
-xrefdiode2 iref iref vss vss sky130_fd_pr__nfet_01v8 l=4 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ second unit, 10 uA each
+xrefdiode2 iref iref vss vss sky130_fd_pr__nfet_01v8 l=4 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ second unit, 10 ua each
 xfold pmos_gate iref vss vss sky130_fd_pr__nfet_01v8 l=4 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, halves iref to save supply current
 
-* pmos mirror, 5 uA per finger
-xpmosdiode pmos_gate pmos_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ lvt keeps vsg low so the fold stays saturated at 1.62 V
-xreplicasource vrep pmos_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=112 nf=28 ad=16.24 as=17.4 pd=120.1 ps=128.7 $ 28 fingers for 140 uA, l=4 holds the ratio within 3 % over supply
-xcascodesource vcas pmos_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 4 fingers for 20 uA
-xbuffersource vbuf pmos_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=44 nf=11 ad=6.96 as=6.96 pd=51.48 ps=51.48 $ 11 fingers for 55 uA
+* pmos mirror, 5 ua per finger
+xpmosdiode pmos_gate pmos_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ lvt keeps vsg low so the fold stays saturated at 1.62 v
+xreplicasource vrep pmos_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=112 nf=28 ad=16.24 as=17.4 pd=120.1 ps=128.7 $ 28 fingers for 140 ua, l=4 holds the ratio within 3 % over supply
+xcascodesource vcas pmos_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 4 fingers for 20 ua
+xbuffersource vbuf pmos_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=44 nf=11 ad=6.96 as=6.96 pd=51.48 ps=51.48 $ 11 fingers for 55 ua
 
 * cascode gate
-xcascodediode vcas vcas cascode_tail vss sky130_fd_pr__nfet_01v8 l=0.15 w=3.42 nf=1 ad=0.9918 as=0.9918 pd=7.42 ps=7.42 $ 20 uA at the cascode current density so vgs tracks it
-xcascodeoffset cascode_tail vss vss sky130_fd_pr__res_high_po w=0.69 l=35 $ about 0.34 V, keeps the common-source drain above 0.3 V at low res corners
+xcascodediode vcas vcas cascode_tail vss sky130_fd_pr__nfet_01v8 l=0.15 w=3.42 nf=1 ad=0.9918 as=0.9918 pd=7.42 ps=7.42 $ 20 ua at the cascode current density so vgs tracks it
+xcascodeoffset cascode_tail vss vss sky130_fd_pr__res_high_po w=0.69 l=35 $ about 0.34 v, keeps the common-source drain above 0.3 v at low res corners
 
 * sink gate
 xbufferdiode vbuf vbuf vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one finger of the follower sink, 1/40 of its current
