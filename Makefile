@@ -30,7 +30,7 @@ signoff: tools
 	done
 
 deps:
-	$(PYTHON) -m pip install -q -r requirements.txt
+	$(PYTHON) -m pip install -q --root-user-action=ignore -r requirements.txt
 
 tools:
 	@for tool in ngspice signoff $(PYTHON); do \
