@@ -1,5 +1,5 @@
 CONFIG := signoff/lna.toml
-BENCHES := gain noise sparam startup tran interstage
+BENCHES := gain noise sparam startup tran interstage bias_points
 CORNER ?= tt
 PYTHON ?= python3
 

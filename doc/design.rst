@@ -10,12 +10,15 @@ repository, M1 widths of 290 to 580 um at the same current moved the noise figur
 0.15 dB. The 256 short fingers give a replica of 8 fingers the ratio 32, which keeps the
 bias branch at 140 uA. M2 is 256 fingers of 3 um. Its width lowers its
 gate-source voltage, which leaves M1 0.35 to 0.5 V of drain voltage at 1.62 V, and its larger
-source capacitance is what the interstage coil tunes out.
+source capacitance is what the interstage coil tunes out. The cascode gate sits 0.44 V above
+a diode at twice M2's current density, which leaves M1 0.40 to 0.49 V of drain voltage over
+the four corners (``signoff sim signoff/lna.toml bias_points``, 0.40 V at ss_cold). A row of
+the project's own holds it at 0.35 V or more.
 
 The replica fingers sit in M1's row. The replica is cascoded by a device at M2's current
 density, with its gate on vcas, so its drain sits at M1's drain voltage. Its source returns
 through two res_high_po of about 50 ohm in parallel, 32 times the 1.53 ohm DC resistance of
-Ls. The settled cascode current is 4.54 mA at tt against 32 x 140.6 uA = 4.50 mA.
+Ls. The settled cascode current is 4.55 mA at tt against 32 x 140.6 uA = 4.50 mA.
 
 The gate network is Cin = 0.70 pF, Lg = 4.4 nH and Ls = 1 nH. Lg resonates the gate, and
 Cin then takes the real part to 50 ohm. In exploratory runs on this netlist at tt, the exact
@@ -25,7 +28,7 @@ the slow corners.
 
 The load tank is Ld = 2 nH with Ct = 1.68 pF and Rq of about 400 ohm. In the exploratory
 runs the tank with Q = 10 alone gave 26 dB, which leaves less margin on mu and on the later
-linearity rows. Rq sets 22 dB
+linearity rows. Rq sets 22.6 dB
 at tt and widens the band, so the band edges lose at most 0.9 dB at ss_hot.
 
 The buffer is an nfet_01v8_lvt follower (150 um) with a 40-finger sink of 2.4 mA at tt. The
@@ -35,7 +38,7 @@ Interstage coil
 ---------------
 
 At 2.44 GHz the cascode node shunts little, because wC_s2 is about 0.15 of gm2 by hand
-estimate, so Lm can do no more than a few tenths of a dB. Lm = 2 nH keeps M1's drain gain at 1.1 to 1.6 in band
+estimate, so Lm can do no more than a few tenths of a dB. Lm = 2 nH keeps M1's drain gain at 1.1 to 1.7 in band
 and puts the d1 resonance above the band. The interstage bench compares it with Lm shorted
 at the same bias. Its two figures are taken from M1's gate on, so the gate network does not
 enter them, and both are rows of the project's own with a least value of 0.1 dB.
@@ -55,29 +58,29 @@ of Lm in this design is therefore gain, and not noise figure.
      - NF, with / shorted / retuned (dB)
      - S11 in band, with / shorted / retuned (dB)
    * - tt
-     - +0.39
-     - -0.44
-     - 22.56 / 21.19 / 21.41
-     - 2.70 / 2.83 / 2.64
-     - -17.9 / -15.4 / -19.6
+     - +0.43
+     - -0.45
+     - 22.60 / 21.21 / 21.44
+     - 2.67 / 2.80 / 2.60
+     - -18.7 / -15.2 / -20.2
    * - ss_hot
-     - +0.59
-     - -0.54
-     - 19.49 / 18.06 / 18.26
-     - 3.30 / 3.50 / 3.43
-     - -12.0 / -17.3 / -17.6
+     - +0.61
+     - -0.53
+     - 19.53 / 18.09 / 18.29
+     - 3.27 / 3.47 / 3.40
+     - -12.2 / -17.1 / -17.9
    * - ss_cold
-     - +0.55
+     - +0.58
      - -0.54
-     - 19.69 / 18.30 / 18.48
-     - 2.27 / 2.41 / 2.37
-     - -11.9 / -17.9 / -17.5
+     - 19.71 / 18.30 / 18.49
+     - 2.25 / 2.39 / 2.34
+     - -12.2 / -17.7 / -17.9
    * - ff_cold
-     - +0.13
-     - -0.18
-     - 22.75 / 21.33 / 21.71
-     - 2.27 / 2.35 / 1.97
-     - -21.7 / -10.8 / -17.8
+     - +0.19
+     - -0.20
+     - 22.86 / 21.41 / 21.79
+     - 2.25 / 2.33 / 1.94
+     - -21.5 / -10.8 / -18.2
 
 Noise
 -----
@@ -96,35 +99,35 @@ noise factor F - 1 at 2.44 GHz.
      - 0.398
      - 0.407
    * - M1
-     - 0.379
-     - 0.242
+     - 0.369
+     - 0.232
    * - buffer (follower and sink)
-     - 0.113
+     - 0.112
      - 0.036
    * - M2
-     - 0.100
-     - 0.058
+     - 0.098
+     - 0.056
    * - tank (Ld loss and Rq)
-     - 0.062
-     - 0.046
+     - 0.061
+     - 0.045
    * - gate and source metal estimates
      - 0.040
      - 0.039
    * - Ls loss
-     - 0.035
-     - 0.030
+     - 0.034
+     - 0.029
    * - Lm loss
      - 0.004
-     - 0.004
+     - 0.003
    * - rest (bias, supply)
-     - 0.006
+     - 0.005
      - 0.003
    * - total F - 1
-     - 1.136
-     - 0.864
+     - 1.121
+     - 0.851
    * - noise figure (dB)
-     - 3.30
-     - 2.70
+     - 3.27
+     - 2.67
 
 The shunt coil's loss is the largest term, as the plan expected. M1's share grows at ss_hot
 with temperature and the lower gain. The ss_hot margin to 4.0 dB is 0.7 dB.
@@ -134,19 +137,19 @@ Bias and start-up
 
 cgm_ref is a beta multiplier with k = 8, lvt NMOS cascodes and an lvt PMOS mirror of L = 8 um,
 trimmed for 20 uA at tt. Its current follows 1/R^2, and the high resistor corner at ss_cold
-lowers the settled cascode current to 3.44 mA against 4.54 mA at tt. The gain there is still
+lowers the settled cascode current to 3.44 mA against 4.55 mA at tt. The gain there is still
 19.7 dB because the reference holds gm rather than current. The start-up
 circuit is one injecting device from the PMOS gate to vss, enabled while the NMOS gate is low.
 With its drain on the wrong node the reference stays at zero at every corner, which is the
 planted fault.
 
-Over 10 mismatch samples at tt the settled cascode current spans 4.17 to 4.77 mA (sigma
-0.20 mA) and the supply power 11.9 to 13.4 mW (``signoff sim signoff/lna.toml startup``).
+Over 10 mismatch samples at tt the settled cascode current spans 4.17 to 4.78 mA (sigma
+0.21 mA) and the supply power 11.9 to 13.4 mW (``signoff sim signoff/lna.toml startup``).
 
 Run times
 ---------
 
-On 8 cores the whole ``signoff run signoff/lna.toml`` took 42 s for the spec check, all four
+On 8 cores the whole ``signoff run signoff/lna.toml`` took 45 s for the spec check, all four
 corners and the mismatch samples included. Single runs at tt with ``signoff sim``: gain 1.4 s
 (with its 10 mismatch samples), noise 0.9 s, sparam 0.8 s, startup 1.8 s (with 10 samples),
 interstage 0.9 s and tran 35 s, whose 10 ps step over 3.4 us is the longest run.

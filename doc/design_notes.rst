@@ -73,5 +73,8 @@ Bias fold out of saturation at 1.62 V
 M1's gate settled in 440 ns at hot corners
    Cause: 8 um PMOS fingers put 12 pF on the mirror gate. Fix: 4 um fingers.
 
-M1's drain voltage 0.28 V at ss_cold with low resistors
-   Cause: a 15 kohm offset under the vcas diode. Fix: l = 35 um (about 0.34 V).
+M1's drain voltage 0.28 V at ss_cold
+   Cause: a 15 kohm offset under the vcas diode gave 0.28 V at ss_cold with low resistors in a
+   block bench, and after M2 was widened to 768 um a diode at M2's new current density gave
+   0.28 V at ss_cold in the whole circuit. Fix: the diode stays at twice M2's density and the
+   offset is l = 45 um (about 0.44 V at tt), which leaves M1 0.40 to 0.49 V.

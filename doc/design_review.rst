@@ -22,7 +22,7 @@ severity, the fix taken and the test or run that covers it. Figures are from the
      - serious
      - Lm = 2 nH, sized for a drain gain of at most 2 in band with the d1 resonance above the
        band. The gate network was tuned with the Miller load in place.
-     - Row d1_gain (at most 2, every corner): 1.11 to 1.59. mu_min at every corner on a
+     - Row d1_gain (at most 2, every corner): 1.12 to 1.64. mu_min at every corner on a
        5 MHz grid: at least 2.36. Comparison with Lm shorted in the interstage bench and
        in doc/design.rst.
    * - DR2
@@ -31,8 +31,8 @@ severity, the fix taken and the test or run that covers it. Figures are from the
      - serious
      - NF at ss_hot is the binding row. M1 runs at 4.5 mA and the match is held slightly
        toward the noise optimum.
-     - nf_244 at all four corners: 3.30 dB at ss_hot. Noise contribution table at ss_hot in
-       doc/design.rst (``make noise-table``): Lg 0.40 of F - 1 = 1.14.
+     - nf_244 at all four corners: 3.27 dB at ss_hot. Noise contribution table at ss_hot in
+       doc/design.rst (``make noise-table``): Lg 0.40 of F - 1 = 1.12.
    * - DR3
      - The load tank and buffer noise was undercounted, so at 14 to 18 dB of gain NF at
        ss_hot reached 3.9 to 4.3 dB.
@@ -48,28 +48,28 @@ severity, the fix taken and the test or run that covers it. Figures are from the
        prints its slope, and reports 100 % when the current is under half of 4.5 mA.
      - The planted start-up fault (tests/faults/startup_wrong_node.patch) fails bias_settle
        in the faults check. Row ibias_window (3.15 to 5.85 mA, every corner): 3.44 to
-       4.60 mA. The dead-reference test case in tests/test_benches.py.
+       4.61 mA. The dead-reference test case in tests/test_benches.py.
    * - DR5
      - A one-finger replica in another cell moves M1's current 10 to 17 % per sigma, so a
        mismatch sample can take the power past 15 mW.
      - serious
-     - The replica is 8 of M1's fingers in M1's row. Power at tt is 12.7 mW.
+     - The replica is 8 of M1's fingers in M1's row. Power at tt is 12.8 mW.
      - power_mm and gain_244_mm over 10 samples: power 11.9 to 13.4 mW, gain at least
-       22.4 dB. Spread of the settled current 4.17 to 4.77 mA (sigma 0.20 mA), from
+       22.4 dB. Spread of the settled current 4.17 to 4.78 mA (sigma 0.21 mA), from
        ``signoff sim signoff/lna.toml startup``.
    * - DR6
      - The DC resistance of Ls lifts M1's source 7 mV at 4.5 mA, and M1 runs 8 to 21 %
        below 32 times the replica.
      - minor
      - The replica's source returns through about 50 ohm, 32 times Ls's 1.53 ohm.
-     - Row ibias_window: 4.54 mA at tt against 32 x 140.6 uA = 4.50 mA.
+     - Row ibias_window: 4.55 mA at tt against 32 x 140.6 uA = 4.50 mA.
    * - DR7
      - A -40 dBm tone needs a 10 ps step from time zero, so a transient behind a 10 us ramp
        takes minutes on the schematic and far longer extracted.
      - serious
      - The tran bench ramps the supply in 1 us and starts the tone at 3 us. The start-up
        bench carries no tone.
-     - Run times in doc/design.rst: tran 35 s at one corner, the whole spec check 42 s on
+     - Run times in doc/design.rst: tran 35 s at one corner, the whole spec check 45 s on
        8 cores. The extracted run time is not measured yet.
    * - DR8
      - The buffer's sink slews into 250 fF below the level that the plan claimed.
@@ -90,5 +90,5 @@ severity, the fix taken and the test or run that covers it. Figures are from the
      - serious
      - Two rows of the project's own compare Lm with a short at the same bias, both taken
        from M1's gate on so that the gate network does not enter them.
-     - Rows lm_core_gain and lm_m2_noise (at least 0.1 dB, every corner): 0.13 to 0.59 dB
-       and 0.18 to 0.54 dB. A retuned whole-amplifier comparison in doc/design.rst.
+     - Rows lm_core_gain and lm_m2_noise (at least 0.1 dB, every corner): 0.19 to 0.61 dB
+       and 0.20 to 0.54 dB. A retuned whole-amplifier comparison in doc/design.rst.

@@ -12,8 +12,8 @@ xcascodesource vcas pmos_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=16 nf=4 
 xbuffersource vbuf pmos_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=44 nf=11 ad=6.96 as=6.96 pd=51.48 ps=51.48 $ 11 fingers for 55 ua
 
 * cascode gate
-xcascodediode vcas vcas cascode_tail vss sky130_fd_pr__nfet_01v8 l=0.15 w=3.42 nf=1 ad=0.9918 as=0.9918 pd=7.42 ps=7.42 $ 20 ua at the cascode current density so vgs tracks it
-xcascodeoffset cascode_tail vss vss sky130_fd_pr__res_high_po w=0.69 l=35 $ about 0.34 v, keeps the common-source drain above 0.3 v at low res corners
+xcascodediode vcas vcas cascode_tail vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.71 nf=1 ad=0.4959 as=0.4959 pd=4 ps=4 $ 20 ua at twice the cascode current density
+xcascodeoffset cascode_tail vss vss sky130_fd_pr__res_high_po w=0.69 l=45 $ about 0.44 v at tt, leaves m1 0.40 to 0.49 v of drain voltage over corners
 
 * sink gate
 xbufferdiode vbuf vbuf vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one finger of the follower sink, 1/40 of its current

@@ -246,3 +246,23 @@ def test_tran_garbled_netlist_fails(tmp_path):
     figures, failed = run_bench(tmp_path, "tran", "amp_garbled.spice")
     assert failed
     assert "gain_tran_db" not in figures
+
+
+# operating-point bench
+
+def test_bias_points_divider(tmp_path):
+    figures, failed = run_bench(tmp_path, "bias_points", "bias_divider.spice", vdd=2.0)
+    assert not failed
+    # the 0.2 ohm supply resistor carries both dividers
+    conductance = 1 / 5000 + 1 / 4000
+    vdd = 2.0 / (1 + 0.2 * conductance)
+    assert figures["m1_drain_v"] == pytest.approx(vdd / 5, rel=1e-3)
+    assert figures["replica_v"] == pytest.approx(2 * vdd / 5, rel=1e-3)
+    assert figures["cascode_gate_v"] == pytest.approx(3 * vdd / 5, rel=1e-3)
+    assert figures["tank_v"] == pytest.approx(4 * vdd / 5, rel=1e-3)
+    assert figures["output_v"] == pytest.approx(3 * vdd / 4, rel=1e-3)
+
+
+def test_bias_points_missing_net_fails(tmp_path):
+    figures, failed = run_bench(tmp_path, "bias_points", "amp_flat.spice")
+    assert failed or "m1_drain_v" not in figures

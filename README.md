@@ -46,20 +46,21 @@ fixed-seed samples at tt.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| gain at 2.44 GHz (dB) | at least 12 at tt | 22.56 | | | |
-| gain, 2.40 to 2.48 GHz, least (dB) | at least 10 | 22.09 | 18.59 | 18.78 | 22.09 |
-| gain at 2.44 GHz, mismatch, least sample (dB) | at least 12 | 22.36 | | | |
-| noise figure at 2.44 GHz (dB) | at most 4.0 | 2.70 | 3.30 | 2.27 | 2.27 |
-| S11, 2.40 to 2.48 GHz, worst (dB) | at most -8 (stretch -10) | -17.7 | -11.9 | -11.8 | -21.6 |
+| gain at 2.44 GHz (dB) | at least 12 at tt | 22.60 | | | |
+| gain, 2.40 to 2.48 GHz, least (dB) | at least 10 | 22.13 | 18.63 | 18.80 | 22.22 |
+| gain at 2.44 GHz, mismatch, least sample (dB) | at least 12 | 22.39 | | | |
+| noise figure at 2.44 GHz (dB) | at most 4.0 | 2.67 | 3.27 | 2.25 | 2.25 |
+| S11, 2.40 to 2.48 GHz, worst (dB) | at most -8 (stretch -10) | -18.4 | -12.0 | -12.0 | -21.3 |
 | Rollett mu, 0.1 to 10 GHz, least | above 1 | 2.83 | 2.98 | 2.86 | 2.36 |
 | bias error 5 us after the ramp (%) | at most 5 | 0.00 | 0.00 | 0.00 | 0.00 |
-| supply power (mW) | at most 15 at tt | 12.74 | | | |
-| supply power, mismatch, largest sample (mW) | at most 15 | 13.35 | | | |
-| transient gain of a -40 dBm tone (dB) | at least 12 at tt, 10 at every corner | 22.52 | 19.39 | 19.58 | 22.81 |
-| M1 drain gain in band, largest | at most 2 (own row) | 1.41 | 1.11 | 1.13 | 1.59 |
-| settled cascode current (mA) | 3.15 to 5.85 (own row) | 4.54 | 4.48 | 3.44 | 4.60 |
-| gain from M1's gate, Lm against a short (dB) | at least 0.1 (own row) | 0.39 | 0.59 | 0.55 | 0.13 |
-| M2 noise at M1's gate, Lm against a short (dB) | at least 0.1 (own row) | 0.44 | 0.54 | 0.54 | 0.18 |
+| supply power (mW) | at most 15 at tt | 12.76 | | | |
+| supply power, mismatch, largest sample (mW) | at most 15 | 13.38 | | | |
+| transient gain of a -40 dBm tone (dB) | at least 12 at tt, 10 at every corner | 22.56 | 19.43 | 19.60 | 22.93 |
+| M1 drain voltage (V) | at least 0.35 (own row) | 0.49 | 0.49 | 0.40 | 0.43 |
+| M1 drain gain in band, largest | at most 2 (own row) | 1.44 | 1.12 | 1.14 | 1.64 |
+| settled cascode current (mA) | 3.15 to 5.85 (own row) | 4.55 | 4.48 | 3.44 | 4.61 |
+| gain from M1's gate, Lm against a short (dB) | at least 0.1 (own row) | 0.43 | 0.61 | 0.58 | 0.19 |
+| M2 noise at M1's gate, Lm against a short (dB) | at least 0.1 (own row) | 0.45 | 0.53 | 0.54 | 0.20 |
 
 The model rows (gain agreement and the input IP3 stretch row) are not built yet. Everything
 that is not yet built or met is listed in `signoff/pending`.
@@ -78,7 +79,7 @@ make sim     # every bench at tt, then the results table
 make test    # installs pytest and numpy, then the tests of the benches' measurements
 ```
 
-`make gain` (and noise, sparam, startup, tran, interstage) runs one bench, at another corner
+`make gain` (and noise, sparam, startup, tran, interstage, bias_points) runs one bench, at another corner
 with `CORNER=ss_hot`. `make noise-table` prints each part's share of the noise factor at
 ss_hot. `make signoff` runs every configuration in `signoff/`, as CI does in `.ci/run`.
 
@@ -86,6 +87,7 @@ ss_hot. `make signoff` runs every configuration in `signoff/`, as CI does in `.c
 
 `tests/test_benches.py` runs each bench deck in plain ngspice on small circuits with known
 answers from `tests/cases/` (a flat and a sloped gain, a matched noisy resistor, a 6 dB pad and
-two tees, start-up currents that settle, undershoot, overshoot or never start), and on broken
+two tees, start-up currents that settle, undershoot, overshoot or never start, resistor
+dividers for the operating point), and on broken
 netlists that must fail. `tests/faults/` holds the planted faults that `signoff run` applies to
 a copy of the project.
