@@ -87,7 +87,6 @@ ss_hot. `make signoff` runs every configuration in `signoff/`, as CI does in `.c
 
 `tests/test_benches.py` runs each bench deck in plain ngspice on small circuits with known
 answers from `tests/cases/` (a flat and a sloped gain, a matched noisy resistor, a 6 dB pad and
-two tees, start-up currents that settle, undershoot, overshoot or never start, resistor
-dividers for the operating point), and on broken
-netlists that must fail. `tests/faults/` holds the planted faults that `signoff run` applies to
+two tees, start-up currents that settle, undershoot, overshoot or never start, and resistor
+dividers for the operating point), and on broken netlists that must fail. `tests/faults/` holds the planted faults that `signoff run` applies to
 a copy of the project.
