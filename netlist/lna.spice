@@ -14,14 +14,14 @@ xls sdeg vss coil l=1n $ real part of the gate impedance
 xlm d1 s2 coil l=2n $ m1 drain gain near 1.4 in band, d1 resonance above the band
 
 * load tank
-xld out vdd coil l=2n
+xld out vdd coil l=2n $ small l so that rq sets the gain and ct absorbs m2 and the buffer
 xct out vdd sky130_fd_pr__cap_mim_m3_1 w=29 l=29 $ 1.68 pf, centres the tank on 2.44 ghz with m2 and the buffer
 xrq out vdd vss sky130_fd_pr__res_high_po w=1.41 l=1.5 $ about 400 ohm, sets 22 db of gain and widens the band
 
 * bias decoupling
 xccas vcas vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pf at the cascode gate
 xcdec1 vdd vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ supply decoupling, 2 x 9.8 pf
-xcdec2 vdd vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xcdec2 vdd vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ second half of the decoupling
 
 * blocks
 xref iref vdd vss cgm_ref

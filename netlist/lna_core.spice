@@ -13,11 +13,11 @@ xrepcas vrep vcas repd vss sky130_fd_pr__nfet_01v8 l=0.15 w=24 nf=8 ad=3.48 as=4
 * the replica's source is lifted by 32 times the dc resistance of ls (1.53 ohm), so that m1
 * keeps 32 times the replica current
 xrs1 vrs vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5 $ two in parallel give about 50 ohm
-xrs2 vrs vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrs2 vrs vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5 $ same as xrs1
 
 * row end dummies
 xdum1 vss vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ two fingers each end
-xdum2 vss vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
+xdum2 vss vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ same as xdum1
 
 * common-gate device
 xm2 out vcas s2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=768 nf=256 ad=111.4 as=112.2 pd=842.2 ps=848.8 $ twice m1, low vgs for headroom, lm then trims its noise
