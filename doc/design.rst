@@ -1,6 +1,10 @@
 LNA design
 ==========
 
+Figures here come from the transistor schematic, in ``signoff run signoff/lna.toml`` or in the
+``signoff sim`` run named beside them, unless they are marked as exploratory runs. No layout is
+drawn yet.
+
 Core
 ----
 
@@ -8,12 +12,12 @@ M1 is one row of 256 fingers of 1.5 um at L = 0.15 um (384 um), biased at 4.5 mA
 gm/Id is near 13. In exploratory runs with ideal bias sources, which are not kept in the
 repository, M1 widths of 290 to 580 um at the same current moved the noise figure by about
 0.15 dB. The 256 short fingers give a replica of 8 fingers the ratio 32, which keeps the
-bias branch at 140 uA. M2 is 256 fingers of 3 um. Its width lowers its
-gate-source voltage, which leaves M1 0.35 to 0.5 V of drain voltage at 1.62 V, and its larger
-source capacitance is what the interstage coil tunes out. The cascode gate sits 0.44 V above
-a diode at twice M2's current density, which leaves M1 0.40 to 0.49 V of drain voltage over
-the four corners (``signoff sim signoff/lna.toml bias_points``, 0.40 V at ss_cold). A row of
-the project's own holds it at 0.35 V or more.
+bias branch at 140 uA. M2 is 256 fingers of 3 um. Its width lowers its gate-source voltage,
+and its larger source capacitance is what the interstage coil tunes out. The cascode gate is a
+diode at twice M2's current density over a res_high_po offset (about 0.44 V at tt by hand),
+which leaves M1 0.40 to 0.49 V of drain voltage over the four corners (0.40 V at ss_cold, from
+``signoff sim signoff/lna.toml bias_points``). A row of the project's own holds it at 0.35 V
+or more.
 
 The replica fingers sit in M1's row. The replica is cascoded by a device at M2's current
 density, with its gate on vcas, so its drain sits at M1's drain voltage. Its source returns

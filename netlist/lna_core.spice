@@ -1,7 +1,7 @@
 .subckt lna_core g s d1 s2 out vcas vrep vss
 
 * common-source device and its replica, one row of 1.5 um fingers
-xm1 d1 g s vss sky130_fd_pr__nfet_01v8 l=0.15 w=384 nf=256 ad=55.68 as=56.11 pd=458.2 ps=461.8 $ 4.5 ma at gm/id near 13, best nf over 96 to 256 fingers
+xm1 d1 g s vss sky130_fd_pr__nfet_01v8 l=0.15 w=384 nf=256 ad=55.68 as=56.11 pd=458.2 ps=461.8 $ 4.5 ma at gm/id near 13, nf within 0.15 db over 290 to 580 um
 xrep repd vrep vrs vss sky130_fd_pr__nfet_01v8 l=0.15 w=12 nf=8 ad=1.74 as=2.175 pd=14.32 ps=17.9 $ 8 of m1's fingers, ratio 32
 
 * replica cascode

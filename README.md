@@ -79,8 +79,8 @@ make sim     # every bench at tt, then the results table
 make test    # installs pytest and numpy, then the tests of the benches' measurements
 ```
 
-`make gain` (and noise, sparam, startup, tran, interstage, bias_points) runs one bench, at another corner
-with `CORNER=ss_hot`. `make noise-table` prints each part's share of the noise factor at
+`make gain` (and noise, sparam, startup, tran, interstage, bias_points) runs one bench, at
+another corner with `CORNER=ss_hot`. `make noise-table` prints each part's share of the noise factor at
 ss_hot. `make signoff` runs every configuration in `signoff/`, as CI does in `.ci/run`.
 
 ## Tests
@@ -88,5 +88,5 @@ ss_hot. `make signoff` runs every configuration in `signoff/`, as CI does in `.c
 `tests/test_benches.py` runs each bench deck in plain ngspice on small circuits with known
 answers from `tests/cases/` (a flat and a sloped gain, a matched noisy resistor, a 6 dB pad and
 two tees, start-up currents that settle, undershoot, overshoot or never start, and resistor
-dividers for the operating point), and on broken netlists that must fail. `tests/faults/` holds the planted faults that `signoff run` applies to
-a copy of the project.
+dividers for the operating point), and on broken netlists that must fail. `tests/faults/`
+holds the planted faults that `signoff run` applies to a copy of the project.
