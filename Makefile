@@ -18,7 +18,7 @@ $(BENCHES): tools
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 noise-table: tools
-	signoff sim $(CONFIG) noise_parts --corner ss_hot
+	signoff sim $(CONFIG) noise_parts --corner ss_hot --schematic
 
 test: tools deps
 	$(PYTHON) -m pytest -q tests

@@ -11,6 +11,9 @@ rport src rfin 50 noisy=0
 xdut rfin rfout vdd 0 lna
 cmixer rfout 0 250f
 
+* stands where m2's channel noise does, drain to source, so its transfer needs no device name
+itest xdut.out xdut.s2 dc 0 ac 0
+
 .control
 set num_threads=1
 let source_density = 4 * 1.380649e-23 * 290 * 50
@@ -23,12 +26,15 @@ meas ac s11_with_db max s11
 meas ac gain_with_db find vdb(rfout) at=2.44g
 let core = mag(v(rfout) / v(xdut.g))
 meas ac core_with find core at=2.44g
+alter @vport[acmag] = 0
+alter @itest[acmag] = 1
+ac lin 1 2.44g 2.44g
+let m2_with = mag(v(rfout))
+alter @vport[acmag] = 2
+alter @itest[acmag] = 0
 noise v(rfout) vport lin 1 2.44g 2.44g 1
-setplot noise1
 let nf = 10 * log10(1 + inoise_spectrum^2 / const.source_density)
-let m2 = onoise.m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8
 set nf_with = "$&nf"
-set m2_with = "$&m2"
 
 * coil shorted, same gate network
 alter l.xdut.xlm.lcoil = 1e-15
@@ -40,12 +46,15 @@ meas ac s11_short_db max s11
 meas ac gain_short_db find vdb(rfout) at=2.44g
 let core = mag(v(rfout) / v(xdut.g))
 meas ac core_short find core at=2.44g
+alter @vport[acmag] = 0
+alter @itest[acmag] = 1
+ac lin 1 2.44g 2.44g
+let m2_short = mag(v(rfout))
+alter @vport[acmag] = 2
+alter @itest[acmag] = 0
 noise v(rfout) vport lin 1 2.44g 2.44g 1
-setplot noise2
 let nf = 10 * log10(1 + inoise_spectrum^2 / const.source_density)
-let m2 = onoise.m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8
 set nf_short = "$&nf"
-set m2_short = "$&m2"
 
 * coil shorted, gate network retuned at tt to the same s11
 alter l.xdut.xlg.lcoil = 4.8n
@@ -57,13 +66,12 @@ let s11 = db((zin - 50) / (zin + 50))
 meas ac s11_retuned_db max s11
 meas ac gain_retuned_db find vdb(rfout) at=2.44g
 noise v(rfout) vport lin 1 2.44g 2.44g 1
-setplot noise3
 let nf = 10 * log10(1 + inoise_spectrum^2 / const.source_density)
 set nf_retuned = "$&nf"
 
 * m2's noise is referred to m1's gate, so neither figure depends on the gate network
-let lm_core_gain_db = 20 * log10(ac1.core_with / ac2.core_short)
-let lm_m2_noise_db = 20 * log10(($m2_short / ac2.core_short) / ($m2_with / ac1.core_with))
+let lm_core_gain_db = 20 * log10(ac1.core_with / ac3.core_short)
+let lm_m2_noise_db = 20 * log10((ac4.m2_short / ac3.core_short) / (ac2.m2_with / ac1.core_with))
 let nf_with_db = $nf_with
 let nf_short_db = $nf_short
 let nf_retuned_db = $nf_retuned

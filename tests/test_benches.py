@@ -266,3 +266,40 @@ def test_bias_points_divider(tmp_path):
 def test_bias_points_missing_net_fails(tmp_path):
     figures, failed = run_bench(tmp_path, "bias_points", "amp_flat.spice")
     assert failed or "m1_drain_v" not in figures
+
+
+# interstage bench
+
+def interstage_tee():
+    omega = 2 * np.pi * 2.44e9
+
+    def solve(coil, gate, test_current):
+        admittance = 1 / coil
+        matrix = np.array([
+            [1j * omega * 0.4e-12 + admittance, -admittance, 0],
+            [-admittance, admittance + 1 / 200 + 1j * omega * 1.2e-12 + 0.08, 0],
+            [0, -0.08, 1 / 300],
+        ], dtype=complex)
+        currents = np.array([-0.05 * gate, test_current, -test_current], dtype=complex)
+        return abs(np.linalg.solve(matrix, currents)[2])
+
+    coil = 1j * omega * 2e-9 + omega * 2e-9 / 10
+    short = 1j * omega * 1e-15 + 1e-6
+    gain_change = db(solve(coil, 1, 0) / solve(short, 1, 0))
+    noise_change = db((solve(short, 0, 1) / solve(short, 1, 0)) / (solve(coil, 0, 1) / solve(coil, 1, 0)))
+    return gain_change, noise_change
+
+
+def test_interstage_tee(tmp_path):
+    figures, failed = run_bench(tmp_path, "interstage", "interstage_tee.spice")
+    assert not failed
+    gain_change, noise_change = interstage_tee()
+    assert gain_change > 1 and noise_change > 1
+    assert figures["lm_core_gain_db"] == pytest.approx(gain_change, abs=0.01)
+    assert figures["lm_m2_noise_db"] == pytest.approx(noise_change, abs=0.01)
+
+
+def test_interstage_garbled_netlist_fails(tmp_path):
+    figures, failed = run_bench(tmp_path, "interstage", "amp_garbled.spice")
+    assert failed
+    assert "lm_m2_noise_db" not in figures
