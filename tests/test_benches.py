@@ -12,12 +12,18 @@ CASES = ROOT / "tests" / "cases"
 FIGURE = re.compile(r"^(\w+)\s+=\s+([-+0-9.eE]+)", re.M)
 
 
-def run_bench(tmp_path, bench, case, temp=27.0, vdd=1.8):
+def run_bench(tmp_path, bench, case, temp=27.0, vdd=1.8, params=None):
     deck = (ROOT / "benches" / f"{bench}.sp").read_text()
     title, body = deck.split("\n", 1)
     body = body.replace(".include ../netlist/lna.spice", f".include {CASES / case}")
     body = body.replace(".include ../netlist/coil.spice", f".include {ROOT / 'netlist' / 'coil.spice'}")
     assert str(CASES / case) in body
+
+    # corner parameters follow the deck, as signoff appends them, so they override its defaults
+    if params:
+        lines = "".join(f".param {name}={value}\n" for name, value in params.items())
+        assert body.rstrip().endswith(".end")
+        body = body.rstrip()[:-len(".end")] + lines + ".end\n"
     text = f"{title}\n.param vdd={vdd}\n.temp {temp}\n{body}"
     path = tmp_path / f"{bench}.sp"
     path.write_text(text)
@@ -197,6 +203,10 @@ def test_sparam_garbled_netlist_fails(tmp_path):
 
 # start-up bench
 
+def supply_at(time_us, current, ramp_us=10, vdd=1.8):
+    return vdd * min(time_us / ramp_us, 1) - 0.2 * current
+
+
 def test_startup_settled(tmp_path):
     figures, failed = run_bench(tmp_path, "startup", "bias_settled.spice")
     assert not failed
@@ -206,6 +216,11 @@ def test_startup_settled(tmp_path):
     current = (1.8 + 1000 * 4e-3) / 1000.2
     vdd = 1.8 - 0.2 * current
     assert figures["power_mw"] == pytest.approx(vdd * current * 1e3, rel=2e-3)
+    assert figures["ibias_peak_ma"] == pytest.approx(4.0, rel=1e-3)
+    # half of 4 ma at 5.05 us, with the 1 kohm load on the supply too
+    ramp_v = 1.8 * 5.05e-6 / 10e-6
+    assert figures["vdd_start_v"] == pytest.approx(ramp_v - 0.2 * (2e-3 + ramp_v / 1000), abs=2e-3)
+    assert figures["settle_us"] == 0
 
 
 def test_startup_slow_ramp_undershoot(tmp_path):
@@ -213,6 +228,10 @@ def test_startup_slow_ramp_undershoot(tmp_path):
     assert not failed
     assert figures["ibias_ma"] == pytest.approx(5.0, rel=1e-3)
     assert figures["ibias_err_pct"] == pytest.approx(50, abs=0.5)
+    assert figures["ibias_peak_ma"] == pytest.approx(5.0, rel=1e-3)
+    assert figures["vdd_start_v"] == pytest.approx(supply_at(15, 2.5e-3), abs=2e-3)
+    # within 1 % of 5 ma from 19.9 us, 9.9 us after the ramp
+    assert figures["settle_us"] == pytest.approx(9.9, abs=0.02)
 
 
 def test_startup_overshoot(tmp_path):
@@ -220,6 +239,53 @@ def test_startup_overshoot(tmp_path):
     assert not failed
     assert figures["ibias_ma"] == pytest.approx(5.0, rel=1e-3)
     assert figures["ibias_err_pct"] == pytest.approx(10, abs=0.2)
+    assert figures["ibias_peak_ma"] == pytest.approx(5.5, rel=1e-3)
+    assert figures["vdd_start_v"] == pytest.approx(supply_at(5 + 0.1 * 2.5 / 5.5, 2.5e-3), abs=2e-3)
+    # falls from 5.5 ma at 15 us to 5 ma at 20 us, within 1 % from 19.5 us
+    assert figures["settle_us"] == pytest.approx(9.5, abs=0.02)
+
+
+@pytest.mark.parametrize("case, first_peak_ma, start_us", [
+    ("bias_ring_high_last.spice", 6.0, 2 + 2 / 6),
+    ("bias_ring_low_last.spice", 4.5, 2 + 2 / 4.5),
+])
+def test_startup_peak_and_settling_in_both_orders(tmp_path, case, first_peak_ma, start_us):
+    figures, failed = run_bench(tmp_path, "startup", case)
+    assert not failed
+    assert figures["ibias_ma"] == pytest.approx(4.0, rel=1e-3)
+    assert figures["ibias_err_pct"] == pytest.approx(0, abs=0.05)
+    assert figures["ibias_peak_ma"] == pytest.approx(6.0, rel=1e-3)
+    assert figures["vdd_start_v"] == pytest.approx(supply_at(start_us, 2e-3), abs=2e-3)
+    # the last excursion ends at 17.08 us, above the band in one case and below in the other
+    assert figures["settle_us"] == pytest.approx(7.08, abs=0.02)
+
+
+@pytest.mark.parametrize("case, start_us", [
+    ("bias_glitch.spice", 2 + 0.1 * 2 / 3),
+    ("bias_bump.spice", 6.5),
+])
+def test_startup_first_rise_through_half(tmp_path, case, start_us):
+    figures, failed = run_bench(tmp_path, "startup", case)
+    assert not failed
+    assert figures["ibias_ma"] == pytest.approx(4.0, rel=1e-3)
+    assert figures["vdd_start_v"] == pytest.approx(supply_at(start_us, 2e-3), abs=2e-3)
+
+
+def test_startup_current_from_time_zero(tmp_path):
+    figures, failed = run_bench(tmp_path, "startup", "bias_always_on.spice")
+    assert not failed
+    assert figures["vdd_start_v"] == pytest.approx(-0.2 * 4e-3, abs=1e-4)
+    assert figures["settle_us"] == 0
+
+
+def test_startup_windows_follow_the_ramp(tmp_path):
+    figures, failed = run_bench(tmp_path, "startup", "bias_settled.spice", params={"ramp": "2u"})
+    assert not failed
+    assert figures["ibias_ma"] == pytest.approx(4.0, rel=1e-3)
+    assert figures["ibias_err_pct"] == pytest.approx(0, abs=0.05)
+    # the step at 5 us comes after the 2 us ramp, at the full supply
+    assert figures["vdd_start_v"] == pytest.approx(1.8 - 0.2 * (2e-3 + 1.8 / 1000), abs=2e-3)
+    assert figures["settle_us"] == pytest.approx(3.1, abs=0.02)
 
 
 def test_startup_dead_reference_is_full_error(tmp_path):
@@ -227,6 +293,9 @@ def test_startup_dead_reference_is_full_error(tmp_path):
     assert not failed
     assert figures["ibias_ma"] == pytest.approx(0.001, rel=1e-2)
     assert figures["ibias_err_pct"] == 100
+    assert figures["ibias_peak_ma"] == pytest.approx(0.001, rel=1e-2)
+    assert "vdd_start_v" not in figures
+    assert "settle_us" not in figures
 
 
 def test_startup_missing_coil_fails(tmp_path):

@@ -1,0 +1,7 @@
+* load coil current is 4 ma from time zero, before the supply has risen
+.subckt lna rfin rfout vdd vss
+rin rfin vss 50
+xld out vdd coil l=2n
+iload out vss 4m
+rfoutload rfout vss 1k
+.ends lna
