@@ -3,7 +3,7 @@ BENCHES := gain noise sparam startup tran interstage bias_points
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: sim test tools deps signoff noise-table clean $(BENCHES)
+.PHONY: sim test tools deps signoff noise-table crossings clean $(BENCHES)
 
 sim: tools
 	@for bench in $(BENCHES); do \
@@ -19,6 +19,9 @@ $(BENCHES): tools
 
 noise-table: tools
 	signoff sim $(CONFIG) noise_parts --corner ss_hot
+
+crossings: tools
+	crossings/run.sh
 
 test: tools deps
 	$(PYTHON) -m pytest -q tests

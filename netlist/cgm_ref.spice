@@ -3,7 +3,7 @@
 * beta multiplier core
 xunit nbias nbias vss vss sky130_fd_pr__nfet_01v8 l=1 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ moderate inversion at 10 uA keeps the corner spread small
 xwide wide_drain nbias wide_source vss sky130_fd_pr__nfet_01v8 l=1 w=160 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86 $ k=8, eight xunit copies with the same finger
-xres wide_source vss vss sky130_fd_pr__res_high_po w=1.41 l=32.1 $ trimmed for 20 uA out at tt
+xres wide_source vss vss sky130_fd_pr__res_high_po w=1.41 l=34 $ 19 ua out at tt, which centres the cascode current of every crossing in its window
 xunit_cascode ncascode ncascode nbias vss sky130_fd_pr__nfet_01v8_lvt l=1 w=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ low vt and wide so xpmirror keeps headroom at 1.62 v
 xwide_cascode pbias ncascode wide_drain vss sky130_fd_pr__nfet_01v8_lvt l=1 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ shields xwide vds from the supply
 xpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt l=8 w=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ long l for output resistance, low vt for headroom
@@ -15,8 +15,10 @@ xpout iref pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt l=8 w=128 nf=16 ad=18.56 as
 * start-up
 * the zero-current state is stable and xstart_inject alone pulls the core out of it. it sinks
 * from pbias so that nbias rises only with real loop current, which is what xstart_sense sees
+* the cascode current peaks higher, 2.3 to 3.9 times its settled value on a 10 us ramp, because
+* vrep comes up before vcas and rb with cbg then holds m1's gate high for a few tenths of a us
 xstart_pullup start ncascode vdd vdd sky130_fd_pr__pfet_01v8 l=8 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, subthreshold once ncascode is up
 xstart_sense start nbias vss vss sky130_fd_pr__nfet_01v8 l=1 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ quarter of xunit, far stronger than xstart_pullup once the core runs
-xstart_inject pbias start vss vss sky130_fd_pr__nfet_01v8 l=2 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ small to hold the power-up overshoot under 3x
+xstart_inject pbias start vss vss sky130_fd_pr__nfet_01v8 l=2 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ small, holds the reference's own power-up overshoot to 2.6x on a 100 ns ramp
 
 .ends cgm_ref

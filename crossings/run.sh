@@ -1,0 +1,42 @@
+#!/usr/bin/env bash
+set -uo pipefail
+cd "$(dirname "$0")/.."
+
+config=crossings/lna.toml
+out=build/crossings
+corners="ss_cold_low ff_hot_low ff_hot_high ss_hot_low ff_cold_high ff_hot_low_1v98"
+benches="gain noise sparam startup bias_points tran"
+ramp_corners="ss_cold_ramp_100n ss_cold_ramp_1m ff_cold_ramp_100n ff_cold_ramp_1m"
+
+signoff validate "$config" || exit 1
+rm -rf "$out"
+mkdir -p "$out"
+
+# one run folder a job, two jobs at a time
+jobs() {
+    for corner in $corners; do
+        for bench in $benches; do echo "$corner $bench"; done
+    done
+    for corner in $ramp_corners; do echo "$corner startup"; done
+}
+
+one() {
+    local corner=$1 bench=$2 run=$out/$1.$2 start=$SECONDS
+    signoff sim "$config" "$bench" --corner "$corner" --samples 0 --out "$run" > "$run.log" 2>&1
+    local code=$?
+    echo "$code $((SECONDS - start))" > "$run.status"
+}
+export -f one
+export config out
+
+jobs | xargs -P 2 -L 1 bash -c 'one "$0" "$1"'
+
+# summary in run order
+status=0
+while read -r corner bench; do
+    read -r code seconds < "$out/$corner.$bench.status"
+    echo "$corner $bench: exit $code, ${seconds} s"
+    grep -E "^($bench $corner:|row )" "$out/$corner.$bench.log" | sed 's/^/  /'
+    [ "$code" -eq 0 ] || status=1
+done < <(jobs)
+exit $status
