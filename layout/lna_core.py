@@ -1,0 +1,242 @@
+"""lna_core (netlist/lna_core.spice) drawn with klayout.db into build/gds/lna_core.gds.
+
+Run from the project's root: $PYTHON_EXE layout/lna_core.py [out.gds]. Sizes in um.
+"""
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+LAYER = dict(diff=(65, 20), tap=(65, 44), nsdm=(93, 44), psdm=(94, 20), poly=(66, 20), polyres=(66, 13),
+             rpm=(86, 20), npc=(95, 20), licon=(66, 44), li=(67, 20), mcon=(67, 44), m1=(68, 20),
+             via=(68, 44), m2=(69, 20), via2=(69, 44), m3=(70, 20))
+TEXT = dict(m1=(68, 5), m2=(69, 5), m3=(70, 5))
+CUT = dict(licon=(0.17, 0.17), mcon=(0.17, 0.19), via=(0.15, 0.17), via2=(0.2, 0.2))  # size, space
+
+L, SD = 0.15, 0.29      # gate length; a contacted strip, licon.11 both sides (tools.md)
+P = L + SD              # finger pitch 0.44 um, the ad/as of the schematic
+GAP = 3 * P - 2 * SD - L  # diffusion break that keeps fingers on the 0.44 um grid
+DG, DB, WB = 1.8, 2.2, 3.5  # gate band and bus, outward from the diffusion edge
+# source and drain buses: met2 + met3 3.5 um wide carry 3.5 x (0.65 + 1.5) = 7.5 mA at the
+# kit's estimated electromigration limits (open_pdks: met1/met2 0.65, met3/met4 1.5 mA/um),
+# shared by sheet conductance (met3 73 %): 6 mA puts met3 at 1.25 and met2 at 0.47 mA/um
+
+ly = db.Layout()
+ly.dbu = 0.001
+top = ly.create_cell("lna_core")
+
+
+def grid(v):
+    return round(v / 0.005) * 0.005
+
+
+def rect(layer, x1, y1, x2, y2):
+    box = db.DBox(grid(min(x1, x2)), grid(min(y1, y2)), grid(max(x1, x2)), grid(max(y1, y2)))
+    top.shapes(ly.layer(*LAYER[layer])).insert(box)
+
+
+def cuts(layer, x1, y1, x2, y2):
+    """As many contacts as fit in the box, on the grid, centred."""
+    size, space = CUT[layer]
+    x1, x2, y1, y2 = min(x1, x2), max(x1, x2), min(y1, y2), max(y1, y2)
+    nx, ny = (max(1, int((b - a + space + 1e-6) // (size + space))) for a, b in ((x1, x2), (y1, y2)))
+    x0 = x1 + (x2 - x1 - nx * size - (nx - 1) * space) / 2
+    y0 = y1 + (y2 - y1 - ny * size - (ny - 1) * space) / 2
+    x0, y0 = (grid(v - 0.0024) if v % 0.005 else v for v in (x0, y0))
+    for i in range(nx):
+        for j in range(ny):
+            x, y = x0 + i * (size + space), y0 + j * (size + space)
+            rect(layer, x, y, x + size, y + size)
+
+
+def stack(x1, y1, x2, y2):
+    """met1 to met3 through a met2 pad: via1 0.085 and via2 0.065 inside the pad."""
+    rect("m2", x1, y1, x2, y2)
+    cuts("via", x1 + 0.065, y1 + 0.085, x2 - 0.065, y2 - 0.085)
+    cuts("via2", x1 + 0.04, y1 + 0.065, x2 - 0.04, y2 - 0.065)
+
+
+def island(x0, nl, n, nr, src, drn, gate):
+    """Fingers of one diffusion: nl and nr dummies tied to src, n fingers alternating src and drn."""
+    count = nl + n + nr
+    strips = [(x0 + SD / 2 + i * P, src if i <= nl or i >= nl + n or (i - nl) % 2 == 0 else drn,
+               nl <= i <= nl + n) for i in range(count + 1)]
+    fingers = [(x0 + SD + L / 2 + j * P, gate if nl <= j < nl + n else src) for j in range(count)]
+    return dict(x0=x0, x1=x0 + count * P + SD, nl=nl, n=n, nr=nr, src=src, drn=drn, gate=gate,
+                strips=strips, fingers=fingers)
+
+
+def row(yb, w, islands, gate, lines, link):
+    """A row of fingers: gates strapped on both sides, sources down and drains up to their buses."""
+    yt = yb + w
+
+    def band(d1, d2, side):
+        return (yt + d1, yt + d2) if side > 0 else (yb - d2, yb - d1)
+
+    first, last = islands[0], islands[-1]
+    bus = [i for i in islands if i["gate"] == gate and i["src"] not in lines]
+    rect("nsdm", first["x0"] - 0.125, yb - 0.125, last["x1"] + 0.125, yt + 0.125)
+    for isl in islands:
+        rect("diff", isl["x0"], yb, isl["x1"], yt)
+        for x, net in isl["fingers"]:
+            rect("poly", x - L / 2, yb - 0.48, x + L / 2, yt + 0.48)  # fingers reach both gate bars
+        for i, (x, net, main) in enumerate(isl["strips"]):
+            cuts("licon", x - 0.085, yb + 0.12, x + 0.085, yt - 0.12)
+            # dummies and the strip beside them reach the bars in li1: their gate, drain and source are src
+            tied = not main or (i == isl["nl"] > 0) or (i == isl["nl"] + isl["n"] and isl["nr"] > 0)
+            edge = 0.48 if tied else -0.04
+            rect("li", x - 0.085, yb - edge, x + 0.085, yt + edge)
+            if not main:
+                continue
+            cuts("mcon", x - 0.085, yb + 0.1, x + 0.085, yt - 0.1)
+            rect("m1", x - 0.145, yb + 0.04, x + 0.145, yt - 0.04)
+            if net in lines:  # replica devices: a stack onto their own met3 line
+                y1, y2 = lines[net]
+                rect("m2", x - 0.145, y1, x + 0.145, y2)
+                cuts("via", x - 0.075, y1 + 0.1, x + 0.075, y2 - 0.1)
+                cuts("via2", x - 0.1, y1 + 0.1, x + 0.1, y2 - 0.1)
+            elif net == isl["src"]:  # sources down to the source bus, two via1 at the strip's end
+                cuts("via", x - 0.075, yb + 0.125, x + 0.075, yb + 0.595)
+                rect("m2", x - 0.145, yb + 0.68, x + 0.145, yb - DB - 0.5)
+            else:  # drains up to the drain bus
+                cuts("via", x - 0.075, yt - 0.595, x + 0.075, yt - 0.125)
+                rect("m2", x - 0.145, yt - 0.68, x + 0.145, yt + DB + 0.5)
+        for side in (1, -1):
+            segments, start = [], 0
+            for j in range(1, len(isl["fingers"]) + 1):
+                if j == len(isl["fingers"]) or isl["fingers"][j][1] != isl["fingers"][start][1]:
+                    segments.append((start, j - 1, isl["fingers"][start][1]))
+                    start = j
+            for a, b, net in segments:
+                xa, xb = isl["fingers"][a][0] - L / 2, isl["fingers"][b][0] + L / 2
+                heads = [isl["strips"][k][0] for k in range(a + 1, b + 1)] or [isl["fingers"][a][0]]
+                if a == b:  # a lone finger's bar is widened round its own contact
+                    xa, xb = xa - 0.06, xb + 0.06
+                rect("poly", xa, *band(0.15, 0.48, side)[:1], xb, band(0.15, 0.48, side)[1])
+                for x in heads:
+                    rect("licon", x - 0.085, band(0.23, 0.40, side)[0], x + 0.085, band(0.23, 0.40, side)[1])
+                if net == isl["src"]:  # a dummy's bar joins the strips about it in li1
+                    xs = [isl["strips"][k][0] for k in range(a, b + 2)]
+                    rect("li", min(xs) - 0.085, band(0.15, 0.48, side)[0], max(xs) + 0.085, band(0.15, 0.48, side)[1])
+                    continue
+                rect("li", heads[0] - 0.085, band(0.15, 0.48, side)[0], heads[-1] + 0.085, band(0.15, 0.48, side)[1])
+                if net == gate:  # the row's gate: mcon row under the gate bus
+                    for x in heads:
+                        rect("mcon", x - 0.085, band(0.23, 0.40, side)[0], x + 0.085, band(0.23, 0.40, side)[1])
+                    rect("m1", heads[0] - 0.145, band(0.17, DG, side)[0], heads[-1] + 0.145, band(0.17, DG, side)[1])
+                elif side > 0:  # the replica's gate leaves on top, under the row's gate bus, to its met3 line
+                    for x in heads:
+                        rect("mcon", x - 0.085, band(0.23, 0.40, side)[0], x + 0.085, band(0.23, 0.40, side)[1])
+                    rect("m1", heads[0] - 0.145, band(0.17, 0.49, side)[0], heads[-1] + 0.145, band(0.17, 0.49, side)[1])
+                    xm = heads[len(heads) // 2]
+                    rect("m2", xm - 0.185, band(0.17, 0.49, side)[0], xm + 0.185, band(0.17, 0.49, side)[1])
+                    rect("via", xm - 0.075, band(0.255, 0.405, side)[0], xm + 0.075, band(0.255, 0.405, side)[1])
+                    rect("via2", xm - 0.1, band(0.23, 0.43, side)[0], xm + 0.1, band(0.23, 0.43, side)[1])
+                    rect("m3", xm - 0.2, lines[net][0], xm + 0.2, band(0.17, 0.515, side)[1])
+        if isl in bus:  # gate stacks between the source and drain risers, met1 bus to met3 bus
+            for side in (1, -1):
+                for x, net, main in isl["strips"]:
+                    if main and (net == isl["src"]) == (side > 0):
+                        stack(x - 0.14, band(0.9, 1.75, side)[0], x + 0.14, band(0.9, 1.75, side)[1])
+    for side in (1, -1):
+        rect("npc", first["x0"], band(0.13, 0.50, side)[0], last["x1"], band(0.13, 0.50, side)[1])
+        rect("m1", link, band(0.65, DG, side)[0], last["fingers"][-1][0] + 0.3, band(0.65, DG, side)[1])
+        if bus:
+            rect("m3", link, band(0.85, DG, side)[0], bus[-1]["x1"], band(0.85, DG, side)[1])
+            rect("m2", link, band(DB, DB + WB, side)[0], bus[-1]["x1"], band(DB, DB + WB, side)[1])
+            rect("m3", link, band(DB, DB + WB, side)[0], bus[-1]["x1"], band(DB, DB + WB, side)[1])
+            cuts("via2", link + 0.1, band(DB + 0.1, DB + WB - 0.1, side)[0], bus[-1]["x1"] - 0.1,
+                 band(DB + 0.1, DB + WB - 0.1, side)[1])
+    # gate link at the row's left end, where the gate port enters
+    rect("m1", link, yb - DG, link + 1.2, yt + DG)
+    rect("m3", link, yb - DG, link + 1.2, yt + DG)
+    stack(link + 0.1, yb - DG + 0.1, link + 1.1, yt + DG - 0.1)
+    return yb, yt
+
+
+def resistor(px, py):
+    """One res_high_po, w = 5.73, l = 0.52, drawn as the kit's Magic generator draws it (heads 2.08 um)."""
+    rect("poly", px, py, px + 5.73, py + 4.68)
+    rect("polyres", px, py + 2.08, px + 5.73, py + 2.6)
+    rect("npc", px - 0.095, py - 0.095, px + 5.825, py + 4.775)
+    for y1, y2 in ((py, py + 2.16), (py + 2.52, py + 4.68)):
+        rect("li", px, y1, px + 5.73, y2)
+    for y1, y2 in ((py + 0.06, py + 2.105), (py + 2.575, py + 4.62)):
+        rect("m1", px + 0.02, y1, px + 5.71, y2)
+        cuts("mcon", px + 0.08, y1 + 0.06, px + 5.65, y2 - 0.06)
+    for k in range(8):  # 0.19 x 2.0 um slots (licon.1c), ending at the body's edge
+        x = px + 0.285 + 0.71 * k
+        rect("licon", x, py + 0.08, x + 0.19, py + 2.08)
+        rect("licon", x, py + 2.6, x + 0.19, py + 4.6)
+
+
+def ring(x1, y1, x2, y2):
+    """The substrate tap ring (vss), 0.5 um of p+ tap round the box."""
+    sides = [(x1 - 0.5, y1 - 0.5, x2 + 0.5, y1), (x1 - 0.5, y2, x2 + 0.5, y2 + 0.5),
+             (x1 - 0.5, y1, x1, y2), (x2, y1, x2 + 0.5, y2)]
+    for k, (a, b, c, d) in enumerate(sides):
+        for layer in ("tap", "li", "m1"):
+            rect(layer, a, b, c, d)
+        rect("psdm", a - 0.125, b - 0.125, c + 0.125, d + 0.125)
+        inset = (0.1, 0.165) if k < 2 else (0.165, 0.3)
+        cuts("licon", a + inset[0], b + inset[1], c - inset[0], d - inset[1])
+        cuts("mcon", a + inset[0], b + inset[1], c - inset[0], d - inset[1])
+
+
+def label(layer, text, x, y):
+    top.shapes(ly.layer(*TEXT[layer])).insert(db.DText(text, db.DTrans(db.DVector(grid(x), grid(y)))))
+
+
+def build(path):
+    x = 1.9
+    m1_row = []
+    for nl, n, nr, src, drn, gate in [(2, 32, 1, "s", "d1", "g"), (1, 4, 1, "vrs", "repd", "vrep"),
+                                      (1, 64, 1, "s", "d1", "g"), (1, 4, 1, "vrs", "repd", "vrep"),
+                                      (1, 32, 2, "s", "d1", "g")]:
+        m1_row.append(island(x, nl, n, nr, src, drn, gate))
+        x = m1_row[-1]["x1"] + GAP
+    lines1 = dict(vrs=(0.25, 0.85), repd=(1.2, 1.8), vrep=(2.15, 2.75))
+    row(0, 3, m1_row, "g", lines1, 0)
+    end = m1_row[-1]["x1"]
+    xr1, xr2 = end + 0.6, end + 1.6
+    yb2 = 3 + 2 * (DB + WB) + 0.6
+    m2_main = island(1.9, 2, 128, 2, "s2", "out", "vcas")
+    repcas = island(xr2 + 1.6, 2, 8, 2, "repd", "vrep", "vcas")
+    lines2 = dict(repd=(yb2 + 2.0, yb2 + 2.6), vrep=(yb2 + 3.4, yb2 + 4.0))
+    row(yb2, 6, [m2_main, repcas], "vcas", lines2, 0)
+    # replica lines along M1's row, risers to the replica cascode beside the row's end
+    rect("m3", m1_row[1]["x0"], 1.2, xr2 + 0.6, 1.8)
+    rect("m3", m1_row[1]["x0"], 2.15, xr1 + 0.6, 2.75)
+    rect("m3", xr1, 2.15, xr1 + 0.6, yb2 + 4.0)
+    rect("m3", xr2, 1.2, xr2 + 0.6, yb2 + 2.6)
+    rect("m3", xr1, yb2 + 3.4, repcas["x1"], yb2 + 4.0)
+    rect("m3", xr2, yb2 + 2.0, repcas["x1"], yb2 + 2.6)
+    # the ls-drop copy beside the replica's end: vrs heads meet on the vrs line, vss heads go to the ring
+    rx = [xr2 + 1.6, xr2 + 1.6 + 5.73 + 0.8]
+    for px in rx:
+        resistor(px, 0.25 - 4.68)
+        resistor(px, 0.85)
+    rect("rpm", rx[0] - 0.2, 0.25 - 4.68 - 0.2, rx[1] + 5.93, 0.85 + 4.88)
+    rect("psdm", rx[0] - 0.2, 0.25 - 4.68 - 0.2, rx[1] + 5.93, 0.85 + 4.88)
+    rect("m1", rx[0] + 0.02, 0.19, rx[1] + 5.71, 0.91)
+    stack(rx[0] + 0.1, 0.25, rx[1] + 5.63, 0.85)
+    rect("m3", m1_row[1]["x0"], 0.25, rx[1] + 5.73, 0.85)
+    box = top.dbbox()
+    x1, y1, x2, y2 = box.left - 1, box.bottom - 1, box.right + 1, box.top + 1
+    ring(x1, y1, x2, y2)
+    rect("m1", rx[0] + 0.02, y1, rx[1] + 5.71, 0.25 - 4.68 + 0.2)
+    rect("m1", rx[0] + 0.02, 0.85 + 2.575, x2, 0.85 + 4.62)
+    label("m1", "vss", x1 - 0.25, 0)
+    label("m1", "g", 0.6, 1.5)
+    label("m2", "s", 0.6, -DB - WB / 2)
+    label("m2", "d1", 0.6, 3 + DB + WB / 2)
+    label("m2", "s2", 0.6, yb2 - DB - WB / 2)
+    label("m2", "out", 0.6, yb2 + 6 + DB + WB / 2)
+    label("m1", "vcas", 0.6, yb2 + 3)
+    label("m3", "vrep", xr1 + 0.3, 5)
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    ly.write(path)
+
+
+if __name__ == "__main__":
+    build(sys.argv[1] if len(sys.argv) > 1 else "build/gds/lna_core.gds")
