@@ -1,0 +1,4 @@
+* a netlist cut off in the middle of a line
+.subckt lna_bias iref vrep vcas vbuf vdd vss
+rref iref vss
+frep vdd vrep
