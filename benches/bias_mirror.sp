@@ -40,5 +40,19 @@ let buf_ratio = i(vbuf_sense) / i(viref)
 let vcas_v = v(vcas)
 let vbuf_v = v(vbuf)
 print iref_ua rep_ratio cas_ratio buf_ratio vcas_v vbuf_v
+
+* design ratios from the finger counts: the fold halves iref into the 2-finger pmos diode, so
+* 56, 4 and 11 fingers give 14, 1 and 2.75 times iref; the worst error of the three is the row
+let rep_err = abs(rep_ratio / 14 - 1)
+let cas_err = abs(cas_ratio - 1)
+let buf_err = abs(buf_ratio / 2.75 - 1)
+let mirror_err_pct = 100 * rep_err
+if cas_err > rep_err
+  let mirror_err_pct = 100 * cas_err
+end
+if buf_err * 100 > mirror_err_pct
+  let mirror_err_pct = 100 * buf_err
+end
+print mirror_err_pct
 .endc
 .end

@@ -10,8 +10,8 @@ vmrep feed vrep dc 0
 * m1's gate from vrep through rb as in netlist/lna.spice (lg and rgate carry no dc)
 xrb vrep g 0 sky130_fd_pr__res_high_po w=0.35 l=10
 
-* m1's source to ground through the dc resistance of ls (1.53 ohm) and the drawn source metal
-rls s 0 1.86
+* m1's source to ground through the dc resistance of ls (1.53 ohm) and rsource (0.75 ohm) of netlist/lna.spice
+rls s 0 2.28
 
 * lm joins m1's drain to m2's source at dc; m2's drain to the supply through a meter
 vmout vdd out dc 0

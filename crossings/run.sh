@@ -2,8 +2,11 @@
 set -uo pipefail
 cd "$(dirname "$0")/.."
 
+# crossings/run.sh [--schematic]: the drawn blocks' extracted netlists, or their schematics
 config=crossings/lna.toml
-out=build/crossings
+view=extracted
+[ "${1:-}" = "--schematic" ] && view=schematic
+out=build/crossings/$view
 corners="ss_cold_low ff_hot_low ff_hot_high ss_hot_low ff_cold_high ff_hot_low_1v98"
 benches="gain noise sparam startup bias_points tran"
 ramp_corners="ss_cold_ramp_100n ss_cold_ramp_1m ff_cold_ramp_100n ff_cold_ramp_1m"
@@ -22,12 +25,14 @@ jobs() {
 
 one() {
     local corner=$1 bench=$2 run=$out/$1.$2 start=$SECONDS
-    signoff sim "$config" "$bench" --corner "$corner" --samples 0 --out "$run" > "$run.log" 2>&1
+    signoff sim "$config" "$bench" --corner "$corner" --samples 0 -j 1 --out "$run" $flag > "$run.log" 2>&1
     local code=$?
     echo "$code $((SECONDS - start))" > "$run.status"
 }
 export -f one
-export config out
+flag=""
+[ "$view" = schematic ] && flag=--schematic
+export config out flag
 
 jobs | xargs -P 2 -L 1 bash -c 'one "$0" "$1"'
 

@@ -2,10 +2,18 @@
 
 * input match
 xcin rfin gate sky130_fd_pr__cap_mim_m3_1 w=18.7 l=18.7 $ 0.70 pf series arm, match held a little off the noise optimum
-xlg gate vbg coil l=4.4n $ shunt arm, resonates the gate
-* gate and source metal are estimated by hand until the core is drawn
-rgate gate g 1.5 $ poly 0.16 + licon 0.3 + met1/met2 straps 0.17 + feed 0.1 = 0.73 ohm, doubled
-rsource s sdeg 0.3 $ source bus to the coil, met1/met2 over a 140 um row
+xlg gate vbg coil l=4.1n $ shunt arm, resonates the gate with the extracted core's gate capacitance
+* gate and source metal of the drawn core (layout/lna_core.py), which the extraction leaves out
+* (parasitics "c"), from the kit's magic sheet and contact resistances: poly 48.2 ohm/sq, li1 12.8,
+* met1 0.125, met3 0.047; licon on poly 152 ohm, on n+ diffusion 185 ohm; mcon 9.3, via 4.5 ohm.
+* gate: 128 fingers 3 um wide, contacted at both ends, 48.2*20/12/128 = 0.63; the 0.15 um of poly
+* from each diffusion edge to its bar, 48.2/2/128 = 0.19, and along the bar to a head 0.06;
+* 250 licon heads, 0.61; 250 mcon, 0.04; met1 1.63 um || met3 0.95 um over 70.6 um on both sides,
+* fed from one end, 2.12/2/3 = 0.35; the port link 0.04
+* source: 67 strips, each 8 licon (23.1) + 8 mcon (1.2) + met1 strip (0.43) + 2 via (2.25) +
+* met2 riser (1.24) = 28.2 ohm, 0.42 in parallel; met2 || met3 bus 3.5 um wide over 70.6 um, 0.23
+rgate gate g 2.0 $ 0.63 + 0.19 + 0.06 + 0.61 + 0.04 + 0.35 + 0.04 = 1.92 ohm, + 0.1 feed from the match
+rsource s sdeg 0.75 $ 0.42 + 0.23 = 0.65 ohm, + 0.1 feed to ls
 xcbg vbg vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 9.8 pf, 7 ohm at 2.44 ghz
 xrb vrep vbg vss sky130_fd_pr__res_high_po w=0.35 l=10 $ about 10 kohm, 0.1 us with cbg, keeps the replica off the gate
 

@@ -1,4 +1,5 @@
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -12,10 +13,10 @@ CASES = ROOT / "tests" / "cases"
 FIGURE = re.compile(r"^(\w+)\s+=\s+([-+0-9.eE]+)", re.M)
 
 
-def run_bench(tmp_path, bench, case, temp=27.0, vdd=1.8, params=None):
+def run_bench(tmp_path, bench, case, temp=27.0, vdd=1.8, params=None, netlist="lna.spice", kit=False):
     deck = (ROOT / "benches" / f"{bench}.sp").read_text()
     title, body = deck.split("\n", 1)
-    body = body.replace(".include ../netlist/lna.spice", f".include {CASES / case}")
+    body = body.replace(f".include ../netlist/{netlist}", f".include {CASES / case}")
     body = body.replace(".include ../netlist/coil.spice", f".include {ROOT / 'netlist' / 'coil.spice'}")
     assert str(CASES / case) in body
 
@@ -25,6 +26,11 @@ def run_bench(tmp_path, bench, case, temp=27.0, vdd=1.8, params=None):
         assert body.rstrip().endswith(".end")
         body = body.rstrip()[:-len(".end")] + lines + ".end\n"
     text = f"{title}\n.param vdd={vdd}\n.temp {temp}\n{body}"
+    # a deck with the kit's devices in the bench itself takes the kit's typical models
+    if kit:
+        models = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+        assert models.is_file(), models
+        text = f"{title}\n.lib {models} tt\n.param vdd={vdd}\n.temp {temp}\n{body}"
     path = tmp_path / f"{bench}.sp"
     path.write_text(text)
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path,
@@ -372,3 +378,47 @@ def test_interstage_garbled_netlist_fails(tmp_path):
     figures, failed = run_bench(tmp_path, "interstage", "amp_garbled.spice")
     assert failed
     assert "lm_m2_noise_db" not in figures
+
+
+# lna_core ratio bench: m1's current over 16 times the replica's
+
+@pytest.mark.parametrize("case, ratio", [("core_ratio_high.spice", 1.1), ("core_ratio_low.spice", 0.9)])
+def test_core_ratio_known(tmp_path, case, ratio):
+    figures, failed = run_bench(tmp_path, "core_ratio", case, netlist="lna_core.spice", kit=True)
+    assert not failed
+    assert figures["replica_ua"] == pytest.approx(281, rel=1e-3)
+    assert figures["m1_ma"] == pytest.approx(16 * 0.281 * ratio, rel=1e-3)
+    assert figures["m1_over_replica"] == pytest.approx(ratio, rel=1e-3)
+
+
+def test_core_ratio_garbled_netlist_fails(tmp_path):
+    figures, failed = run_bench(tmp_path, "core_ratio", "amp_garbled.spice", netlist="lna_core.spice", kit=True)
+    assert failed or "m1_over_replica" not in figures
+
+
+# lna_bias mirror bench: each output over iref, and the worst error against the finger ratios
+
+@pytest.mark.parametrize("case, ratios, worst", [
+    ("bias_mirror_known.spice", (12.5, 0.8, 3), 20.0),
+    ("bias_mirror_rep_worst.spice", (11, 0.95, 2.9), 100 * 3 / 14),
+    ("bias_mirror_buf_worst.spice", (14.7, 1.02, 2.2), 20.0),
+])
+def test_bias_mirror_known(tmp_path, case, ratios, worst):
+    figures, failed = run_bench(tmp_path, "bias_mirror", case, netlist="lna_bias.spice", kit=True)
+    assert not failed
+    assert figures["iref_ua"] == pytest.approx(20, rel=1e-3)
+    assert figures["rep_ratio"] == pytest.approx(ratios[0], rel=2e-3)
+    assert figures["cas_ratio"] == pytest.approx(ratios[1], rel=2e-3)
+    assert figures["buf_ratio"] == pytest.approx(ratios[2], rel=2e-3)
+    assert figures["mirror_err_pct"] == pytest.approx(worst, abs=0.1)
+
+
+def test_bias_mirror_open_reference_fails(tmp_path):
+    figures, failed = run_bench(tmp_path, "bias_mirror", "bias_mirror_iref_open.spice", netlist="lna_bias.spice", kit=True)
+    assert failed
+    assert "mirror_err_pct" not in figures
+
+
+def test_bias_mirror_garbled_netlist_fails(tmp_path):
+    figures, failed = run_bench(tmp_path, "bias_mirror", "bias_mirror_garbled.spice", netlist="lna_bias.spice", kit=True)
+    assert failed or "mirror_err_pct" not in figures
