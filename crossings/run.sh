@@ -15,12 +15,13 @@ signoff validate "$config" || exit 1
 rm -rf "$out"
 mkdir -p "$out"
 
-# one run folder a job, two jobs at a time
+# one run folder a job, JOBS jobs at a time (default 2); the long runs first
 jobs() {
-    for corner in $corners; do
-        for bench in $benches; do echo "$corner $bench"; done
-    done
     for corner in $ramp_corners; do echo "$corner startup"; done
+    for corner in $corners; do echo "$corner tran"; done
+    for corner in $corners; do
+        for bench in $benches; do [ "$bench" = tran ] || echo "$corner $bench"; done
+    done
 }
 
 one() {
@@ -34,7 +35,7 @@ flag=""
 [ "$view" = schematic ] && flag=--schematic
 export config out flag
 
-jobs | xargs -P 2 -L 1 bash -c 'one "$0" "$1"'
+jobs | xargs -P "${JOBS:-2}" -L 1 bash -c 'one "$0" "$1"'
 
 # summary in run order
 status=0

@@ -78,3 +78,40 @@ M1's drain voltage 0.28 V at ss_cold
    block bench, and after M2 was widened to 768 um a diode at M2's new current density gave
    0.28 V at ss_cold in the whole circuit. Fix: the diode stays at twice M2's density and the
    offset is l = 45 um (about 0.44 V at tt), which leaves M1 0.40 to 0.49 V.
+
+Drawing and extraction
+----------------------
+
+Transient bench far too long on the extracted core
+   Cause: Magic extracts one device per finger, and M1 and M2 as 256 fingers of 1.5 and 3 um
+   came to 512 devices; on a copy split that way the tran bench ran about 13 minutes a corner.
+   Fix: M1 as 128 fingers of 3 um and M2 as 128 of 6 um (296 extracted devices with the
+   replica, its cascode and the dummies), the replica ratio 16 in place of 32, and the tran
+   bench's time-out raised to 25 minutes. Its settling was not shortened, since the start-up
+   bench shows the current still moving 1 to 2 us after a fast ramp.
+
+Ls-drop resistor failed DRC after Magic read it back
+   Cause: a res_high_po body of l = 0.5 um came back from Magic as 0.34 um, under poly.1a.
+   Fix: l = 0.52 um on the schematic and in the drawing.
+
+Dummies did not match the schematic
+   Cause: the schematic tied the row-end dummies to vss, but drawn on the end strips of their
+   group they sit on that group's source. Fix: the schematic's dummies have gate, drain and
+   source on the group's source net (s, vrs, s2, repd), which LVS drops as shorted devices.
+
+Noise-part bench fails on the extracted core
+   Cause: it names devices (onoise.m.xdut.xcore.xm1...), and extraction renumbers them. Fix:
+   the per-part table stays a schematic run (``make noise-table``, ``--schematic``); no row
+   uses it, so ``signoff run`` leaves it out. The interstage rows take M2's noise from a test
+   current between out and s2 instead.
+
+S11 of -11.6 dB at tt after extraction
+   Cause: the extracted gate capacitance and the gate metal from the drawn core (2.0 ohm in
+   place of 1.5) moved the match: the real part at the port was 79 ohm with Lg = 4.4 nH.
+   Fix: Lg = 4.1 nH, which brings S11 to -12.8 dB or better at the four corners and costs
+   0.04 dB of noise figure at ss_hot (3.66 dB).
+
+Cascode current under its window at ss_cold after extraction
+   Cause: the reference trimmed down to 19 uA for the crossing at ss, 85 C, res low, and the
+   extracted core's 0.75 ohm of source metal, left 3.11 mA at ss_cold against 3.15. Fix:
+   cgm_ref's resistor at l = 32.8 um, which puts the crossings between 3.23 and 5.82 mA.

@@ -13,13 +13,16 @@ LAYER = dict(diff=(65, 20), tap=(65, 44), nsdm=(93, 44), psdm=(94, 20), poly=(66
 TEXT = dict(m1=(68, 5), m2=(69, 5), m3=(70, 5))
 CUT = dict(licon=(0.17, 0.17), mcon=(0.17, 0.19), via=(0.15, 0.17), via2=(0.2, 0.2))  # size, space
 
-L, SD = 0.15, 0.29      # gate length; a contacted strip, licon.11 both sides (tools.md)
+L, SD = 0.15, 0.29      # gate length; a contacted strip, licon.11 on both sides
 P = L + SD              # finger pitch 0.44 um, the ad/as of the schematic
 GAP = 3 * P - 2 * SD - L  # diffusion break that keeps fingers on the 0.44 um grid
 DG, DB, WB = 1.8, 2.2, 3.5  # gate band and bus, outward from the diffusion edge
-# source and drain buses: met2 + met3 3.5 um wide carry 3.5 x (0.65 + 1.5) = 7.5 mA at the
-# kit's estimated electromigration limits (open_pdks: met1/met2 0.65, met3/met4 1.5 mA/um),
-# shared by sheet conductance (met3 73 %): 6 mA puts met3 at 1.25 and met2 at 0.47 mA/um
+# source and drain buses: met2 + met3 3.5 um wide carry 3.5 x (2.8 + 6.8) = 33.6 mA at the
+# kit's average current limits at Tj = 90 C (sky130_fd_sc_hd__nom.tlef: met1 and met2 2.8,
+# met3 6.8 mA/um; via 0.29 and via2 0.48 mA a cut), against 5.8 mA settled at the worst
+# crossing and a power-up peak of 23.6 mA (ff, -40 C, 1.98 V, 100 ns ramp, make crossings);
+# each strip's riser (met2 0.29 um, 0.81 mA) and its two via1 (0.58 mA) carry 23.6 mA / 64
+# drain strips = 0.37 mA, so even the peak stays inside the average limits
 
 ly = db.Layout()
 ly.dbu = 0.001
