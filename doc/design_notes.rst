@@ -1,7 +1,8 @@
 Design notes
 ============
 
-Failures met while building the first circuit, each with its cause and fix.
+Failures met while building the first circuit and while drawing its core, each with its cause
+and fix.
 
 Core and benches
 ----------------
@@ -84,7 +85,8 @@ Drawing and extraction
 
 Transient bench far too long on the extracted core
    Cause: Magic extracts one device per finger, and M1 and M2 as 256 fingers of 1.5 and 3 um
-   came to 512 devices; on a copy split that way the tran bench ran about 13 minutes a corner.
+   came to 512 devices; on a copy split that way the first 0.2 us of the tran bench took 102 s,
+   about half an hour for its 3.4 us.
    Fix: M1 as 128 fingers of 3 um and M2 as 128 of 6 um (296 extracted devices with the
    replica, its cascode and the dummies), the replica ratio 16 in place of 32, and the tran
    bench's time-out raised to 25 minutes. Its settling was not shortened, since the start-up
@@ -108,10 +110,11 @@ Noise-part bench fails on the extracted core
 S11 of -11.6 dB at tt after extraction
    Cause: the extracted gate capacitance and the gate metal from the drawn core (2.0 ohm in
    place of 1.5) moved the match: the real part at the port was 79 ohm with Lg = 4.4 nH.
-   Fix: Lg = 4.1 nH, which brings S11 to -12.8 dB or better at the four corners and costs
-   0.04 dB of noise figure at ss_hot (3.66 dB).
+   Fix: Lg = 4.1 nH, which brings S11 to -12.9 dB or better at the four corners and costs
+   0.06 dB of noise figure at ss_hot (3.61 dB).
 
 Cascode current under its window at ss_cold after extraction
    Cause: the reference trimmed down to 19 uA for the crossing at ss, 85 C, res low, and the
    extracted core's 0.75 ohm of source metal, left 3.11 mA at ss_cold against 3.15. Fix:
-   cgm_ref's resistor at l = 32.8 um, which puts the crossings between 3.23 and 5.82 mA.
+   cgm_ref's resistor at l = 32.8 um, which puts the corners and crossings between 3.23 and
+   5.82 mA.

@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan was reviewed before design work by reading and hand calculation. DR1 to DR8 come
-from the first review, DR9 and DR10 from a second one. Each entry gives the failing case, its
-severity, the fix taken and the test or run that covers it. Figures are from the schematic in
-``signoff run signoff/lna.toml`` unless another run is named.
+from the first review, DR9 and DR10 from a second one, and DR11 to DR15 from the review of the
+first circuit. Each entry gives the failing case, its severity, the fix taken and the test or
+run that covers it. Figures are from the extracted lna_core and lna_bias in the run named in
+doc/design.rst (``signoff sim signoff/lna.toml ... --corner tt,ss_hot,ss_cold,ff_cold`` at
+commit a16072a) unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -22,8 +24,8 @@ severity, the fix taken and the test or run that covers it. Figures are from the
      - serious
      - Lm = 2 nH, sized for a drain gain of at most 2 in band with the d1 resonance above the
        band. The gate network was tuned with the Miller load in place.
-     - Row d1_gain (at most 2, every corner): 1.12 to 1.64. mu_min at every corner on a
-       5 MHz grid: at least 2.36. Comparison with Lm shorted in the interstage bench and
+     - Row d1_gain (at most 2, every corner): 1.10 to 1.86, and up to 1.95 at the crossings
+       (doc/crossings.rst). mu_min at every corner on a 5 MHz grid: at least 2.40. Comparison with Lm shorted in the interstage bench and
        in doc/design.rst.
    * - DR2
      - The shunt gate coil of Q = 10 cannot reach the planned efficiency, and its loss
@@ -31,15 +33,16 @@ severity, the fix taken and the test or run that covers it. Figures are from the
      - serious
      - NF at ss_hot is the binding row. M1 runs at 4.5 mA and the match is held slightly
        toward the noise optimum.
-     - nf_244 at all four corners: 3.27 dB at ss_hot. Noise contribution table at ss_hot in
-       doc/design.rst (``make noise-table``): Lg 0.40 of F - 1 = 1.12.
+     - nf_244 at all four corners: 3.61 dB at ss_hot, 3.72 dB at the worst crossing. Noise
+       contribution table at ss_hot in doc/design.rst (``make noise-table``, schematic): Lg
+       0.43 of F - 1 = 1.24.
    * - DR3
      - The load tank and buffer noise was undercounted, so at 14 to 18 dB of gain NF at
        ss_hot reached 3.9 to 4.3 dB.
      - serious
-     - Gain of 22.6 dB at tt and 18.6 dB at the worst band edge. The tank is de-Q'd by Rq
+     - Gain of 21.6 dB at tt and 17.4 dB at the worst band edge. The tank is de-Q'd by Rq
        only as far as the band edges need.
-     - nf_244 at ss_hot and the noise table: tank 0.06 and buffer 0.11 of F - 1.
+     - nf_244 at ss_hot and the noise table: tank 0.07 and buffer 0.12 of F - 1.
    * - DR4
      - A reference held in its zero-current state reads 0 % error, so bias_settle passes
        with a dead or stuck reference.
@@ -47,30 +50,35 @@ severity, the fix taken and the test or run that covers it. Figures are from the
      - The start-up bench takes the settled value as the mean of the last microsecond,
        prints its slope, and reports 100 % when the current is under half of 4.5 mA.
      - The planted start-up fault (tests/faults/startup_wrong_node.patch) fails bias_settle
-       in the faults check. Row ibias_window (3.15 to 5.85 mA, every corner): 3.44 to
-       4.61 mA. The dead-reference test case in tests/test_benches.py.
+       in the faults check. Row ibias_window (3.15 to 5.85 mA, every corner): 3.23 to
+       4.50 mA. The dead-reference test case in tests/test_benches.py.
    * - DR5
      - A one-finger replica in another cell moves M1's current 10 to 17 % per sigma, so a
        mismatch sample can take the power past 15 mW.
      - serious
-     - The replica is 8 of M1's fingers in M1's row. Power at tt is 12.8 mW.
-     - power_mm and gain_244_mm over 10 samples: power 11.9 to 13.4 mW, gain at least
-       22.4 dB. Spread of the settled current 4.17 to 4.78 mA (sigma 0.21 mA), from
-       ``signoff sim signoff/lna.toml startup``.
+     - The replica is 8 of M1's fingers, in two groups at mirrored places in M1's row
+       (layout/lna_core.py). Power at tt is 12.6 mW.
+     - power_mm and gain_244_mm over 10 samples at each corner: power at most 14.72 mW
+       (ff_cold), gain at least 18.03 dB (ss_cold). Spread of the settled current at tt 4.07
+       to 4.46 mA (sigma 0.12 mA).
    * - DR6
      - The DC resistance of Ls lifts M1's source 7 mV at 4.5 mA, and M1 runs 8 to 21 %
        below 32 times the replica.
      - minor
-     - The replica's source returns through about 50 ohm, 32 times Ls's 1.53 ohm.
-     - Row ibias_window: 4.55 mA at tt against 32 x 140.6 uA = 4.50 mA.
+     - The replica's source returns through four res_high_po of about 25 ohm in parallel, 16
+       times Ls's 1.53 ohm (ratio 16 since the core was re-fingered).
+     - Row m1_replica_ratio of lna_core alone, with Ls and the drawn source metal (2.28 ohm):
+       0.99 to 1.01 at the four corners.
    * - DR7
      - A -40 dBm tone needs a 10 ps step from time zero, so a transient behind a 10 us ramp
        takes minutes on the schematic and far longer extracted.
      - serious
      - The tran bench ramps the supply in 1 us and starts the tone at 3 us. The start-up
        bench carries no tone.
-     - Run times in doc/design.rst: tran 35 s at one corner, the whole spec check 45 s on
-       8 cores. The extracted run time is not measured yet.
+     - Run times in doc/design.rst: tran 686 s at tt on the extracted core (36 to 42 s on
+       the schematic), under its 25-minute time-out; the seven benches at four corners with
+       mismatch took 742 s with four cores. From a 1 us ramp the current settles within 1 %
+       in at most 1.86 us after the ramp, so the tone at 3 us was kept.
    * - DR8
      - The buffer's sink slews into 250 fF below the level that the plan claimed.
      - minor
@@ -80,15 +88,74 @@ severity, the fix taken and the test or run that covers it. Figures are from the
      - The gate resistance estimate omitted gate straps, contacts and source metal, which
        can add about 0.17 to F at 85 C and take NF past 4.0 dB once drawn.
      - serious
-     - lna carries 1.5 ohm at M1's gate (poly, contacts, straps and feed, 0.73 ohm doubled)
-       and 0.3 ohm of source metal. Both are to be recomputed from the drawn geometry.
-     - nf_244 includes both (0.04 of F - 1 at ss_hot). The values from the drawn core are
-       on the pending list (gate_metal_from_layout).
+     - lna carries M1's gate and source metal computed from the drawn core with the kit's
+       sheet and contact resistances: rgate 2.0 ohm and rsource 0.75 ohm, with the sum
+       beside them in netlist/lna.spice (the estimate before drawing was 1.5 and 0.3 ohm).
+     - nf_244 includes both (0.08 of F - 1 at ss_hot, schematic noise table): 3.61 dB at
+       ss_hot.
    * - DR10
      - Every row and sizing rule could pass with Lm doing nothing, since the plan bounds Lm
        only from above.
      - serious
      - Two rows of the project's own compare Lm with a short at the same bias, both taken
        from M1's gate on so that the gate network does not enter them.
-     - Rows lm_core_gain and lm_m2_noise (at least 0.1 dB, every corner): 0.19 to 0.61 dB
-       and 0.20 to 0.54 dB. A retuned whole-amplifier comparison in doc/design.rst.
+     - Rows lm_core_gain and lm_m2_noise (at least 0.1 dB, every corner): 0.49 to 0.90 dB
+       and 1.02 to 1.06 dB. A retuned whole-amplifier comparison in doc/design.rst.
+   * - DR11
+     - At ss, 85 C, 1.62 V with res and cap low, a crossing that CI does not run, the
+       settled cascode current was 5.88 mA, outside the 3.15 to 5.85 mA window.
+     - serious
+     - cgm_ref's resistor set again, first for the schematic (l = 34 um) and then for the
+       extracted core (l = 32.8 um), so that the window holds at every corner and crossing.
+       The constant-gm reference's current follows 1/R^2, so the corners and crossings span
+       a ratio of 1.80 against the window's 1.86; the setting balances the two ends.
+     - ``make crossings`` (doc/crossings.rst): 5.52 mA at that crossing, 3.23 to 5.82 mA
+       over all corners and crossings. Row ibias_window at the four corners. The power at
+       ff, 85 C, 1.98 V, res low, 18.47 mW, is over 15 mW; the specification sets power at
+       typical conditions, and that crossing is listed there, not mended.
+   * - DR12
+     - During power-up the cascode current peaks at 2.3 to 3.05 times its settled value,
+       nothing printed it, and the start-up comment said under 3 times.
+     - serious
+     - The start-up bench prints ibias_peak_ma. The strap widths of the drawn core are
+       weighed against the largest peak, and the comments give the measured range.
+     - ibias_peak_ma at every corner: 9.6 to 15.1 mA (2.3 to 3.8 times) on the 10 us ramp,
+       up to 23.6 mA (5.3 times) on a 100 ns ramp at ff_cold, which the met2 and met3 buses
+       (33.6 mA at the kit's average limits) and each strip's vias (0.58 mA against 0.37 mA)
+       carry. Known-answer tests for the peak in tests/test_benches.py.
+   * - DR13
+     - At ss_cold the reference started only when the ramp passed about 1.51 V, and no
+       figure showed the margin under 1.62 V.
+     - serious
+     - The start-up bench prints vdd_start_v, the supply at which the cascode current first
+       reaches half its settled value, and a row of the project's own holds it at 1.57 V or
+       less.
+     - Row vdd_start at every corner: 1.29 to 1.49 V; at most 1.48 V at the crossings.
+       Known-answer tests for a glitch, a bump and a current present from time zero.
+   * - DR14
+     - After a 1 us ramp the gain at the slow corners was still 0.5 to 0.6 dB high 1.1 to
+       1.2 us after the ramp, and the quoted time constant came from a deck that was not kept.
+     - serious
+     - The start-up bench prints settle_us, the time after the ramp's end from which the
+       cascode current stays within 1 % of its settled value.
+     - settle_us at every corner (0 to 0.27 us on the 10 us ramp), on the 100 ns ramps in
+       the crossings (1.94 us at ss_cold, 1.20 us at ff_cold) and from a 1 us ramp (1.10 to
+       1.86 us, ``--at ramp=1e-6``). Known-answer tests with the last excursion above and
+       below the band.
+   * - DR15
+     - The interstage and per-part noise benches named schematic devices, which extraction
+       renumbers, so lm_m2_noise could not be measured on the extracted core.
+     - serious
+     - M2's noise transfer comes from an .ac test current between out and s2, with Lm and
+       with it shorted, at the same bias; the per-part table stays a schematic run that says
+       so (``make noise-table``).
+     - Both Lm rows met on the extracted core at every corner (0.49 to 0.90 dB and 1.02 to
+       1.06 dB). Known-answer test on a tee of known transfers (tests/cases/interstage_tee.spice).
+   * - layout fault
+     - A replica finger group drawn with M1's gate: its gate strap joins M1's gate bus and
+       not the replica's vrep line, a slip a designer could make in the script's group list.
+     - serious
+     - LVS compares the drawn core with its schematic in ``signoff run
+       signoff/lna_core.toml``.
+     - The planted patch tests/faults/replica_gate_on_m1.patch (a [[fault]] of
+       signoff/lna_core.toml, built with ``python3 layout/lna_core.py``) fails lvs.

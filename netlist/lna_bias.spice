@@ -13,7 +13,7 @@ xbuffersource vbuf pmos_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=44 nf=11 
 
 * cascode gate
 xcascodediode vcas vcas cascode_tail vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.71 nf=1 ad=0.4959 as=0.4959 pd=4 ps=4 $ 20 ua at twice the cascode current density
-xcascodeoffset cascode_tail vss vss sky130_fd_pr__res_high_po w=0.69 l=45 $ about 0.44 v at tt by hand, leaves m1 0.40 to 0.49 v of drain voltage over corners
+xcascodeoffset cascode_tail vss vss sky130_fd_pr__res_high_po w=0.69 l=45 $ about 0.44 v at tt by hand, leaves m1 0.40 to 0.50 v of drain voltage over corners
 
 * sink gate
 xbufferdiode vbuf vbuf vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one finger of the follower sink, 1/40 of its current

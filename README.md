@@ -42,30 +42,77 @@ doc/lna_bias.png with doc/plot_layout.py.
 The design is described in doc/design.rst, the review of the plan and of the first circuit in
 doc/design_review.rst and the failures met on the way in doc/design_notes.rst.
 
-RESULTS_PLACEHOLDER
+## Results
+
+Every figure below comes from the extracted lna_core and lna_bias (Magic, capacitance only,
+with M1's gate and source metal in `lna` from the drawn geometry), the schematics of cgm_ref and
+sf_buffer, and the lumped coils, in `signoff sim signoff/lna.toml gain noise sparam startup tran
+interstage bias_points --corner tt,ss_hot,ss_cold,ff_cold` (signoff 1.6c) at commit a16072a,
+the netlists and layout that `signoff run` signs off. Mismatch rows use 10 fixed-seed samples
+at each corner. The schematic figures and the change that extraction made are in
+doc/design.rst; the crossings of the ranges are in doc/crossings.rst.
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| gain at 2.44 GHz (dB) | at least 12 | 21.56 | 18.34 | 18.35 | 22.68 |
+| gain, 2.40 to 2.48 GHz, least (dB) | at least 10 | 20.83 | 17.36 | 17.38 | 22.41 |
+| gain at 2.44 GHz, mismatch, least sample (dB) | at least 12 | 21.39 | 18.11 | 18.03 | 22.54 |
+| noise figure at 2.44 GHz (dB) | at most 4.0 | 2.94 | 3.61 | 2.52 | 2.46 |
+| S11, 2.40 to 2.48 GHz, worst (dB) | at most -8 (stretch -10) | -17.9 | -13.4 | -13.2 | -12.9 |
+| Rollett mu, 0.1 to 10 GHz, least | above 1 | 2.85 | 2.99 | 2.88 | 2.40 |
+| bias error 5 us after a 10 us ramp (%) | at most 5 | 0.00 | 0.00 | 0.01 | 0.00 |
+| supply power (mW) | at most 15 | 12.55 | 10.92 | 8.36 | 14.31 |
+| supply power, mismatch, largest sample (mW) | at most 15 | 12.86 | 11.16 | 8.62 | 14.72 |
+| transient gain of a -40 dBm tone (dB) | at least 12 at tt, 10 at every corner | 21.48 | 18.23 | 18.24 | 22.69 |
+| M1 drain voltage (V) | at least 0.35 (own row) | 0.50 | 0.49 | 0.40 | 0.47 |
+| M1 drain gain in band, largest | at most 2 (own row) | 1.50 | 1.10 | 1.10 | 1.86 |
+| settled cascode current (mA) | 3.15 to 5.85 (own row) | 4.35 | 4.22 | 3.23 | 4.50 |
+| supply at half the cascode current, 10 us ramp (V) | at most 1.57 (own row) | 1.36 | 1.29 | 1.49 | 1.46 |
+| gain from M1's gate, Lm against a short (dB) | at least 0.1 (own row) | 0.71 | 0.90 | 0.86 | 0.49 |
+| M2 noise at M1's gate, Lm against a short (dB) | at least 0.1 (own row) | 1.06 | 1.02 | 1.04 | 1.04 |
+
+The start-up figures of every corner (peak current, start voltage, settling time) are in
+doc/design.rst.
+
+The drawn blocks alone, extracted, in `signoff sim signoff/lna_core.toml ratio` and
+`signoff sim signoff/lna_bias.toml mirror` at each corner, at commit a16072a:
+
+| block | row | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|---|
+| lna_core | M1's current over 16 times the replica's | 0.95 to 1.05 (own row) | 0.99 | 0.99 | 0.99 | 1.01 |
+| lna_bias | worst mirror output error against its finger ratio (%) | at most 15 (own row) | 1.4 | 11.6 | 9.5 | 1.2 |
+
+The model rows (gain agreement and the input IP3 stretch row) are not built yet. Everything
+that is not yet built or met is listed in `signoff/pending`.
 
 ## Tools
 
-The project needs ngspice (45), the SKY130 kit under `$PDK_ROOT`, Python 3 with pytest and
-numpy, GNU make, and `signoff`, the project's sign-off command. Only the last line of a
-`signoff run`, SIGNOFF PASS, is signed off. SIGNOFF OPEN means that everything that failed is
-on the pending list.
+The project needs ngspice (45), the SKY130 kit under `$PDK_ROOT`, Python 3 with pytest, numpy
+and klayout (the klayout.db module draws the blocks), GNU make, and `signoff`, the project's
+sign-off command, which also runs Magic and Netgen for DRC, LVS and extraction. Only the last
+line of a `signoff run`, SIGNOFF PASS, is signed off. SIGNOFF OPEN means that everything that
+failed is on the pending list.
 
 On a fresh machine these two commands set up and run everything:
 
 ```
-make sim     # every bench at tt, then the results table
-make test    # installs pytest and numpy, then the tests of the benches' measurements
+make sim     # draws both blocks, runs every bench at tt on them, then the results table
+make test    # installs pytest, numpy and klayout, then the tests of the benches' measurements
 ```
 
 `make gain` (and noise, sparam, startup, tran, interstage, bias_points) runs one bench, at
-another corner with `CORNER=ss_hot`. `make noise-table` prints each part's share of the noise factor at
-ss_hot. `make signoff` runs every configuration in `signoff/`, as CI does in `.ci/run`.
+another corner with `CORNER=ss_hot`. `make noise-table` prints each part's share of the noise
+factor at ss_hot, on the schematic, since it names devices. `make crossings` runs the whole
+circuit at the crossings of the specification's ranges (crossings/lna.toml, outside CI; about
+22 minutes with `JOBS=4`; results in doc/crossings.rst). `make signoff` runs every configuration in `signoff/`, as CI does in
+`.ci/run`.
 
 ## Tests
 
 `tests/test_benches.py` runs each bench deck in plain ngspice on small circuits with known
 answers from `tests/cases/` (a flat and a sloped gain, a matched noisy resistor, a 6 dB pad and
-two tees, start-up currents that settle, undershoot, overshoot or never start, and resistor
-dividers for the operating point), and on broken netlists that must fail. `tests/faults/`
-holds the planted faults that `signoff run` applies to a copy of the project.
+two tees, start-up currents that settle, undershoot, overshoot, ring or never start, resistor
+dividers for the operating point, controlled-source stand-ins for the core's ratio and the
+bias mirrors), and on broken netlists that must fail. `tests/faults/` holds the planted faults
+that `signoff run` applies to a copy of the project: a start-up device on the wrong node
+(signoff/lna.toml) and a replica gate drawn onto M1's gate bus (signoff/lna_core.toml).
