@@ -80,8 +80,11 @@ The hand estimate before drawing was 1.5 and 0.3 ohm.
 lna_bias (2773 um2) has the PMOS mirrors in one array of four rows of finger pairs in an
 n-well ringed by an n+ tap on vdd. The rows read, from the bottom, BRRRRRRRB, bRRRCPRRRR,
 RRRRBCRRR and BRRRRRRRB (R replica, C cascode branch, B buffer sink, P the diode, b the
-buffer's odd finger), which puts the diode and the cascode branch at the centre and spreads
-the replica and the sink about it; every row ends in a dummy finger. The NMOS
+buffer's odd finger). The replica (28 pairs) and the cascode branch (2 pairs) share the
+array's centroid exactly. The diode is one pair on the centre column, half a row (2.45 um)
+below the centroid, and the sink's eleventh finger, which has no partner, moves the sink's
+centroid 0.86 finger pitches (3.7 um) to the left of it; these two offsets were counted from
+the script's row codes, not simulated. Every row ends in a dummy finger. The NMOS
 fold below has its two diode units mirrored about the fold unit, with dummies at the ends,
 and the cascode-gate diode sits beside its 45 um res_high_po offset. A p+ tap ring on vss
 surrounds the block. On the block alone (``signoff sim signoff/lna_bias.toml mirror``) the
@@ -295,10 +298,11 @@ corner, which is the planted fault.
 
 The peak comes 2.3 to 3.8 times the settled current at the four corners (1.6 to 4.3 times at
 the crossings), because vrep comes up before vcas and
-Rb with Cbg then holds M1's gate above vrep for a few tenths of a microsecond (at ff_cold on
-the schematic, at the peak: vrep 0.81 V, M1's gate 1.00 V, vcas 0.96 V against 1.19 V
-settled). The reference's own output overshoots 2.6 times on a 100 ns ramp at ff_cold
-(schematic, the output device's drain current). The start voltage stays at least 130 mV under
+Rb with Cbg then holds M1's gate above vrep for a few tenths of a microsecond. In
+exploratory runs of the start-up deck on the schematic at ff_cold, with more nets saved and
+not kept, the peak came with vrep at 0.81 V, M1's gate at 1.00 V and vcas at 0.96 V against
+1.19 V settled, and the reference's own output device overshot 2.6 times its settled current
+on a 100 ns ramp. The start voltage stays at least 130 mV under
 1.62 V at every corner and crossing (row vdd_start, at most 1.57 V).
 
 The tran bench ramps the supply in 1 us and starts its tone at 3 us. From a 1 us ramp
@@ -310,9 +314,10 @@ earlier and the bench's settling was kept.
 Run times
 ---------
 
-Measured with ``signoff sim`` at commit a16072a on 8 cores with other runs beside them,
-extracted core: gain 14 s with its 10 mismatch samples, noise 4 s, sparam 6 s, startup 62 s
-with 10 samples, interstage 4 s, bias_points 4 s and tran 686 s at tt (655 to 694 s at the
-crossings), whose 10 ps step over 3.4 us across 385 extracted devices is the longest run; its time-out
-is 25 minutes. The whole seven-bench run at the four corners with mismatch took 742 s with
-``-j 4``. On the schematic the tran bench took 36 to 42 s a corner.
+From the clean-clone ``.ci/run`` on 8 cores at commit 0bacf73 (the same netlists and layout as
+a16072a), each run's deck against its log, extracted core: gain, noise and bias_points 1 s a
+run, sparam and interstage 1 to 2 s, startup 5 to 6 s, and tran 626 to 640 s a corner, whose
+10 ps step over 3.4 us across 385 extracted devices is the longest run; its time-out is 25
+minutes. The spec check of signoff/lna.toml, with its mismatch samples, took 653 s and the
+whole ``.ci/run`` 11 min 48 s. On the schematic the tran bench took 36 to 42 s a corner
+(``crossings/run.sh --schematic``).

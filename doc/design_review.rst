@@ -75,10 +75,10 @@ commit a16072a) unless another run is named.
      - serious
      - The tran bench ramps the supply in 1 us and starts the tone at 3 us. The start-up
        bench carries no tone.
-     - Run times in doc/design.rst: tran 686 s at tt on the extracted core (36 to 42 s on
-       the schematic), under its 25-minute time-out; the seven benches at four corners with
-       mismatch took 742 s with four cores. From a 1 us ramp the current settles within 1 %
-       in at most 1.86 us after the ramp, so the tone at 3 us was kept.
+     - Run times in doc/design.rst: tran 626 to 640 s a corner on the extracted core in
+       the clean-clone CI run (36 to 42 s on the schematic), under its 25-minute time-out;
+       the whole CI run took 11 min 48 s on 8 cores. From a 1 us ramp the current settles
+       within 1 % in at most 1.86 us after the ramp, so the tone at 3 us was kept.
    * - DR8
      - The buffer's sink slews into 250 fF below the level that the plan claimed.
      - minor

@@ -1,3 +1,7 @@
+"""lna_bias (netlist/lna_bias.spice) drawn with klayout.db into build/gds/lna_bias.gds.
+
+Run from anywhere: python3 layout/lna_bias.py (make layout). Sizes in nm.
+"""
 import os
 
 import klayout.db as db

@@ -3,7 +3,7 @@
 * beta multiplier core
 xunit nbias nbias vss vss sky130_fd_pr__nfet_01v8 l=1 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ moderate inversion at 10 uA keeps the corner spread small
 xwide wide_drain nbias wide_source vss sky130_fd_pr__nfet_01v8 l=1 w=160 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86 $ k=8, eight xunit copies with the same finger
-xres wide_source vss vss sky130_fd_pr__res_high_po w=1.41 l=32.8 $ centres the extracted core's cascode current in its window over the crossings, about 19.5 ua out at tt
+xres wide_source vss vss sky130_fd_pr__res_high_po w=1.41 l=32.8 $ centres the extracted core's cascode current in its window over the crossings, about 19.5 ua out at tt (4.35 ma of cascode current / 16 / 14)
 xunit_cascode ncascode ncascode nbias vss sky130_fd_pr__nfet_01v8_lvt l=1 w=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ low vt and wide so xpmirror keeps headroom at 1.62 v
 xwide_cascode pbias ncascode wide_drain vss sky130_fd_pr__nfet_01v8_lvt l=1 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ shields xwide vds from the supply
 xpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt l=8 w=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ long l for output resistance, low vt for headroom

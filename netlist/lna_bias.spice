@@ -5,7 +5,7 @@ xrefdiode1 iref iref vss vss sky130_fd_pr__nfet_01v8 l=4 w=4 nf=1 ad=1.16 as=1.1
 xrefdiode2 iref iref vss vss sky130_fd_pr__nfet_01v8 l=4 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ second unit, 10 ua each
 xfold pmos_gate iref vss vss sky130_fd_pr__nfet_01v8 l=4 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, halves iref to save supply current
 
-* pmos mirror, 5 ua per finger
+* pmos mirror, 5 ua per finger at 20 ua of iref (about 19.5 ua at tt from cgm_ref)
 xpmosdiode pmos_gate pmos_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ lvt keeps vsg low so the fold stays saturated at 1.62 v
 xreplicasource vrep pmos_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=224 nf=56 ad=32.48 as=33.64 pd=240.24 ps=248.82 $ 56 fingers for 281 ua, l=4 holds the ratio within 3 % over supply
 xcascodesource vcas pmos_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 4 fingers for 20 ua

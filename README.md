@@ -29,7 +29,7 @@ with a Q of 10 at 2.44 GHz, and its loss resistor is noisy.
 |---|---|---|---|---|
 | lna | netlist/lna.spice | rfin rfout vdd vss | match, coils, tank, decoupling, M1's gate and source metal from the drawn core, the blocks below | no: MIM capacitors, res_high_po and lumped coils |
 | lna_core | netlist/lna_core.spice | g s d1 s2 out vcas vrep vss | M1 (128 x 3 um), its cascoded replica (8 of M1's fingers, ratio 16), M2 (128 x 6 um), the Ls-drop copy, dummies | layout/lna_core.py, 3199 um2 |
-| lna_bias | netlist/lna_bias.spice | iref vrep vcas vbuf vdd vss | mirrors for the replica (281 uA), the cascode gate and the buffer sink | layout/lna_bias.py, 2773 um2 |
+| lna_bias | netlist/lna_bias.spice | iref vrep vcas vbuf vdd vss | mirrors for the replica (14 times iref, 281 uA at 20 uA), the cascode gate and the buffer sink | layout/lna_bias.py, 2773 um2 |
 | cgm_ref | netlist/cgm_ref.spice | iref vdd vss | constant-gm reference, about 19.5 uA out at tt, with its start-up circuit | no |
 | sf_buffer | netlist/sf_buffer.spice | in out vbuf vdd vss | lvt source follower and its 2.4 mA sink | no |
 | coil | netlist/coil.spice | a b | lumped coil, R = 2 pi 2.44 GHz l / 10 | no: lumped model |
@@ -48,8 +48,10 @@ Every figure below comes from the extracted lna_core and lna_bias (Magic, capaci
 with M1's gate and source metal in `lna` from the drawn geometry), the schematics of cgm_ref and
 sf_buffer, and the lumped coils, in `signoff sim signoff/lna.toml gain noise sparam startup tran
 interstage bias_points --corner tt,ss_hot,ss_cold,ff_cold` (signoff 1.6c) at commit a16072a,
-the netlists and layout that `signoff run` signs off. Mismatch rows use 10 fixed-seed samples
-at each corner. The schematic figures and the change that extraction made are in
+the netlists and layout that `signoff run` signs off; the clean-clone CI run at commit
+0bacf73 gave the same values. Mismatch rows use 10 fixed-seed samples at each corner.
+signoff's own table says "met on the schematic" for these rows, since cgm_ref and sf_buffer
+have no layout; the decks it runs hold the extracted lna_core and lna_bias. The schematic figures and the change that extraction made are in
 doc/design.rst; the crossings of the ranges are in doc/crossings.rst.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
