@@ -1,11 +1,15 @@
 CONFIG := signoff/lna.toml
-BENCHES := gain noise sparam startup tran interstage bias_points
+BENCHES := gain noise sparam startup tran interstage bias_points model
 CORNER ?= tt
 PYTHON ?= python3
 
 LAYOUTS := lna_core lna_bias
 
-.PHONY: sim test tools deps signoff noise-table crossings layout layout-png clean $(BENCHES)
+WAVE_BENCHES := gain_curve sparam_curve startup_wave
+WAVE_CORNERS := tt ss_hot ss_cold ff_cold
+SIGNOFF_RUN ?= build/signoff
+
+.PHONY: sim test tools deps signoff noise-table crossings layout layout-png datasheet-waves datasheet model-long clean $(BENCHES)
 
 # the drawn blocks, from their klayout.db scripts; GDS stays in build/
 layout: $(LAYOUTS:%=build/gds/%.gds)
@@ -32,6 +36,12 @@ $(BENCHES): tools layout
 noise-table: tools
 	signoff sim $(CONFIG) noise_parts --corner ss_hot --schematic
 
+# the model's long records, outside ci: a two-tone sweep over levels and 2^24 noise samples
+# at each corner, from parameter files that the model bench writes at the four corners
+model-long: tools layout
+	signoff sim $(CONFIG) model
+	$(PYTHON) -m model.long build/signoff/lna.sim.model/spec/model
+
 crossings: tools layout
 	crossings/run.sh
 
@@ -44,11 +54,31 @@ signoff: tools layout
 		signoff run $$config || exit 1; \
 	done
 
+# curves for the datasheet, one corner at a time, since each sim run empties its own folder
+datasheet-waves: tools layout
+	rm -rf build/datasheet
+	@for corner in $(WAVE_CORNERS); do \
+		mkdir -p build/datasheet/$$corner || exit 1; \
+		for bench in $(WAVE_BENCHES); do \
+			signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
+			cp build/signoff/lna.sim.$$bench/spec/$$bench/$$corner/$$bench.txt build/datasheet/$$corner/ || exit 1; \
+		done; \
+	done
+	signoff sim $(CONFIG) noise_parts --corner ss_hot --schematic
+	cp build/signoff/lna.sim.noise_parts/spec/noise_parts/ss_hot/run.log build/datasheet/ss_hot/noise_parts.log
+
+# from an earlier sign-off run (make signoff), which this target never starts
+datasheet: $(SIGNOFF_RUN)/lna/report.json $(SIGNOFF_RUN)/lna_core/report.json $(SIGNOFF_RUN)/lna_bias/report.json datasheet-waves
+	$(PYTHON) doc/datasheet.py --signoff $(SIGNOFF_RUN) --waves build/datasheet
+
+$(SIGNOFF_RUN)/%/report.json:
+	@echo "datasheet: no sign-off run, $@ is missing (make signoff)"; exit 1
+
 deps:
 	$(PYTHON) -m pip install -q --root-user-action=ignore -r requirements.txt
 
 tools:
-	@for tool in ngspice signoff $(PYTHON); do \
+	@for tool in ngspice signoff iverilog vvp $(PYTHON); do \
 		command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
 	done
 

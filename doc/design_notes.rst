@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Failures met while building the first circuit and while drawing its core, each with its cause
+Failures met while building the first circuit, drawing its core and fitting its model, each with its cause
 and fix.
 
 Core and benches
@@ -118,3 +118,33 @@ Cascode current under its window at ss_cold after extraction
    extracted core's 0.75 ohm of source metal, left 3.11 mA at ss_cold against 3.15. Fix:
    cgm_ref's resistor at l = 32.8 um, which puts the corners and crossings between 3.23 and
    5.82 mA.
+
+Model
+-----
+
+Model bench read the gain 0.23 dB low at ff_cold
+   Cause: the command bench ran ngspice without the kit's init, so ``ngbehavior=hsa`` was
+   off and the devices with ``nf`` (the buffer, the reference) were read otherwise than in the
+   sign-off decks, 22.45 dB against 22.68 dB at ff_cold. Fix: model/transistors.py writes the
+   kit's ngspice init (``libs.tech/ngspice/spinit``) as ``.spiceinit`` in its run folder, and
+   fails when the kit has none. The model bench's .ac gain now equals gain_244_db at every
+   corner.
+
+Model noise figure scattered by 0.08 dB
+   Cause: the fitted band-pass has a Q of 5 to 7, so a record of 2^18 samples holds few
+   independent samples. Over eight seeds at ff_cold the model's noise figure spread 0.08 dB
+   against the 0.3 dB of the nf_model_agree row. Fix: 2^20 samples, which spread 0.034 dB
+   and add about 20 s a corner.
+
+Model did not compile in Icarus 12
+   Cause: Debian's Icarus 12, which .ci/run installs where none is on the path, has no
+   ``continue``, no whole-array assignment and crashes on a byte written into a string.
+   Fix: the parameter reader in model/lna.sv avoids the three; the model's tests pass in
+   Icarus 12 and 13.
+
+Transient gain 0.1 dB under the .ac gain
+   Cause: the trapezoidal rule at a 10 ps step pulls the tank's resonance down by about
+   (w h)^2 / 12, 0.2 %, which lowers the gain where 2.44 GHz lies above the tank's centre
+   (tt, ss_hot, ss_cold) and raises it a little at ff_cold. At 5 ps the tt offset fell from
+   0.080 to 0.021 dB at twice the run time. Not changed: the model is fitted to .ac, and the
+   offset is 0.12 dB at most against the 1 dB of model_gain_agree.

@@ -1,0 +1,25 @@
+lna gain curve from the 50 ohm port's incident wave to the mixer load, 1 to 4 ghz
+.include ../netlist/coil.spice
+.include ../netlist/lna.spice
+
+vsupply supply 0 {vdd}
+rsupply supply vdd 0.2
+
+* port, 2 v emf so that the incident wave is 1 v
+vport src 0 dc 0 ac 2
+rport src rfin 50
+
+xdut rfin rfout vdd 0 lna
+cmixer rfout 0 250f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac lin 301 1g 4g
+
+let gain_db = db(v(rfout))
+wrdata gain_curve.txt gain_db
+meas ac gain_peak_db max gain_db
+.endc
+.end

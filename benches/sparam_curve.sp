@@ -1,0 +1,24 @@
+lna s11 curve referred to 50 ohm, 1 to 4 ghz
+.include ../netlist/coil.spice
+.include ../netlist/lna.spice
+
+vsupply supply 0 {vdd}
+rsupply supply vdd 0.2
+
+vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+vport2 p2 0 dc 0 ac 1 portnum 2 z0 50
+cblock rfout p2 1n
+
+xdut rfin rfout vdd 0 lna
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+sp lin 301 1g 4g
+
+let s11_db = db(s_1_1)
+wrdata sparam_curve.txt s11_db
+meas sp s11_min_db min s11_db
+.endc
+.end

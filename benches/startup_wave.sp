@@ -1,0 +1,32 @@
+lna bias start-up waveform from a supply ramp of 10 us, no tone
+.include ../netlist/coil.spice
+.include ../netlist/lna.spice
+
+.param ramp=10u
+.csparam ramp={ramp}
+
+vsupply supply 0 pwl(0 0 {ramp} {vdd})
+rsupply supply vdd 0.2
+
+vport src 0 dc 0
+rport src rfin 50
+
+xdut rfin rfout vdd 0 lna
+cmixer rfout 0 250f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save l.xdut.xld.lcoil#branch vsupply#branch vdd
+let stop_time = ramp + 15u
+tran 10n $&stop_time
+
+* cascode current is the dc current of the load coil
+let ibias_ma = -l.xdut.xld.lcoil#branch * 1e3
+let isupply_ma = -vsupply#branch * 1e3
+let supply_v = v(vdd)
+wrdata startup_wave.txt ibias_ma isupply_ma supply_v
+meas tran ibias_peak_ma max ibias_ma
+.endc
+.end

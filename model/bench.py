@@ -1,0 +1,85 @@
+import contextlib
+import math
+import os
+import sys
+import traceback
+from pathlib import Path
+
+ROOT = Path.cwd()
+sys.path.insert(0, str(ROOT))
+
+from model import fit, icarus, params, transistors  # noqa: E402
+
+TIME_STEP_S = 1 / (32 * 2.44e9)
+SEED = 1
+
+
+def environment(name):
+    value = os.environ.get(name, "")
+    if not value:
+        raise RuntimeError(f"{name} is not set; the model bench runs under signoff")
+    return value
+
+
+def characterise_corner():
+    folder = Path(environment("SIGNOFF_DIR"))
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    corner = environment("SIGNOFF_CORNER")
+
+    # transistors at this corner
+    figures = transistors.run_transistors(folder / "transistors", header, netlist, ROOT)
+
+    # fit and parameter file
+    values = fit.model_parameters(figures, TIME_STEP_S, SEED)
+    parameter_file = folder / "lna_model.par"
+    params.write_params(parameter_file, values, corner)
+    centre_hz, q, misfit_db = fit.fit_band_pass(figures["sweep_hz"], figures["sweep_gain_db"],
+                                                anchor_hz=2.44e9, band=(2.40e9, 2.48e9))
+
+    # the model in icarus
+    model = icarus.characterise(parameter_file, folder / "icarus")
+
+    return {
+        "ibias_ma": figures["ibias_ma"],
+        "gain_ac_db": figures["gain_ac_db"],
+        "gain_tran_low_db": figures["gain_tran_low_db"],
+        "gain_model_db": model["gain_model_db"],
+        "gain_error_db": abs(model["gain_model_db"] - figures["gain_tran_low_db"]),
+        "centre_ghz": centre_hz / 1e9,
+        "band_q": q,
+        "band_misfit_db": misfit_db,
+        "nf_noise_db": figures["nf_db"],
+        "nf_model_db": model["nf_model_db"],
+        "nf_error_db": abs(model["nf_model_db"] - figures["nf_db"]),
+        "c3_per_v2": values["c3_per_v2"],
+        "iip3_fit_dbm": fit.iip3_from_c3(values["c3_per_v2"]),
+        "iip3_dbm": model["iip3_dbm"],
+        "top_level_dbm": figures["top_level_dbm"],
+        "follower_idle_ma": figures["follower_idle_ma"],
+        "follower_min_ma": figures["follower_min_ma"],
+        "follower_spare": figures["follower_min_ma"] / figures["follower_idle_ma"],
+    }
+
+
+def main():
+    # every line with an equals sign on stdout is read as a figure, so the work logs to stderr
+    try:
+        with contextlib.redirect_stdout(sys.stderr):
+            results = characterise_corner()
+    except Exception:
+        traceback.print_exc()
+        print("model bench failed", file=sys.stderr)
+        return 1
+
+    for name, value in results.items():
+        if not math.isfinite(value):
+            print(f"model bench: {name} is {value}", file=sys.stderr)
+            return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

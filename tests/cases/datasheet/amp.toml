@@ -1,0 +1,24 @@
+include = "amp.limits.toml"
+
+[library]
+cells = ["core", "bias", "reference", "buffer"]
+schematic = "{cell}.spice"
+
+[[cell]]
+name = "core"
+layout = "core.gds"
+
+[[cell]]
+name = "bias"
+layout = "bias.gds"
+
+[[bench]]
+name = "gain"
+deck = "gain.sp"
+
+[[spec]]
+name = "window"
+figure = "gain.current_ma"
+min = 3
+max = 6
+unit = "mA"

@@ -1,0 +1,4 @@
+* the lna's ports in another order
+.subckt lna rfout rfin vss vdd
+r1 rfin rfout 50
+.ends lna

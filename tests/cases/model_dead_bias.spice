@@ -1,0 +1,13 @@
+* as model_band_pass.spice, with a dead bias: 1 ua through the load coil
+.subckt lna rfin rfout vdd vss
+rin rfin vss 50
+bcubic x vss v = v(rfin) - 100 * v(rfin) * v(rfin) * v(rfin)
+gdrive vss tank x vss 10m
+rtank tank vss 1k noisy=0
+ltank tank vss 13.262912n
+ctank tank vss 0.33157279p
+eout rfout vss tank vss 1
+xbuf tank vdd vss nokit_buffer
+xld ld vdd coil l=2n
+iload ld vss dc 1u
+.ends lna
