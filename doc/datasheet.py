@@ -625,12 +625,14 @@ def render(data, signoff, waves, plots, root=ROOT):
             "The real-number model takes its gain and noise figure at each corner from the extracted "
             "small-signal benches and its third-order term from a single-tone power sweep at 2.44 GHz. "
             "The errors compare the model with the extracted transistors at the same corner, and IIP3 "
-            "is the model's alone (stretch row iip3_model).\n")
-        out.append(figure_table(
+            "is the model's alone (stretch row iip3_model). doc/model.rst describes the model, its "
+            "bench and its long runs outside CI.\n")
+        # a dozen figures read better down the page than across it
+        out.append(list_table(
             "Model figures, sign-off run",
-            [label for _, label in MODEL_FIGURES],
-            corners,
-            [{corner: figures["model"][corner][name] for corner in corners} for name in MODEL_NAMES]))
+            ["figure"] + corners,
+            [[label] + [number(figures["model"][corner][name]) for corner in corners]
+             for name, label in MODEL_FIGURES]))
     else:
         out.append(
             "The sign-off run holds no model bench, so the model's gain, noise figure, their errors and "

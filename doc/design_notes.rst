@@ -148,3 +148,8 @@ Transient gain 0.1 dB under the .ac gain
    (tt, ss_hot, ss_cold) and raises it a little at ff_cold. At 5 ps the tt offset fell from
    0.080 to 0.021 dB at twice the run time. Not changed: the model is fitted to .ac, and the
    offset is 0.12 dB at most against the 1 dB of model_gain_agree.
+
+Tone run refused with nine levels
+   Cause: the transient's stop time is written to nine digits, and the check that the run
+   reached it allowed a relative 1e-9, so a longer exploratory sweep ended a hair short and
+   was refused. Fix: the check allows a thousandth of a period.

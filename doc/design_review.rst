@@ -74,16 +74,25 @@ commit a16072a) unless another run is named.
        takes minutes on the schematic and far longer extracted.
      - serious
      - The tran bench ramps the supply in 1 us and starts the tone at 3 us. The start-up
-       bench carries no tone.
+       bench carries no tone. The model's power sweep is one transient of 73.8 ns from the
+       operating point, with five tone levels.
      - Run times in doc/design.rst: tran 626 to 640 s a corner on the extracted core in
        the clean-clone CI run (36 to 42 s on the schematic), under its 25-minute time-out;
        the whole CI run took 11 min 48 s on 8 cores. From a 1 us ramp the current settles
-       within 1 % in at most 1.86 us after the ramp, so the tone at 3 us was kept.
+       within 1 % in at most 1.86 us after the ramp, so the tone at 3 us was kept. The model
+       bench, transient and model together, takes 60 to 63 s a corner in the sign-off run
+       (doc/datasheet.rst), and the model fault reruns it at the four corners.
    * - DR8
      - The buffer's sink slews into 250 fF below the level that the plan claimed.
      - minor
-     - Belongs to the model's single-tone levels.
-     - Not covered yet. The model and its bench are on the pending list.
+     - The claim is dropped, and the model bench's top level is -23 dBm, where the follower
+       keeps at least a fifth of its idle current at every corner.
+     - The model bench prints top_level_dbm, follower_idle_ma and follower_min_ma, and the
+       project's row follower_spare holds the least over the idle current at 0.2 or more:
+       0.28 to 0.49 over the four corners, 0.34 at ss_cold (``signoff sim signoff/lna.toml
+       model`` at commit 5c5aca9). A sweep to -18 dBm in exploratory runs put the fifth at
+       -20.6 dBm at ss_cold and -21.1 dBm at ff_cold. IIP3 is reported from the model,
+       -6.6 to -4.1 dBm, above the stretch row's -10 dBm.
    * - DR9
      - The gate resistance estimate omitted gate straps, contacts and source metal, which
        can add about 0.17 to F at 85 C and take NF past 4.0 dB once drawn.
@@ -159,3 +168,12 @@ commit a16072a) unless another run is named.
        signoff/lna_core.toml``.
      - The planted patch tests/faults/replica_gate_on_m1.patch (a [[fault]] of
        signoff/lna_core.toml, built with ``python3 layout/lna_core.py``) fails lvs.
+   * - model fault
+     - A load coil entered ten times too large (20 nH for 2 nH), a slip a designer could make
+       in netlist/lna.spice, which the model must show.
+     - serious
+     - The model bench fits the model from the transistors at each corner, and the project's
+       row gain_model holds the model's gain at 2.44 GHz at 12 dB or more.
+     - The planted patch tests/faults/load_coil_ten_times.patch (a [[fault]] of
+       signoff/lna.toml) fails gain_model: 5.5 dB at ss_cold on a patched copy, and the
+       fault passed in ``make signoff`` at commit 5c5aca9 (49 s for the four corners).

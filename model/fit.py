@@ -20,6 +20,16 @@ def _real_array(name, values):
     return array
 
 
+def _paired(first_name, first, second_name, second, least, fit):
+    first = _real_array(first_name, first)
+    second = _real_array(second_name, second)
+    if first.shape != second.shape:
+        raise ValueError(f"{first_name} and {second_name} differ in length")
+    if first.size < least:
+        raise ValueError(f"{fit} needs at least {least} points")
+    return first, second
+
+
 def _finite(name, value):
     try:
         number = float(value)
@@ -63,12 +73,7 @@ def fit_band_pass(frequencies, gain_db, anchor_hz=None, band=None, iterations=60
     scales its filter, and only centre and quality are fitted. The misfit is taken over the
     points inside band (low, high), or over every point when band is None.
     """
-    frequencies = _real_array("frequencies", frequencies)
-    gain_db = _real_array("gain_db", gain_db)
-    if frequencies.shape != gain_db.shape:
-        raise ValueError("frequencies and gain_db differ in length")
-    if frequencies.size < 5:
-        raise ValueError("a band-pass fit needs at least 5 points")
+    frequencies, gain_db = _paired("frequencies", frequencies, "gain_db", gain_db, 5, "a band-pass fit")
     if np.any(frequencies <= 0):
         raise ValueError("frequencies must be positive")
     order = np.argsort(frequencies, kind="stable")
@@ -149,12 +154,8 @@ def fit_c3(incident_amplitudes, output_amplitudes):
     The fundamental gain at incident amplitude A is g1 (1 + 0.75 c3 A^2), fitted by least
     squares over the levels.
     """
-    incident = _real_array("incident_amplitudes", incident_amplitudes)
-    output = _real_array("output_amplitudes", output_amplitudes)
-    if incident.shape != output.shape:
-        raise ValueError("incident and output amplitudes differ in length")
-    if incident.size < 3:
-        raise ValueError("a c3 fit needs at least 3 levels")
+    incident, output = _paired("incident_amplitudes", incident_amplitudes,
+                               "output_amplitudes", output_amplitudes, 3, "a c3 fit")
     if np.any(incident <= 0) or np.any(output <= 0):
         raise ValueError("amplitudes must be positive")
 

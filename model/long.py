@@ -143,7 +143,7 @@ def main(arguments=None):
              f"{result[3]:.3f}", f"{result[4]:.3f}"] for name, result in zip(names, results)]
     print(f"\nNoise figure of {options.noise_count} samples, seed {NOISE_SEED}, with its standard "
           f"error over {BLOCKS} blocks.\n")
-    print(table(["corner", ".noise NF (dB)", "model NF (dB)", "error (dB)"], rows))
+    print(table(["corner", ".noise NF (dB)", "model NF (dB)", "standard error (dB)"], rows))
     plural = "" if len(files) == 1 else "s"
     print(f"\n{len(files)} parameter file{plural} in {time.time() - started:.0f} s.")
     return 0

@@ -241,7 +241,8 @@ def measure_levels(times, emf, output, follower, levels_dbm):
         raise RuntimeError("the tone run's columns differ in length")
     level_s = LEVEL_PERIODS * PERIOD_S
     stop_s = len(levels_dbm) * level_s
-    if times.size < 2 or times[-1] < stop_s * (1 - 1e-9):
+    # the stop time is written to nine digits, so the last point can fall a hair short
+    if times.size < 2 or times[-1] < stop_s - 1e-3 * PERIOD_S:
         end = times[-1] if times.size else 0.0
         raise RuntimeError(f"the tone run ends at {end:.4g} s, before {stop_s:.4g} s")
 

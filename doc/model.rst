@@ -1,0 +1,187 @@
+LNA model
+=========
+
+The real-number model (model/lna.sv, module ``lna_model``) stands for the whole amplifier from
+the incident wave of the 50 ohm port to the voltage across the 250 fF mixer load. It runs on a
+fixed time step of 1/(32 x 2.44 GHz), 12.81 ps, and every step computes
+
+.. code-block:: text
+
+   x[k] = a[k] + s g[k]                 a: incident wave, g: seeded N(0, 1) sequence
+   u[k] = x[k] + c3 x[k]^3
+   v    = H(u)                          H: second-order band-pass
+
+with s = sqrt(S_n / (2 dt)), so that the added noise has the one-sided density S_n. H is the
+band-pass (w0/q) s / (s^2 + (w0/q) s + w0^2) through the bilinear transform, prewarped at its
+centre and scaled so that its gain at 2.44 GHz is the transistors' gain there. The noise is
+added before the cubic and the filter, so it is referred to the input as the noise figure is.
+The Gaussian sequence is a combined linear congruential generator with Box-Muller, run in
+reals, because Icarus' ``$dist_normal`` returns integers whose variance came out 6 % low over
+half a million draws in an exploratory run.
+
+Parameters
+----------
+
+Every parameter comes from a file that the model bench writes at each corner
+(``lna_model.par`` in the bench's run folder). The model reads it from the plusarg
+``+params=PATH`` and stops with ``$fatal`` on a missing file, a missing, repeated or unknown
+name, a value that is not a finite number or one outside the range below. model/params.py
+reads and writes the same format with the same checks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - name
+     - meaning
+     - source
+   * - time_step_s
+     - model time step, 32 samples a 2.44 GHz period
+     - fixed in model/bench.py
+   * - gain_db
+     - gain from the incident wave to the mixer load at gain_freq_hz
+     - .ac at the corner
+   * - gain_freq_hz
+     - frequency at which gain_db holds, 2.44 GHz
+     - fixed
+   * - centre_hz, q
+     - centre and quality of the band-pass
+     - fit to .ac from 2.36 to 2.52 GHz, held to gain_db at 2.44 GHz
+   * - c3_per_v2
+     - third-order coefficient on the incident wave (1/V^2)
+     - fit to the tone levels of one transient
+   * - noise_v2_per_hz
+     - input-referred noise density S_n = (F - 1) k 290 K 50 ohm (V^2/Hz)
+     - .noise at 2.44 GHz
+   * - seed
+     - seed of the model's Gaussian sequence
+     - fixed, 1
+
+The ranges are: a positive time step, gain_freq_hz and centre_hz between 0 and half the sample
+rate, q above 0, a noise density of 0 or more, and a seed that is a whole number from 0 to
+2^31 - 1.
+
+Model bench
+-----------
+
+The bench ``model`` of signoff/lna.toml is the command ``python3 model/bench.py``. At each
+corner it simulates the configured netlists (extracted lna_core and lna_bias, schematic
+cgm_ref and sf_buffer) through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` with the project's
+netlist/lna.spice and coil model, with the kit's ngspice init, in three runs
+(model/transistors.py):
+
+* the operating point, .ac from 2.36 to 2.52 GHz in 33 points, and .noise at 2.44 GHz, with the
+  circuits of the gain and noise benches. A cascode current under half its 4.5 mA design value
+  stops the bench.
+* one transient from the operating point at a constant supply, with a 2.44 GHz tone at -40,
+  -30, -27, -25 and -23 dBm. Each level lasts 36 periods (14.75 ns), starts on a whole period
+  and is measured over its last 20 periods by a least-squares fit of the tone. The run is
+  73.8 ns at a 10 ps step, so no tone sits behind a supply ramp.
+
+model/fit.py then fits the band-pass (damped Gauss-Newton on the dB error), c3 from the gain
+at the five levels (g1 (1 + 0.75 c3 A^2) by least squares) and the noise density, and
+model/bench.py writes the parameter file. model/icarus.py compiles the model with
+``iverilog -g2012`` and runs it in vvp three times: a -40 dBm tone at 2.44 GHz (2^14
+samples), two tones one bin either side of 2.44 GHz (9.5 MHz apart) at 25 dB under the
+intercept that c3 implies, with the noise density set to 0, and the source's own noise
+sequence (k 290 K 50 ohm) through the model with and without its noise (2^20 samples each).
+The noise figure is the ratio of the two output powers. model/measure.py holds the
+measurements. The bench prints:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+     - row
+   * - gain_error_db
+     - magnitude of the model's gain at 2.44 GHz less the transistors' transient gain at
+       -40 dBm
+     - model_gain_agree, at most 1 dB
+   * - iip3_dbm
+     - input IP3 per tone from the model's two-tone run
+     - iip3_model, stretch, at least -10 dBm
+   * - nf_error_db
+     - magnitude of the model's noise figure less the .noise figure
+     - nf_model_agree (own), at most 0.3 dB
+   * - gain_model_db
+     - the model's gain at 2.44 GHz
+     - gain_model (own), at least 12 dB
+   * - follower_spare
+     - the follower's least drain current during the -23 dBm level over its idle current
+     - follower_spare (own), at least 0.2
+   * - gain_ac_db, gain_tran_low_db, nf_noise_db, nf_model_db, centre_ghz, band_q,
+       band_misfit_db, c3_per_v2, iip3_fit_dbm, top_level_dbm, follower_idle_ma,
+       follower_min_ma, ibias_ma
+     - the figures behind the rows
+     -
+
+The top level keeps the buffer's sink from slewing into the mixer load. In a sweep of the
+same transient to -18 dBm (exploratory runs of model/transistors.py on the extracted core) the
+follower's least current fell to a fifth of its idle value at about -20.8 dBm at ss_cold and
+-21.9 dBm at ff_cold, so -23 dBm leaves about 1 dB of level at ff_cold. At -23 dBm the gain is
+0.11 dB (ff_cold) to 0.19 dB (ss_cold) compressed, and the cubic fits the five levels within
+0.003 dB at every corner (sign-off run).
+
+The fault ``tests/faults/load_coil_ten_times.patch`` enters Ld as 20 nH. The model bench then
+fits a gain of 5.5 dB at ss_cold (``signoff sim`` on a patched copy), and ``signoff run``
+sees gain_model fail.
+
+Results
+-------
+
+The figures of the four corners in the sign-off run are in doc/datasheet.rst. In that run
+(``make signoff`` at commit 5c5aca9) the bench took 60 to 63 s a corner: 22 to 24 s for the
+transistor runs and 38 to 42 s for the model, most of it the two noise sequences. The model
+fault's four corners took 49 s.
+
+The model's gain agrees with the transistors within 0.12 dB. The transient at a 10 ps step
+reads 0.08 to 0.12 dB under the .ac gain where 2.44 GHz lies above the tank's centre (tt,
+ss_hot, ss_cold), because the trapezoidal rule pulls the resonance down (doc/design_notes.rst),
+and the model follows .ac.
+
+The intercept comes from single-tone compression. The transistors' own two-tone intercept can
+differ from it, because second-order products mix back otherwise with two tones; no two-tone
+transient of the transistors was run. The model has no memory besides its band-pass, no
+supply or temperature terms and a white noise density, so it holds at its corner and near the
+band only.
+
+Long runs
+---------
+
+``make model-long`` runs the model bench at the four corners and then ``python3 -m
+model.long`` on their parameter files: a two-tone sweep from -50 to -15 dBm a tone (2^15
+samples a level, noise off) and a noise sequence of 2^24 samples, with the standard error
+over 16 blocks. These records are too long for CI.
+
+The run at commit 5c5aca9 took 1015 s for the four corners. The intercept holds at the value
+that c3 implies up to -30 dBm a tone and the products rise 3 dB for every dB of the tones;
+from -25 dBm on the tones' own compression lowers the measured intercept. The long noise
+sequence agrees with .noise within 0.005 dB at every corner.
+
+Input IP3 per tone (dBm) against the level of each tone (dBm), noise off, 2^15 samples a level:
+
+=========  =======  =======  ======  =====
+level      ff_cold  ss_cold  ss_hot  tt
+=========  =======  =======  ======  =====
+-50        -4.02    -6.53    -4.75   -4.95
+-45        -4.02    -6.53    -4.75   -4.95
+-40        -4.02    -6.53    -4.75   -4.96
+-35        -4.03    -6.54    -4.76   -4.97
+-30        -4.05    -6.58    -4.79   -4.99
+-25        -4.12    -6.71    -4.87   -5.08
+-20        -4.36    -7.15    -5.16   -5.38
+-15        -5.21    -8.94    -6.20   -6.48
+from c3    -4.02    -6.53    -4.75   -4.95
+IM3 slope  3.000    3.000    3.000   3.000
+=========  =======  =======  ======  =====
+
+Noise figure of 2^24 samples, seed 1, with its standard error over 16 blocks:
+
+=======  ==============  =============  ===================
+corner   .noise NF (dB)  model NF (dB)  standard error (dB)
+=======  ==============  =============  ===================
+ff_cold  2.465           2.466          0.006
+ss_cold  2.516           2.511          0.008
+ss_hot   3.608           3.603          0.010
+tt       2.941           2.939          0.008
+=======  ==============  =============  ===================

@@ -39,8 +39,9 @@ signoff/lna_core.toml` and `signoff/lna_bias.toml`. `make layout` builds both GD
 their scripts into build/gds/; `make layout-png` writes the plots doc/lna_core.png and
 doc/lna_bias.png with doc/plot_layout.py.
 
-The design is described in doc/design.rst, the review of the plan and of the first circuit in
-doc/design_review.rst and the failures met on the way in doc/design_notes.rst.
+The design is described in doc/design.rst, the model in doc/model.rst, the review of the plan
+and of the first circuit in doc/design_review.rst and the failures met on the way in
+doc/design_notes.rst.
 
 ## Results
 
@@ -84,13 +85,28 @@ The drawn blocks alone, extracted, in `signoff sim signoff/lna_core.toml ratio` 
 | lna_core | M1's current over 16 times the replica's | 0.95 to 1.05 (own row) | 0.99 | 0.99 | 0.99 | 1.01 |
 | lna_bias | worst mirror output error against its finger ratio (%) | at most 15 (own row) | 1.4 | 11.6 | 9.5 | 1.2 |
 
-The model rows (gain agreement and the input IP3 stretch row) are not built yet. Everything
-that is not yet built or met is listed in `signoff/pending`.
+The real-number model (doc/model.rst) takes its parameters at each corner from the same
+extracted netlists, in the model bench of `signoff sim signoff/lna.toml model` at commit
+5c5aca9; `make signoff` at the same commit gave the same values. Its rows:
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| model gain against the transistors' transient gain, difference (dB) | at most 1 | 0.08 | 0.12 | 0.12 | 0.02 |
+| input IP3 from the model (dBm) | at least -10 (stretch) | -4.99 | -4.79 | -6.57 | -4.06 |
+| model noise figure against .noise, difference (dB) | at most 0.3 (own row) | 0.05 | 0.06 | 0.05 | 0.05 |
+| model gain at 2.44 GHz (dB) | at least 12 (own row) | 21.55 | 18.34 | 18.35 | 22.67 |
+| follower's least current at the top tone level, share of idle | at least 0.2 (own row) | 0.33 | 0.49 | 0.34 | 0.28 |
+
+The datasheet, doc/datasheet.rst, gives every row with its corner and its source, the supply
+current, the start-up waveform, the gain, S11 and noise at each corner and the layout; it is
+generated from the sign-off run by `make datasheet`. `signoff/pending` lists what is not met;
+it is empty.
 
 ## Tools
 
-The project needs ngspice (45), the SKY130 kit under `$PDK_ROOT`, Python 3 with pytest, numpy
-and klayout (the klayout.db module draws the blocks), GNU make, and `signoff`, the project's
+The project needs ngspice (45), the SKY130 kit under `$PDK_ROOT`, Icarus Verilog (12 or 13,
+for the model), Python 3 with pytest, numpy, klayout (the klayout.db module draws the blocks)
+and matplotlib (the datasheet's plots), GNU make, and `signoff`, the project's
 sign-off command, which also runs Magic and Netgen for DRC, LVS and extraction. Only the last
 line of a `signoff run`, SIGNOFF PASS, is signed off. SIGNOFF OPEN means that everything that
 failed is on the pending list.
@@ -99,15 +115,18 @@ On a fresh machine these two commands set up and run everything:
 
 ```
 make sim     # draws both blocks, runs every bench at tt on them, then the results table
-make test    # installs pytest, numpy and klayout, then the tests of the benches' measurements
+make test    # installs the Python packages, then the tests of the measurements, fits and model
 ```
 
-`make gain` (and noise, sparam, startup, tran, interstage, bias_points) runs one bench, at
+`make gain` (and noise, sparam, startup, tran, interstage, bias_points, model) runs one bench, at
 another corner with `CORNER=ss_hot`. `make noise-table` prints each part's share of the noise
 factor at ss_hot, on the schematic, since it names devices. `make crossings` runs the whole
 circuit at the crossings of the specification's ranges (crossings/lna.toml, outside CI; about
 22 minutes with `JOBS=4`; results in doc/crossings.rst). `make signoff` runs every configuration in `signoff/`, as CI does in
-`.ci/run`.
+`.ci/run`. `make datasheet` then rebuilds doc/datasheet.rst and its plots from that run and
+from curves at the four corners (`make datasheet-waves`, about a minute). `make model-long`
+runs the model's long two-tone sweep and noise sequence at the four corners (outside CI, about
+20 minutes; results in doc/model.rst).
 
 ## Tests
 
@@ -115,6 +134,12 @@ circuit at the crossings of the specification's ranges (crossings/lna.toml, outs
 answers from `tests/cases/` (a flat and a sloped gain, a matched noisy resistor, a 6 dB pad and
 two tees, start-up currents that settle, undershoot, overshoot, ring or never start, resistor
 dividers for the operating point, controlled-source stand-ins for the core's ratio and the
-bias mirrors), and on broken netlists that must fail. `tests/faults/` holds the planted faults
-that `signoff run` applies to a copy of the project: a start-up device on the wrong node
-(signoff/lna.toml) and a replica gate drawn onto M1's gate bus (signoff/lna_core.toml).
+bias mirrors), and on broken netlists that must fail. `tests/test_model.py` runs the model in
+Icarus on parameter files of known answer (a band-pass, a cubic of known intercept, a known
+noise density) and on missing, garbled and out-of-range ones that must stop it.
+`tests/test_fit.py` checks the band-pass, cubic and noise fits on synthetic data and the model
+bench's transistor runs on kit-free stand-in circuits, and `tests/test_datasheet.py` the
+datasheet's reader. `tests/faults/` holds the planted faults that `signoff run` applies to a
+copy of the project: a start-up device on the wrong node and a load coil ten times too large,
+which the model must show (signoff/lna.toml), and a replica gate drawn onto M1's gate bus
+(signoff/lna_core.toml).
