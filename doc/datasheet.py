@@ -60,6 +60,7 @@ NOISE_PARTS = [
 ]
 
 MODEL_LABEL = "model, parameters from the extracted core"
+MODEL_TRANSISTOR_FIGURES = {"model.follower_spare"}
 
 
 class DatasheetError(Exception):
@@ -149,7 +150,8 @@ def read_config(path, root=ROOT):
 
 
 def source_label(config, figure, netlist=None):
-    if figure.split(".", 1)[0] == "model":
+    # the model bench also prints figures of its own transistor runs, which are no model figures
+    if figure.split(".", 1)[0] == "model" and figure not in MODEL_TRANSISTOR_FIGURES:
         return MODEL_LABEL
     if netlist not in (None, "layout", "schematic"):
         raise DatasheetError(f"{config.name}: unknown netlist '{netlist}' for {figure}")

@@ -320,4 +320,6 @@ run, sparam and interstage 1 to 2 s, startup 5 to 6 s, and tran 626 to 640 s a c
 10 ps step over 3.4 us across 385 extracted devices is the longest run; its time-out is 25
 minutes. The spec check of signoff/lna.toml, with its mismatch samples, took 653 s and the
 whole ``.ci/run`` 11 min 48 s. On the schematic the tran bench took 36 to 42 s a corner
-(``crossings/run.sh --schematic``).
+(``crossings/run.sh --schematic``). With the model bench (60 to 63 s a corner, in parallel
+with the tran bench) and its tests, the clean-clone ``.ci/run`` at commit b0bf099 took
+13 min 13 s, of which the spec check of signoff/lna.toml 657 s.

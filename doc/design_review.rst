@@ -90,8 +90,9 @@ commit a16072a) unless another run is named.
      - The model bench prints top_level_dbm, follower_idle_ma and follower_min_ma, and the
        project's row follower_spare holds the least over the idle current at 0.2 or more:
        0.28 to 0.49 over the four corners, 0.34 at ss_cold (``signoff sim signoff/lna.toml
-       model`` at commit 5c5aca9). A sweep to -18 dBm in exploratory runs put the fifth at
-       -20.6 dBm at ss_cold and -21.1 dBm at ff_cold. IIP3 is reported from the model,
+       model`` at commit 5c5aca9, from the bench's transistor transient). A sweep to -18 dBm
+       in exploratory runs of model/transistors.py put the fifth at about -20.8 dBm at
+       ss_cold and -21.9 dBm at ff_cold. IIP3 is reported from the model,
        -6.6 to -4.1 dBm, above the stretch row's -10 dBm.
    * - DR9
      - The gate resistance estimate omitted gate straps, contacts and source metal, which
@@ -176,4 +177,5 @@ commit a16072a) unless another run is named.
        row gain_model holds the model's gain at 2.44 GHz at 12 dB or more.
      - The planted patch tests/faults/load_coil_ten_times.patch (a [[fault]] of
        signoff/lna.toml) fails gain_model: 5.5 dB at ss_cold on a patched copy, and the
-       fault passed in ``make signoff`` at commit 5c5aca9 (49 s for the four corners).
+       faults check passed in ``make signoff`` at commit 5c5aca9 (49 s for this fault and
+       the start-up fault at the four corners).

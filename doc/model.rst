@@ -131,8 +131,8 @@ Results
 
 The figures of the four corners in the sign-off run are in doc/datasheet.rst. In that run
 (``make signoff`` at commit 5c5aca9) the bench took 60 to 63 s a corner: 22 to 24 s for the
-transistor runs and 38 to 42 s for the model, most of it the two noise sequences. The model
-fault's four corners took 49 s.
+transistor runs and 38 to 42 s for the model, most of it the two noise sequences. The faults
+check, which reruns this fault and the start-up fault at the four corners, took 49 s.
 
 The model's gain agrees with the transistors within 0.12 dB. The transient at a 10 ps step
 reads 0.08 to 0.12 dB under the .ac gain where 2.44 GHz lies above the tank's centre (tt,

@@ -112,6 +112,8 @@ def test_source_labels(amp):
     assert summary(amp, "iip3")["source"] == datasheet.MODEL_LABEL
     assert datasheet.source_label(config, "gain.gain_db") == MIXED
     assert datasheet.source_label(config, "gain.gain_db", "layout") == "extracted layout"
+    # the follower figure comes from the model bench's transistor run
+    assert datasheet.source_label(config, "model.follower_spare", "schematic") == MIXED
 
 
 def test_source_label_drawn_block():

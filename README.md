@@ -87,7 +87,9 @@ The drawn blocks alone, extracted, in `signoff sim signoff/lna_core.toml ratio` 
 
 The real-number model (doc/model.rst) takes its parameters at each corner from the same
 extracted netlists, in the model bench of `signoff sim signoff/lna.toml model` at commit
-5c5aca9; `make signoff` at the same commit gave the same values. Its rows:
+5c5aca9; `make signoff` at the same commit gave the same values. The first four rows are the
+model's or compare it with the transistors; the follower row comes from the bench's own
+transient of the extracted core. Its rows:
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
