@@ -3,6 +3,10 @@ lna_bias mirror outputs over iref, block alone, iref 20 ua, vrep held at 0.8 v
 
 vsupply vdd 0 {vdd}
 
+* enable high, through the driver's output resistance
+ven en_drive 0 {vdd}
+ren en_drive en 1k
+
 * reference output, 20 ua that falls off in the last 0.15 v of headroom like cgm_ref's pmos
 biref vdd iref_source i = 20u * tanh(max(v(vdd, iref_source), 0) / 0.05)
 viref iref_source iref 0
@@ -10,7 +14,7 @@ viref iref_source iref 0
 * replica held at its working voltage, the source takes the replica mirror's output
 vrep vrep 0 0.8
 
-xdut iref vrep vcas vbuf vdd 0 lna_bias
+xdut iref vrep vcas vbuf vdd 0 en lna_bias
 
 * vcas and vbuf are loaded on the block by the cascode diode with its offset resistor and
 * by the sink diode. the extracted devices are renumbered, so each branch current is read

@@ -5,10 +5,14 @@ lna operating point, headroom of the cascode
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.2
 
+* enable high, through the driver's output resistance
+ven en_drive 0 {vdd}
+ren en_drive en 1k
+
 vport src 0 dc 0
 rport src rfin 50
 
-xdut rfin rfout vdd 0 lna
+xdut rfin rfout vdd 0 en lna
 cmixer rfout 0 250f
 
 .control

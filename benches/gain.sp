@@ -6,11 +6,15 @@ lna gain from the 50 ohm port's incident wave to the mixer load
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.2
 
+* enable high, through the driver's output resistance
+ven en_drive 0 {vdd}
+ren en_drive en 1k
+
 * port, 2 v emf so that the incident wave is 1 v
 vport src 0 dc 0 ac 2
 rport src rfin 50
 
-xdut rfin rfout vdd 0 lna
+xdut rfin rfout vdd 0 en lna
 cmixer rfout 0 250f
 
 .control

@@ -5,10 +5,14 @@ lna interstage coil against a short, same bias
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.2
 
+* enable high, through the driver's output resistance
+ven en_drive 0 {vdd}
+ren en_drive en 1k
+
 vport src 0 dc 0 ac 2
 rport src rfin 50 noisy=0
 
-xdut rfin rfout vdd 0 lna
+xdut rfin rfout vdd 0 en lna
 cmixer rfout 0 250f
 
 * stands where m2's channel noise does, drain to source, so its transfer needs no device name

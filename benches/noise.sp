@@ -5,12 +5,16 @@ lna noise figure at 2.44 ghz
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.2
 
+* enable high, through the driver's output resistance
+ven en_drive 0 {vdd}
+ren en_drive en 1k
+
 * the port resistor is noiseless here and its 290 k noise is added below, because ngspice
 * takes an instance temp on a resistor as an offset from the circuit temperature
 vport src 0 dc 0 ac 1
 rport src rfin 50 noisy=0
 
-xdut rfin rfout vdd 0 lna
+xdut rfin rfout vdd 0 en lna
 cmixer rfout 0 250f
 
 .control

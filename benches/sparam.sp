@@ -5,12 +5,16 @@ lna two-port s-parameters referred to 50 ohm
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.2
 
+* enable high, through the driver's output resistance
+ven en_drive 0 {vdd}
+ren en_drive en 1k
+
 * ports, no mixer load; the input's own series capacitor blocks dc at port 1
 vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vport2 p2 0 dc 0 ac 1 portnum 2 z0 50
 cblock rfout p2 1n
 
-xdut rfin rfout vdd 0 lna
+xdut rfin rfout vdd 0 en lna
 
 .control
 set num_threads=1

@@ -5,11 +5,15 @@ lna s11 curve referred to 50 ohm, 1 to 4 ghz
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.2
 
+* enable high, through the driver's output resistance
+ven en_drive 0 {vdd}
+ren en_drive en 1k
+
 vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vport2 p2 0 dc 0 ac 1 portnum 2 z0 50
 cblock rfout p2 1n
 
-xdut rfin rfout vdd 0 lna
+xdut rfin rfout vdd 0 en lna
 
 .control
 set num_threads=1

@@ -9,10 +9,14 @@ lna bias start-up from a supply ramp of 10 us unless the corner sets ramp, no to
 vsupply supply 0 pwl(0 0 {ramp} {vdd})
 rsupply supply vdd 0.2
 
+* enable rises with the supply, through the driver's output resistance
+ven en_drive 0 pwl(0 0 {ramp} {vdd})
+ren en_drive en 1k
+
 vport src 0 dc 0
 rport src rfin 50
 
-xdut rfin rfout vdd 0 lna
+xdut rfin rfout vdd 0 en lna
 cmixer rfout 0 250f
 
 .control

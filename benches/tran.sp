@@ -5,11 +5,15 @@ lna transient gain of a -40 dbm 2.44 ghz tone after a 1 us supply ramp
 vsupply supply 0 pwl(0 0 1u {vdd})
 rsupply supply vdd 0.2
 
+* enable rises with the supply, through the driver's output resistance
+ven en_drive 0 pwl(0 0 1u {vdd})
+ren en_drive en 1k
+
 * -40 dbm available from 50 ohm is a 6.325 mv emf, starting at 3 us
 vport src 0 dc 0 sin(0 6.325m 2.44g 3u)
 rport src rfin 50
 
-xdut rfin rfout vdd 0 lna
+xdut rfin rfout vdd 0 en lna
 cmixer rfout 0 250f
 
 .control

@@ -44,6 +44,7 @@ PINS = {
     "rfout": ("output", "source-follower output to the mixer input (250 fF)"),
     "vdd": ("supply", "1.8 V supply"),
     "vss": ("ground", "ground"),
+    "en": ("input", "enable, 1.8 V CMOS, high to amplify; low leaves leakage alone"),
 }
 
 NOISE_PARTS = [

@@ -130,12 +130,16 @@ def small_signal(folder, header, netlist, root):
 vsupply supply 0 {{vdd}}
 rsupply supply vdd 0.2
 
+* enable high, through the driver's output resistance
+ven en_drive 0 {{vdd}}
+ren en_drive en 1k
+
 * port, 2 v emf for the gain so that the incident wave is 1 v, then 1 v for the noise as in the
 * noise bench. the port resistor is noiseless here and its 290 k noise is added below
 vport src 0 dc 0 ac 2
 rport src rfin 50 noisy=0
 
-xdut rfin rfout vdd 0 lna
+xdut rfin rfout vdd 0 en lna
 cmixer rfout 0 250f
 
 .control
@@ -211,11 +215,15 @@ def stepped_tone(folder, header, netlist, root, levels_dbm=LEVELS_DBM):
 vsupply supply 0 {{vdd}}
 rsupply supply vdd 0.2
 
+* enable high, through the driver's output resistance
+ven en_drive 0 {{vdd}}
+ren en_drive en 1k
+
 * tone levels
 {sources}
 rport {emf_node} rfin 50
 
-xdut rfin rfout vdd 0 lna
+xdut rfin rfout vdd 0 en lna
 cmixer rfout 0 250f
 
 .control

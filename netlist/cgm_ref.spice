@@ -1,4 +1,4 @@
-.subckt cgm_ref iref vdd vss
+.subckt cgm_ref iref vdd vss en
 
 * beta multiplier core
 xunit nbias nbias vss vss sky130_fd_pr__nfet_01v8 l=1 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ moderate inversion at 10 uA keeps the corner spread small
@@ -17,8 +17,18 @@ xpout iref pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt l=8 w=128 nf=16 ad=18.56 as
 * from pbias so that nbias rises only with real loop current, which is what xstart_sense sees
 * the cascode current peaks higher, 1.6 to 4.3 times its settled value on a 10 us ramp, because
 * vrep comes up before vcas and rb with cbg then holds m1's gate high for a few tenths of a us
-xstart_pullup start ncascode vdd vdd sky130_fd_pr__pfet_01v8 l=8 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, subthreshold once ncascode is up
+xstart_pullup start ncascode start_supply vdd sky130_fd_pr__pfet_01v8 l=8 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, subthreshold once ncascode is up
 xstart_sense start nbias vss vss sky130_fd_pr__nfet_01v8 l=1 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ quarter of xunit, far stronger than xstart_pullup once the core runs
 xstart_inject pbias start vss vss sky130_fd_pr__nfet_01v8 l=2 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ small, holds the reference's own power-up overshoot to 2.6x on a 100 ns ramp
+
+* power-down
+* with en low the mirror and the nmos side are held at zero current and the start-up
+* cannot inject, so only leakage flows; en rising lets xstart_inject start the loop
+xenable_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ local inverter, twice the nmos for a balanced edge
+xenable_n en_b en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum device
+xoff_pbias pbias en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the pmos gates to vdd, far stronger than the loop at zero current
+xoff_nbias nbias en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the nmos gates to vss
+xoff_start start en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds start low, well above xstart_pullup's few ua
+xstart_enable start_supply en_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ opens the pull-up's supply with en low, so it draws no idle current
 
 .ends cgm_ref

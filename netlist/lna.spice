@@ -1,4 +1,4 @@
-.subckt lna rfin rfout vdd vss
+.subckt lna rfin rfout vdd vss en
 
 * input match
 xcin rfin gate sky130_fd_pr__cap_mim_m3_1 w=18.7 l=18.7 $ 0.70 pf series arm, match held a little off the noise optimum
@@ -32,8 +32,8 @@ xcdec1 vdd vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ supply decoupling, 2 x 9.8
 xcdec2 vdd vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ second half of the decoupling
 
 * blocks
-xref iref vdd vss cgm_ref
-xbias iref vrep vcas vbuf vdd vss lna_bias
+xref iref vdd vss en cgm_ref
+xbias iref vrep vcas vbuf vdd vss en lna_bias
 xcore g s d1 s2 out vcas vrep vss lna_core
 xbuf out rfout vbuf vdd vss sf_buffer
 

@@ -1,4 +1,4 @@
-.subckt lna_bias iref vrep vcas vbuf vdd vss
+.subckt lna_bias iref vrep vcas vbuf vdd vss en
 
 * reference fold
 xrefdiode1 iref iref vss vss sky130_fd_pr__nfet_01v8 l=4 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long l for mirror accuracy over supply
@@ -17,4 +17,12 @@ xcascodeoffset cascode_tail vss vss sky130_fd_pr__res_high_po w=0.69 l=45 $ abou
 
 * sink gate
 xbufferdiode vbuf vbuf vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one finger of the follower sink, 1/40 of its current
+
+* power-down
+xenable_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ local inverter, twice the nmos for a balanced edge
+xenable_n en_b en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum device
+xoff_mirror pmos_gate en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds every pmos mirror off
+xoff_rep vrep en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ takes m1's gate bias to vss through rb, 80 ua at most
+xoff_cas vcas en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ discharges ccas within about 0.1 us
+xoff_buf vbuf en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the follower sink off
 .ends lna_bias

@@ -198,10 +198,10 @@ def test_curve_garbled_or_wrong_columns_fails():
 
 
 def test_ports():
-    assert datasheet.read_ports(CASES / "ports.spice") == ["rfout", "rfin", "vss", "vdd"]
+    assert datasheet.read_ports(CASES / "ports.spice") == ["rfout", "rfin", "en", "vss", "vdd"]
     with pytest.raises(DatasheetError, match="enable"):
         datasheet.read_ports(CASES / "ports_extra.spice")
-    assert datasheet.read_ports(ROOT / "netlist" / "lna.spice") == ["rfin", "rfout", "vdd", "vss"]
+    assert datasheet.read_ports(ROOT / "netlist" / "lna.spice") == ["rfin", "rfout", "vdd", "vss", "en"]
 
 
 def test_number():

@@ -1,5 +1,5 @@
 * gain and drain gain fall across the band through one pole at 2 ghz
-.subckt lna rfin rfout vdd vss
+.subckt lna rfin rfout vdd vss en
 rin rfin vss 50 noisy=0
 egate g vss rfin vss 1
 rgate g vss 1k noisy=0

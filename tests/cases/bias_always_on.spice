@@ -1,5 +1,5 @@
 * load coil current is 4 ma from time zero, before the supply has risen
-.subckt lna rfin rfout vdd vss
+.subckt lna rfin rfout vdd vss en
 rin rfin vss 50
 xld out vdd coil l=2n
 iload out vss 4m

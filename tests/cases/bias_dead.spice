@@ -1,5 +1,5 @@
 * a reference that never starts: 1 ua through the load coil from start to end
-.subckt lna rfin rfout vdd vss
+.subckt lna rfin rfout vdd vss en
 rin rfin vss 50
 xld out vdd coil l=2n
 iload out vss 1u

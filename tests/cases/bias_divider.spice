@@ -1,5 +1,5 @@
 * resistor dividers put the probed nets at known fractions of vdd
-.subckt lna rfin rfout vdd vss
+.subckt lna rfin rfout vdd vss en
 rin rfin vss 50
 rtop vdd out 1k
 rmid1 out vcas 1k

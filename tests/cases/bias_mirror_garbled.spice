@@ -1,4 +1,4 @@
 * a netlist cut off in the middle of a line
-.subckt lna_bias iref vrep vcas vbuf vdd vss
+.subckt lna_bias iref vrep vcas vbuf vdd vss en
 rref iref vss
 frep vdd vrep

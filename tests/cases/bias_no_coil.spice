@@ -1,5 +1,5 @@
 * the load coil is missing, so the start-up bench has nothing to read
-.subckt lna rfin rfout vdd vss
+.subckt lna rfin rfout vdd vss en
 rin rfin vss 50
 iload vdd vss 4m
 rfoutload rfout vss 1k

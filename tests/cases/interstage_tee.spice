@@ -2,7 +2,7 @@
 .subckt case_mim a b
 c1 a b 1p
 .ends case_mim
-.subckt lna rfin rfout vdd vss
+.subckt lna rfin rfout vdd vss en
 xcin rfin gate case_mim
 xlg gate vss coil l=4.4n
 rgate gate g 10

@@ -1,5 +1,5 @@
 * as model_band_pass.spice without the follower, so its current cannot be probed
-.subckt lna rfin rfout vdd vss
+.subckt lna rfin rfout vdd vss en
 rin rfin vss 50
 bcubic x vss v = v(rfin) - 100 * v(rfin) * v(rfin) * v(rfin)
 gdrive vss tank x vss 10m

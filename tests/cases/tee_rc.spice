@@ -1,5 +1,5 @@
 * resistive tee with a shunt capacitor, so that s11 and mu move across frequency
-.subckt lna rfin rfout vdd vss
+.subckt lna rfin rfout vdd vss en
 rseries1 rfin mid 20
 rshunt mid vss 100
 cshunt mid vss 1p
