@@ -5,7 +5,7 @@ PYTHON ?= python3
 
 LAYOUTS := lna_core lna_bias
 
-WAVE_BENCHES := gain_curve sparam_curve startup_wave
+WAVE_BENCHES := gain_curve sparam_curve startup_wave wake_wave
 WAVE_CORNERS := tt ss_hot ss_cold ff_cold
 SIGNOFF_RUN ?= build/signoff
 

@@ -17,6 +17,7 @@ CURVE_BENCHES = {
     "gain_curve": ["frequency", "gain_db"],
     "sparam_curve": ["frequency", "s11_db"],
     "startup_wave": ["time", "ibias_ma", "isupply_ma", "supply_v"],
+    "wake_wave": ["time", "m1_ma", "vcas_v", "vbuf_v", "gate_v", "isupply_ma"],
 }
 MODEL_FIGURES = [
     ("gain_tran_low_db", "transistor gain, -40 dBm tone (dB)"),
@@ -34,6 +35,7 @@ MODEL_FIGURES = [
 ]
 MODEL_NAMES = [name for name, _ in MODEL_FIGURES]
 STARTUP_FIGURES = ["ibias_ma", "ibias_peak_ma", "vdd_start_v", "settle_us", "power_mw"]
+POWERDOWN_FIGURES = ["idle_ua", "wake_us", "wake2_us", "wake_peak_ma"]
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?nan|[-+]?inf"
 FIGURE_LINE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})(?=\s|$)", re.I)
@@ -417,6 +419,8 @@ def gather(signoff, waves, root=ROOT):
                  for corner in corners},
         "sparam": {corner: read_figures(spec / "sparam" / corner / "run.log", ["s11_band_max_db", "mu_min"])
                    for corner in corners},
+        "powerdown": {corner: read_figures(spec / "powerdown" / corner / "run.log", POWERDOWN_FIGURES)
+                      for corner in corners},
     }
 
     # the model bench is newer than some runs: absent in the run, its figures are not measured
@@ -620,6 +624,32 @@ def render(data, signoff, waves, plots, root=ROOT):
         [{corner: figures["startup"][corner][name] for corner in corners}
          for name in ["ibias_ma", "ibias_peak_ma", "vdd_start_v", "settle_us"]]))
     out.append(f".. image:: {plots['startup']}\n")
+
+    # power-down
+    out.append(heading("Power-down and wake-up"))
+    out.append(
+        "With en low the reference, the mirrors and the buffer sink carry no current, and M1's gate "
+        "bias, vcas and vbuf sit at vss. The powerdown bench ramps the supply with en low, then raises "
+        "en, lowers it and raises it again, each edge 1 ns through 1 kohm. The idle current is the "
+        "supply current with en low once the nodes have discharged. A wake time runs from en's rising "
+        "edge to the last time that M1's current (read at Ls), vcas or vbuf lies outside 1 % of its "
+        "settled value, for the first and the second rise.\n")
+    out.append(list_table(
+        "Power-down, sign-off run",
+        ["corner", "idle current (uA)", "wake time (us)", "second wake time (us)", "M1 peak while waking (mA)"],
+        [[corner, number(figures["powerdown"][corner]["idle_ua"]),
+          *[f"{figures['powerdown'][corner][name]:.2f}" for name in POWERDOWN_FIGURES[1:]]]
+         for corner in corners]))
+    idle_rows = [row for row in lna["config"].rows if row.figure == "powerdown.idle_ua"]
+    idle_lines = [[f"``{row.name}``", value.where, f"{number(value.value)} {row.unit}".strip(), limit_text(row)]
+                  for row in idle_rows for value in lna["values"].get(row.name, [])]
+    if idle_lines:
+        out.append(list_table("Idle current rows, sign-off run", ["row", "condition", "idle current", "limit"],
+                              idle_lines))
+    out.append(
+        "The curves come from the wake_wave bench, which holds the supply at the corner's value and "
+        "raises en once with the same edge and driver.\n")
+    out.append(f".. image:: {plots['wake']}\n")
 
     # model
     out.append(heading("Model"))
