@@ -37,6 +37,14 @@ PAIR_NET = {"R": "vrep", "C": "vcas", "B": "vbuf", "P": "pmos_gate"}
 PMOS_BUSES = {"vdd": 550, "vrep": 1500, "vcas": 2450, "vbuf": 3400}
 NMOS_BUSES = {"vss": 500, "vcas": 1250, "pmos_gate": 2000, "vbuf": 2750}
 
+# power-down row above the resistor, clear of its rpm keep-out (rpm.3), with its via heights;
+# vss, vcas and vbuf are the nmos buses carried on past the cascode diode
+PULL_Y = 1900
+SWITCH_W = 1100         # a 1 um finger leaves its strips' li 0.165 um from the gate band (li.3)
+PULL_BUSES = {"vss": 500, "vcas": 1250, "vrep": 2150, "en_b": 2150, "vbuf": 2750}
+EN_Y = 4800             # en and en_b lines, met2, between the nmos row and the n-tap ring
+EN_B_Y = 5400
+
 RES_W = 690
 RES_L = 45000
 RES_HEAD = 2000         # licon slot along the resistor, licon.1c
@@ -257,7 +265,7 @@ trunk_nets = ["pmos_gate", "vcas", "vbuf", "vrep"]
 trunk_x = {net: array_x + OUTER + (2 + index) * slot + L_MIRROR // 2 for index, net in enumerate(trunk_nets)}
 trunk_top = array_y + (len(PMOS_ROWS) - 1) * ROW_PITCH + W_UNIT + ZONE[2]
 for net, tx in trunk_x.items():
-    bottom = array_y if net == "vrep" else NMOS_BUSES[net] - 300
+    bottom = PULL_BUSES["vrep"] - 300 if net == "vrep" else NMOS_BUSES[net] - 300
     box("met3", tx - TRUNK // 2, bottom, tx + TRUNK // 2, trunk_top)
     if net in NMOS_BUSES:
         via2(tx, NMOS_BUSES[net])
@@ -281,6 +289,69 @@ for net, offset in NMOS_BUSES.items():
     box("met2", left, offset - BUS // 2, right, offset + BUS // 2)
 via1(ptap[0] + 205, NMOS_BUSES["vss"])
 
+# enable pfets in the empty slot left of the array's bottom row, in its lvtn and well, away
+# from the matched fingers; the shared source takes the row's vdd bus
+enable_centres, enable_bands, _ = mos_row(array_x - slot, array_y, SWITCH_W,
+                                          [("s", "en_b"), ("g", "en", 500), ("s", "vdd"), ("g", "en", 1000),
+                                           ("s", "pmos_gate")], "psdm", {"vdd": PMOS_BUSES["vdd"]})
+en_b_x = enable_centres["en_b"][0]
+gate_x = enable_centres["pmos_gate"][0]
+zone = array_y + SWITCH_W + (ZONE[0] + ZONE[1]) // 2
+via1(en_b_x, array_y)
+box("met2", en_b_x - BUS // 2, EN_B_Y - BUS // 2, en_b_x + BUS // 2, array_y)
+via1(gate_x, array_y)
+box("met2", gate_x, array_y - 185, gate_x + 450, array_y + 185)
+via2(gate_x + 450, array_y)
+box("met3", gate_x + 450, array_y - TRUNK // 2, trunk_x["pmos_gate"], array_y + TRUNK // 2)
+en_x = enable_bands[0][1] + 250
+via1(en_x, zone)
+box("met2", en_x, zone - 185, en_x + 450, zone + 185)
+via2(en_x + 450, zone)
+box("met3", en_x + 450 - TRUNK // 2, EN_Y, en_x + 450 + TRUNK // 2, zone)
+via2(en_x + 450, EN_Y)
+
+# pull-downs under the vrep trunk and the ends of the vcas and vbuf buses, outside the
+# matched array, then the inverter's nmos; one island each, so the short gates keep their
+# poly heads apart
+pull = [("s", "vrep"), ("g", "en_b", 150), ("s", "vss"), ("gap", 600),
+        ("s", "vbuf"), ("g", "en_b", 150), ("s", "vss"), ("gap", 600),
+        ("s", "vcas"), ("g", "en_b", 150), ("s", "vss"), ("gap", 600),
+        ("s", "en_b"), ("g", "en", 150), ("s", "vss")]
+pull_buses = {net: PULL_BUSES[net] - PULL_Y for net in ("vrep", "vbuf", "en_b")}
+pull_centres, pull_bands, _ = mos_row(heads[0] + 1300, PULL_Y, SWITCH_W, pull, "nsdm", pull_buses)
+
+# vss and vcas vias below the row, over the resistor, on met1 drops from the strips; each
+# via sits on its island's outer side, clear of the other strip's drop
+for net, side in (("vss", 40), ("vcas", -40)):
+    for centre in pull_centres[net]:
+        via1(centre + side, PULL_BUSES[net])
+        box("met1", centre - STUB // 2, PULL_BUSES[net], centre + STUB // 2, PULL_Y + SWITCH_W // 2)
+for net in ("vcas", "vbuf"):
+    box("met2", cascode_end, PULL_BUSES[net] - BUS // 2, pull_centres[net][0], PULL_BUSES[net] + BUS // 2)
+vrep_x = trunk_x["vrep"]
+via2(vrep_x, PULL_BUSES["vrep"])
+box("met2", vrep_x, PULL_BUSES["vrep"] - BUS // 2, pull_centres["vrep"][0], PULL_BUSES["vrep"] + BUS // 2)
+
+# en and en_b lines from the enable pfets, dropping to the gate bands and the inverter's drain
+pull_zone = PULL_Y + SWITCH_W + (ZONE[0] + ZONE[1]) // 2
+en_b_band, en_band = pull_bands
+drop_x = (en_b_band[1] + en_b_band[2]) // 2
+via1(drop_x - 450, pull_zone)
+box("met2", drop_x - 450, pull_zone - 185, drop_x, pull_zone + 185)
+via2(drop_x, pull_zone)
+box("met3", drop_x - TRUNK // 2, pull_zone, drop_x + TRUNK // 2, EN_B_Y)
+via2(drop_x, EN_B_Y)
+drain_x = pull_centres["en_b"][0] - 450
+box("met2", drain_x, PULL_BUSES["en_b"] - 185, pull_centres["en_b"][0], PULL_BUSES["en_b"] + 185)
+via2(drain_x, PULL_BUSES["en_b"])
+box("met3", drain_x - TRUNK // 2, PULL_BUSES["en_b"], drain_x + TRUNK // 2, EN_B_Y)
+via2(drain_x, EN_B_Y)
+box("met2", en_b_x - BUS // 2, EN_B_Y - BUS // 2, drain_x + 185, EN_B_Y + BUS // 2)
+en_drop = (en_band[1] + en_band[2]) // 2
+via1(en_drop, pull_zone)
+box("met2", en_drop - BUS // 2, pull_zone, en_drop + BUS // 2, EN_Y)
+box("met2", en_x + 450 - 185, EN_Y - BUS // 2, en_drop + BUS // 2, EN_Y + BUS // 2)
+
 # ports
 label("met1", "vdd", ntap[0] + 205, (ntap[1] + ntap[3]) // 2)
 label("met1", "vss", ptap[0] + 205, (ptap[1] + ptap[3]) // 2)
@@ -288,6 +359,7 @@ iref_band = next(band for band in nmos_bands if band[0] == "iref")
 label("met1", "iref", (iref_band[1] + iref_band[2]) // 2, W_UNIT + (ZONE[0] + ZONE[1]) // 2)
 for net in ("vrep", "vcas", "vbuf"):
     label("met3", net, trunk_x[net], trunk_top - 300)
+label("met2", "en", en_x + 450, EN_Y)
 
 root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 os.makedirs(os.path.join(root, "build", "gds"), exist_ok=True)

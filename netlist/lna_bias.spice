@@ -19,10 +19,10 @@ xcascodeoffset cascode_tail vss vss sky130_fd_pr__res_high_po w=0.69 l=45 $ abou
 xbufferdiode vbuf vbuf vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one finger of the follower sink, 1/40 of its current
 
 * power-down
-xenable_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ local inverter, twice the nmos for a balanced edge
-xenable_n en_b en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum device
-xoff_mirror pmos_gate en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds every pmos mirror off
-xoff_rep vrep en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ takes m1's gate bias to vss through rb, 80 ua at most
-xoff_cas vcas en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ discharges ccas within about 0.1 us
-xoff_buf vbuf en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the follower sink off
+xenable_p en_b en vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.5 w=1.1 nf=1 ad=0.319 as=0.154 pd=2.78 ps=1.38 $ lvt to share the mirror array's well, l=0.5 since lvt needs at least 0.35 um
+xenable_n en_b en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.1 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ the pull-down row's width, trips at 0.84 v against the lvt pfet
+xoff_mirror pmos_gate en vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=1.1 nf=1 ad=0.319 as=0.154 pd=2.78 ps=1.38 $ holds every pmos mirror off, lvt for the array's well; l=1 cuts its leakage into the diode to 4 na at ff, 85 c
+xoff_rep vrep en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.1 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ about 0.8 kohm on, small beside rb, so cbg falls with rb's 0.1 us time constant
+xoff_cas vcas en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.1 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ discharges ccas within about 0.1 us
+xoff_buf vbuf en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.1 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ turns the follower sink off
 .ends lna_bias
