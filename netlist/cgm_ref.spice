@@ -22,13 +22,13 @@ xstart_sense start nbias vss vss sky130_fd_pr__nfet_01v8 l=1 w=5 nf=1 ad=1.45 as
 xstart_inject pbias start vss vss sky130_fd_pr__nfet_01v8 l=2 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ small, holds the reference's own power-up overshoot to 2.6x on a 100 ns ramp
 
 * power-down
-* with en low the mirror and the nmos side are held at zero current and the start-up
-* cannot inject, so only leakage flows; en rising lets xstart_inject start the loop
+* en low holds both mirror gates at their rails and the start-up off, so only the zero-current
+* state remains. en rising leaves xstart_inject to start the loop, as at power-up
 xenable_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ local inverter, twice the nmos for a balanced edge
-xenable_n en_b en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum device
-xoff_pbias pbias en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the pmos gates to vdd, far stronger than the loop at zero current
-xoff_nbias nbias en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the nmos gates to vss
-xoff_start start en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds start low, well above xstart_pullup's few ua
-xstart_enable start_supply en_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ opens the pull-up's supply with en low, so it draws no idle current
+xenable_n en_b en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum device, drives three small gates
+xoff_pbias pbias en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 80 ua at ss_cold against the loop's 7 ua, pbias at vdd within 0.11 us
+xoff_nbias nbias en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.3 ma at ss_cold against xunit's 7 ua, nbias at vss within 12 ns
+xoff_start start en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum device, holds xstart_inject's gate against leakage alone
+xstart_enable start_supply en_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum device in series with the pull-up's 2 ua at most, opened with en low so the pull-up draws no idle current
 
 .ends cgm_ref

@@ -422,3 +422,76 @@ def test_bias_mirror_open_reference_fails(tmp_path):
 def test_bias_mirror_garbled_netlist_fails(tmp_path):
     figures, failed = run_bench(tmp_path, "bias_mirror", "bias_mirror_garbled.spice", netlist="lna_bias.spice", kit=True)
     assert failed or "mirror_err_pct" not in figures
+
+
+# power-down bench: idle supply current with en low, and two wakes from en
+
+def wake_time_us(time_constant_us, share):
+    # time for an exponential tail of the given share of the settled value to fall within 1 %
+    return time_constant_us * math.log(share / 0.01)
+
+
+def overshoot_peak_ma(share):
+    time = np.linspace(0, 0.5e-6, 200001)
+    current = 4 * (1 - (1 + share) * np.exp(-time / 10e-9) + share * np.exp(-time / 500e-9))
+    return current.max()
+
+
+def test_powerdown_clean_wake(tmp_path):
+    figures, failed = run_bench(tmp_path, "powerdown", "pd_clean.spice")
+    assert not failed
+    assert figures["idle_ua"] == pytest.approx(0.5, rel=1e-3)
+    assert figures["ibias1_ma"] == pytest.approx(4.0, rel=1e-3)
+    assert figures["wake_us"] == pytest.approx(wake_time_us(0.5, 1), abs=0.015)
+    assert figures["wake2_us"] == pytest.approx(wake_time_us(0.5, 1), abs=0.015)
+    assert figures["wake_peak_ma"] == pytest.approx(4.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("case, first, second", [
+    ("pd_overshoot_first.spice", 0.5, 0.25),
+    ("pd_overshoot_second.spice", 0.25, 0.5),
+])
+def test_powerdown_overshoot_in_both_orders(tmp_path, case, first, second):
+    figures, failed = run_bench(tmp_path, "powerdown", case)
+    assert not failed
+    assert figures["ibias1_ma"] == pytest.approx(4.0, rel=1e-3)
+    assert figures["ibias2_ma"] == pytest.approx(4.0, rel=1e-3)
+    assert figures["wake_us"] == pytest.approx(wake_time_us(0.5, first), abs=0.015)
+    assert figures["wake2_us"] == pytest.approx(wake_time_us(0.5, second), abs=0.015)
+    assert figures["wake_peak_ma"] == pytest.approx(overshoot_peak_ma(0.5), rel=5e-3)
+
+
+def test_powerdown_slowest_bias_line_sets_the_wake(tmp_path):
+    figures, failed = run_bench(tmp_path, "powerdown", "pd_bias_slow.spice")
+    assert not failed
+    # vcas is the last to settle after the first edge, vbuf after the second
+    assert figures["wake_us"] == pytest.approx(wake_time_us(0.4, 1), abs=0.015)
+    assert figures["wake2_us"] == pytest.approx(wake_time_us(0.3, 1), abs=0.015)
+
+
+def test_powerdown_dead_reference_never_wakes(tmp_path):
+    figures, failed = run_bench(tmp_path, "powerdown", "pd_dead.spice")
+    assert not failed
+    assert figures["ibias1_ma"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["wake_us"] == 1000
+    assert figures["wake2_us"] == 1000
+    assert figures["idle_ua"] == pytest.approx(0, abs=1e-3)
+
+
+def test_powerdown_second_wake_fails_alone(tmp_path):
+    figures, failed = run_bench(tmp_path, "powerdown", "pd_once.spice")
+    assert not failed
+    assert figures["wake_us"] == pytest.approx(wake_time_us(0.5, 1), abs=0.015)
+    assert figures["ibias2_ma"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["wake2_us"] == 1000
+
+
+def test_powerdown_missing_coil_fails(tmp_path):
+    figures, failed = run_bench(tmp_path, "powerdown", "pd_no_ls.spice")
+    assert failed
+
+
+def test_powerdown_garbled_netlist_fails(tmp_path):
+    figures, failed = run_bench(tmp_path, "powerdown", "amp_garbled.spice")
+    assert failed
+    assert "wake_us" not in figures

@@ -1,0 +1,11 @@
+* m1's current is drawn from the supply without the degeneration coil that the bench reads
+.subckt lna rfin rfout vdd vss en
+rin rfin vss 50
+rfoutload rfout vss 1k
+ebuffer en_copy vss en vss 1
+rfast en_copy fast 1k
+cfast fast vss 100p
+bm1 vdd vss i=4m*v(fast)/1.8*u(v(en)-0.9)
+bcas vcas vss v=1.2*v(fast)/1.8
+bbuf vbuf vss v=0.8*v(fast)/1.8
+.ends lna

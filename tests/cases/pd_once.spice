@@ -1,0 +1,15 @@
+* m1's current reaches 4 ma with a 0.5 us time constant after the first rising edge of en,
+* and only 1 ma after the second, at 20 us
+.subckt lna rfin rfout vdd vss en
+rin rfin vss 50
+rfoutload rfout vss 1k
+ebuffer en_copy vss en vss 1
+rslow en_copy slow 1k
+cslow slow vss 500p
+rfast en_copy fast 1k
+cfast fast vss 100p
+bm1 vdd s i=(4m-3m*u(time-16u))*v(slow)/1.8*u(v(en)-0.9)
+xls s vss coil l=1n
+bcas vcas vss v=1.2*v(fast)/1.8
+bbuf vbuf vss v=0.8*v(fast)/1.8
+.ends lna
