@@ -311,6 +311,85 @@ of its settled value from 1.39 us after the ramp's end at tt, 1.82 us at ss_hot,
 ss_cold and 1.10 us at ff_cold, with peaks of 14.3 to 22.5 mA, so the tone cannot start much
 earlier and the bench's settling was kept.
 
+Power-down
+----------
+
+The pin en (1.8 V CMOS, high to amplify) is the last port of lna, cgm_ref and lna_bias, and
+each of those blocks inverts it locally. With en low, cgm_ref holds pbias at vdd and nbias at
+vss, so the zero-current state is its only one, and its start-up is held off twice: the start
+node is held at vss and the pull-up's supply is opened, which also keeps the pull-up from
+drawing current. lna_bias holds its PMOS mirror gate at vdd and pulls vrep, vcas and vbuf to
+vss, so M1's gate discharges through Rb, and M2 and the buffer sink are off. sf_buffer has no
+en pin. With its sink off the follower draws only leakage (3.3 nA at ff, 85 C) and holds rfout
+up, at 1.20 V at ss_cold, 1.56 V at tt and 1.91 V at ff, 85 C. A pull-down at rfout would load
+the mixer node with its drain junction.
+
+When en rises with the supply settled, the reference starts from its own start-up circuit as
+at power-up. At ss_cold the pull-up lifts the start node within 0.1 us, the reference is
+within 1 % at 0.64 us and the mirror gate at 1.1 us. The replica is cascoded by vcas, which
+charges the 5 pF of Ccas from the 20 uA branch (half way at 0.81 us, within 1 % at 1.45 us),
+so until then the replica's mirror drives vrep towards vdd (1.61 V at its peak). M1's gate
+follows through Rb to 1.49 V, M1's current peaks at 14.8 mA once M2 conducts, and M1's gate
+then settles through Rb and Cbg, within 1 % at 1.57 us. M1's current is the last quantity to
+settle, at 1.94 us. The same overdrive gives the peak at power-up in the start-up bench.
+
+The powerdown bench ramps the supply in 1 us with en low, raises en at 4 us, lowers it at
+12 us and raises it again at 20 us, each edge 1 ns long from a 1 kohm driver, and stops at
+28 us. idle_ua is the mean supply current over the last 4 us of the low period, wake_us and
+wake2_us run from each rising edge of en (at half the supply) to the last sample at which M1's
+current (at Ls), vcas or vbuf lies outside 1 % of its mean over the last microsecond of that
+high period. A wake whose settled current is under half the design value of 4.5 mA counts as
+1 ms. Each corner runs in about 2 s on the schematic.
+
+.. list-table:: Powerdown bench, schematic, ``signoff sim signoff/lna.toml powerdown --corner tt,ss_hot,ss_cold,ff_cold --schematic`` at commit e9204da
+   :header-rows: 1
+
+   * - corner
+     - idle current (nA)
+     - wake-up (us)
+     - second wake-up (us)
+     - peak M1 current (mA)
+     - settled M1 current (mA)
+   * - tt
+     - 4.2
+     - 1.56
+     - 1.55
+     - 18.8
+     - 4.37
+   * - ss_hot
+     - 9.5
+     - 1.97
+     - 1.97
+     - 15.1
+     - 4.27
+   * - ss_cold
+     - 2.2
+     - 1.94
+     - 1.94
+     - 14.8
+     - 3.28
+   * - ff_cold
+     - 2.1
+     - 1.21
+     - 1.20
+     - 24.9
+     - 4.48
+   * - ff_cold at 85 C
+     - 82
+     - 1.25
+     - 1.24
+     - 22.1
+     - 5.81
+
+The rows hold the idle current to 1 uA at tt and to 10 uA at ff, 85 C, 1.98 V, and each wake-up
+to 5 us at every corner. At ff, 85 C the idle current flows mostly through the replica's
+mirror (46 nA into the vrep pull-down), then the sink bias mirror (9 nA), the reference's
+output device into the fold (7 nA), M2 (4.5 nA) and the start-up branch through its opened
+supply device (1.5 nA), from device currents saved in a copy of the bench. The supply device is
+of minimum width for that reason, which took the start-up branch down from 5.3 nA. The planted fault gates the
+start-up hold device by en instead of its inverse, so the reference stays at zero after en
+rises and both wake-up rows fail at every corner.
+
 Run times
 ---------
 

@@ -120,7 +120,7 @@ make sim     # draws both blocks, runs every bench at tt on them, then the resul
 make test    # installs the Python packages, then the tests of the measurements, fits and model
 ```
 
-`make gain` (and noise, sparam, startup, tran, interstage, bias_points, model) runs one bench, at
+`make gain` (and noise, sparam, startup, tran, interstage, bias_points, powerdown, model) runs one bench, at
 another corner with `CORNER=ss_hot`. `make noise-table` prints each part's share of the noise
 factor at ss_hot, on the schematic, since it names devices. `make crossings` runs the whole
 circuit at the crossings of the specification's ranges (crossings/lna.toml, outside CI; about
@@ -136,12 +136,14 @@ runs the model's long two-tone sweep and noise sequence at the four corners (out
 answers from `tests/cases/` (a flat and a sloped gain, a matched noisy resistor, a 6 dB pad and
 two tees, start-up currents that settle, undershoot, overshoot, ring or never start, resistor
 dividers for the operating point, controlled-source stand-ins for the core's ratio and the
-bias mirrors), and on broken netlists that must fail. `tests/test_model.py` runs the model in
+bias mirrors, behavioural wake-ups from en that settle, overshoot, wake once or never), and on
+broken netlists that must fail. `tests/test_model.py` runs the model in
 Icarus on parameter files of known answer (a band-pass, a cubic of known intercept, a known
 noise density) and on missing, garbled and out-of-range ones that must stop it.
 `tests/test_fit.py` checks the band-pass, cubic and noise fits on synthetic data and the model
 bench's transistor runs on kit-free stand-in circuits, and `tests/test_datasheet.py` the
 datasheet's reader. `tests/faults/` holds the planted faults that `signoff run` applies to a
-copy of the project: a start-up device on the wrong node and a load coil ten times too large,
-which the model must show (signoff/lna.toml), and a replica gate drawn onto M1's gate bus
+copy of the project: a start-up device on the wrong node, a start-up hold device gated by en
+instead of its inverse, which the powerdown bench must show, and a load coil ten times too
+large, which the model must show (signoff/lna.toml), and a replica gate drawn onto M1's gate bus
 (signoff/lna_core.toml).
