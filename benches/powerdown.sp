@@ -12,7 +12,6 @@ lna power-down: supply up with en low, then en high, low and high again, no tone
 .param second_rise={first_fall + off_time}
 .param stop_time={second_rise + on_time}
 .csparam ramp={ramp}
-.csparam on_time={on_time}
 .csparam off_time={off_time}
 .csparam stop_time={stop_time}
 
