@@ -310,10 +310,12 @@ via2(en_x + 450, zone)
 box("met3", en_x + 450 - TRUNK // 2, EN_Y, en_x + 450 + TRUNK // 2, zone)
 via2(en_x + 450, EN_Y)
 
-# pull-downs under the vrep trunk and the ends of the vcas and vbuf buses, outside the
-# matched array, then the inverter's nmos; one island each, so the short gates keep their
-# poly heads apart
-pull = [("s", "vrep"), ("g", "en_b", 150), ("s", "vss"), ("gap", 600),
+# wake clamps first, where the vrep and vcas buses already pass on their way to the
+# pull-downs, so they need no line of their own; then pull-downs under the vrep trunk and the
+# ends of the vcas and vbuf buses, outside the matched array, then the inverter's nmos; one
+# island each, so the short gates keep their poly heads apart
+clamp = [("s", "vcas"), ("g", "vrep", 150), ("s", "vrep"), ("gap", 600)]
+pull = clamp * 4 + [("s", "vrep"), ("g", "en_b", 150), ("s", "vss"), ("gap", 600),
         ("s", "vbuf"), ("g", "en_b", 150), ("s", "vss"), ("gap", 600),
         ("s", "vcas"), ("g", "en_b", 150), ("s", "vss"), ("gap", 600),
         ("s", "en_b"), ("g", "en", 150), ("s", "vss")]
@@ -327,14 +329,14 @@ for net, side in (("vss", 40), ("vcas", -40)):
         via1(centre + side, PULL_BUSES[net])
         box("met1", centre - STUB // 2, PULL_BUSES[net], centre + STUB // 2, PULL_Y + SWITCH_W // 2)
 for net in ("vcas", "vbuf"):
-    box("met2", cascode_end, PULL_BUSES[net] - BUS // 2, pull_centres[net][0], PULL_BUSES[net] + BUS // 2)
+    box("met2", cascode_end, PULL_BUSES[net] - BUS // 2, pull_centres[net][-1], PULL_BUSES[net] + BUS // 2)
 vrep_x = trunk_x["vrep"]
 via2(vrep_x, PULL_BUSES["vrep"])
-box("met2", vrep_x, PULL_BUSES["vrep"] - BUS // 2, pull_centres["vrep"][0], PULL_BUSES["vrep"] + BUS // 2)
+box("met2", vrep_x, PULL_BUSES["vrep"] - BUS // 2, pull_centres["vrep"][-1], PULL_BUSES["vrep"] + BUS // 2)
 
 # en and en_b lines from the enable pfets, dropping to the gate bands and the inverter's drain
 pull_zone = PULL_Y + SWITCH_W + (ZONE[0] + ZONE[1]) // 2
-en_b_band, en_band = pull_bands
+en_b_band, en_band = pull_bands[-2:]
 drop_x = (en_b_band[1] + en_b_band[2]) // 2
 via1(drop_x - 450, pull_zone)
 box("met2", drop_x - 450, pull_zone - 185, drop_x, pull_zone + 185)

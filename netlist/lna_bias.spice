@@ -25,4 +25,13 @@ xoff_mirror pmos_gate en vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=1.1 nf=1 ad=0
 xoff_rep vrep en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.1 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ about 0.8 kohm on, small beside rb, so cbg falls with rb's 0.1 us time constant
 xoff_cas vcas en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.1 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ discharges ccas within about 0.1 us
 xoff_buf vbuf en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.1 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ turns the follower sink off
+
+* wake clamp
+* until ccas is charged the replica cascode is shut, and the replica current would run vrep and
+* m1's gate up to about 1.6 v; the clamp passes that current into ccas instead. settled, vcas sits
+* 0.37 to 0.54 v above vrep and the clamp is off
+xclamp1 vrep vrep vcas vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.1 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ 4.4 um in all cuts m1's wake peak from 15 to 25 ma to 5 to 7 ma; one finger each, since nf=4 at 1.1 um trips the ss model's parameter check
+xclamp2 vrep vrep vcas vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.1 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ same as xclamp1
+xclamp3 vrep vrep vcas vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.1 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ same as xclamp1
+xclamp4 vrep vrep vcas vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.1 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ same as xclamp1
 .ends lna_bias
