@@ -22,5 +22,10 @@ let d1_gain = abs(v(xdut.d1) / v(xdut.g))
 meas ac gain_244_db find gain at=2.44g
 meas ac gain_band_min_db min gain
 meas ac d1_gain_max max d1_gain
+
+* s11 under the mixer load, the reflected wave v(rfin) - 1 over the 1 v incident wave.
+* the 1e-12 floor keeps db defined at an exact match, where ngspice stops with an error
+let s11_load = db(mag(v(rfin) - 1) + 1e-12)
+meas ac s11_load_max_db max s11_load
 .endc
 .end

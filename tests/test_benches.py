@@ -62,6 +62,7 @@ def test_gain_flat(tmp_path):
     assert figures["gain_244_db"] == pytest.approx(db(4), abs=0.01)
     assert figures["gain_band_min_db"] == pytest.approx(db(4), abs=0.01)
     assert figures["d1_gain_max"] == pytest.approx(1.5, rel=1e-3)
+    assert figures["s11_load_max_db"] < -100
 
 
 def test_gain_band_worst_at_top_edge(tmp_path):
@@ -79,6 +80,32 @@ def test_gain_band_worst_at_bottom_edge(tmp_path):
     assert figures["d1_gain_max"] == pytest.approx(1.5 * high_pass(2.48e9, 3e9), rel=1e-3)
 
 
+def reflection(impedance):
+    return abs((impedance - 50) / (impedance + 50))
+
+
+def test_gain_s11_load_resistive(tmp_path):
+    figures, failed = run_bench(tmp_path, "gain", "amp_100_ohm.spice")
+    assert not failed
+    assert figures["s11_load_max_db"] == pytest.approx(db(1 / 3), abs=0.01)
+    # the port divides the 2 v emf to 4/3 v across 100 ohm
+    assert figures["gain_244_db"] == pytest.approx(db(4 * 4 / 3), abs=0.01)
+
+
+@pytest.mark.parametrize("case, impedance, worst", [
+    ("amp_series_coil.spice", lambda frequency: 50 + 2j * np.pi * frequency * 2e-9, 2.48e9),
+    ("amp_series_cap.spice", lambda frequency: 50 + 1 / (2j * np.pi * frequency * 2e-12), 2.40e9),
+])
+def test_gain_s11_load_worst_in_both_orders(tmp_path, case, impedance, worst):
+    band = np.linspace(2.40e9, 2.48e9, 81)
+    s11 = [db(reflection(impedance(frequency))) for frequency in band]
+    assert max(s11) == pytest.approx(db(reflection(impedance(worst))), abs=1e-9)
+    assert max(s11) - min(s11) > 0.2
+    figures, failed = run_bench(tmp_path, "gain", case)
+    assert not failed
+    assert figures["s11_load_max_db"] == pytest.approx(max(s11), abs=0.01)
+
+
 def test_gain_missing_probe_fails(tmp_path):
     figures, failed = run_bench(tmp_path, "gain", "amp_no_drain.spice")
     assert failed or "d1_gain_max" not in figures
@@ -88,6 +115,7 @@ def test_gain_garbled_netlist_fails(tmp_path):
     figures, failed = run_bench(tmp_path, "gain", "amp_garbled.spice")
     assert failed
     assert "gain_244_db" not in figures
+    assert "s11_load_max_db" not in figures
 
 
 # noise bench

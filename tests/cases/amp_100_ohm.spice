@@ -1,0 +1,10 @@
+* 100 ohm input, flat voltage gain of 4 from the port node to rfout
+.subckt lna rfin rfout vdd vss
+rin rfin vss 100 noisy=0
+egate g vss rfin vss 1
+rgate g vss 1k noisy=0
+edrain d1 vss rfin vss 1.5
+rdrain d1 vss 1k noisy=0
+eout rfout vss rfin vss 4
+rload vdd vss 1k noisy=0
+.ends lna
