@@ -1,8 +1,8 @@
 .subckt lna rfin rfout vdd vss
 
 * input match
-xcin rfin gate sky130_fd_pr__cap_mim_m3_1 w=18.7 l=18.7 $ 0.70 pf series arm, match held a little off the noise optimum
-xlg gate vbg coil l=4.1n $ shunt arm, resonates the gate with the extracted core's gate capacitance
+xcin rfin gate sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.81 pf series arm, match held a little off the noise optimum
+xlg gate vbg coil l=4n $ shunt arm, resonates the gate with the extracted core's gate capacitance
 * gate and source metal of the drawn core (layout/lna_core.py), which the extraction leaves out
 * (parasitics "c"), from the kit's magic sheet and contact resistances: poly 48.2 ohm/sq, li1 12.8,
 * met1 0.125, met3 0.047; licon on poly 152 ohm, on n+ diffusion 185 ohm; mcon 9.3, via 4.5 ohm.
@@ -19,11 +19,11 @@ xrb vrep vbg vss sky130_fd_pr__res_high_po w=0.35 l=10 $ about 10 kohm, 0.1 us w
 
 * degeneration and interstage
 xls sdeg vss coil l=1n $ real part of the gate impedance
-xlm d1 s2 coil l=2n $ m1 drain gain near 1.4 in band, d1 resonance above the band
+xlm d1 s2 coil l=1.7n $ m1 drain gain under 1.9 at every crossing, d1 resonance above the band
 
 * load tank
 xld out vdd coil l=2n $ small l so that rq sets the gain and ct absorbs m2 and the buffer
-xct out vdd sky130_fd_pr__cap_mim_m3_1 w=29 l=29 $ 1.68 pf, centres the tank on 2.44 ghz with m2 and the buffer
+xct out vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.47 pf, with the drawn core at out the slow corners peak below the band and the fast above
 xrq out vdd vss sky130_fd_pr__res_high_po w=1.41 l=1.5 $ about 400 ohm, sets 22 db of gain and widens the band
 
 * bias decoupling
