@@ -82,6 +82,7 @@ class Row:
     samples: int = 0
     stretch: bool = False
     origin: str = "own"
+    at: dict = field(default_factory=dict)
 
     @property
     def bench(self):
@@ -138,7 +139,7 @@ def read_config(path, root=ROOT):
                 name=spec["name"], figure=spec["figure"], about=spec.get("about", ""),
                 unit=spec.get("unit", ""), minimum=spec.get("min"), maximum=spec.get("max"),
                 corners=list(spec.get("corners", [])), samples=spec.get("samples", 0),
-                stretch=spec.get("stretch", False), origin=origin))
+                stretch=spec.get("stretch", False), origin=origin, at=dict(spec.get("at", {}))))
 
     # specification rows first, as signoff lists them
     rows.sort(key=lambda row: row.origin != "specification")
@@ -256,7 +257,12 @@ def corner_text(row, config, values):
         return f"{', '.join(corners)}, {row.samples} mismatch samples"
     expected = row.corners or list(config.corners)
     text = "every corner" if expected == list(config.corners) else ", ".join(expected)
-    missing = [corner for corner in expected if corner not in {value.where for value in values}]
+    # a row with at runs each corner at its own settings, which signoff appends to the corner's name
+    if row.at:
+        settings = [f"{name} {' and '.join(str(value) for value in (setting if isinstance(setting, list) else [setting]))}"
+                    for name, setting in row.at.items()]
+        text += f" at {', '.join(settings)}"
+    missing = [corner for corner in expected if corner not in {value.where.split()[0] for value in values}]
     if values and missing:
         text += f" (not measured at {', '.join(missing)})"
     return text

@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Failures met while building the first circuit, drawing its core and fitting its model, each with its cause
-and fix.
+Failures met while building the first circuit, drawing its core, fitting its model, centring its
+tank and adding power-down, each with its cause and fix.
 
 Core and benches
 ----------------
@@ -153,3 +153,89 @@ Tone run refused with nine levels
    Cause: the transient's stop time is written to nine digits, and the check that the run
    reached it allowed a relative 1e-9, so a longer exploratory sweep ended a hair short and
    was refused. Fix: the check allows a thousandth of a period.
+
+Tank centring
+-------------
+
+M1's drain gain over 2 with Ct alone reduced
+   Cause: Ct of 27 x 27 um with the old match and Lm centred the tank, but the higher load
+   impedance in band raised M2's input impedance, M1's drain gain (2.01 at ff, 85 C, 1.62 V,
+   res low) and the Miller capacitance at the gate, so S11 rose to -11.3 dB at ff_cold. Fix:
+   Lm of 1.7 nH in place of 2 nH (1.84 at that crossing), then the match retuned.
+
+Tank at the geometric centre lost the slow corners
+   Cause: Ct of 27.5 x 27.5 um put tt's peak at 2.43 GHz, but the slow corners peak about
+   0.6 dB lower than the fast ones, so their band edge fell to 19.9 dB. Fix: Ct of 27 x 27 um,
+   which balances the worst in-band gain of the slow and fast corners.
+
+Lm out of its window
+   Cause: 2.25 and 2.5 nH took M1's drain gain to 2.33 and S11 to -8.6 dB, while 1.5 nH
+   raised NF at ss_hot to 3.52 dB and cut Lm's noise benefit to 0.52 dB. Fix: 1.7 nH, with
+   1.75 nH left out for its 1.87 drain gain at the hot fast crossing.
+
+Old match after centring
+   Cause: Cin of 0.70 pF and Lg of 4.1 nH left NF at ss_hot 0.016 dB under 3.5 dB and S11
+   under the mixer load at -12.6 dB at ff_cold. Raising Lg or Cin alone trades S11 for noise.
+   Fix: Cin of 0.81 pF (20 x 20 um) with Lg of 4.0 nH. Ls of 1.1 nH was tried and cost
+   0.4 dB of gain without a better trade.
+
+Follower short of spare current at the model bench's top level
+   Cause: centring gave the slow corners 2.9 dB more gain, so at -23 dBm the output swing was
+   1.4 times larger and the follower's least current fell to 0.15 of idle at ss_cold against
+   its row of 0.2. Fix: the model bench's levels are -40, -33, -30, -28 and -26 dBm.
+
+S11 figure stopped on a perfect match
+   Cause: ngspice's db() stops on an argument of exactly zero, which a matched 50 ohm stand-in
+   gives. Fix: the figure adds 1e-12 to the reflected wave's magnitude.
+
+Planted faults stopped applying
+   Cause: the load-coil and start-up fault patches carry context lines, and the retuned values
+   and the power-down devices changed them. Fix: both patches are regenerated from the final
+   netlists with git diff and checked with git apply --check.
+
+Power-down
+----------
+
+Overshoot case read as never settled
+   Cause: the powerdown bench took each wake's settled value up to en's falling edge, where a
+   stand-in's current was already falling, so every sample of the period lay outside 1 %. Fix:
+   the settled mean and the settling window stop 20 ns before the falling edge.
+
+Start-up branch leaked 5.3 nA at ff, 85 C
+   Cause: the pfet that opens the start-up pull-up's supply with en low was 0.84 um wide. Fix:
+   minimum width, 1.5 nA.
+
+Mirror pull-up moved the cascode branch 0.4 %
+   Cause: the lvt pull-up on pmos_gate at l = 0.5 um leaked 38 nA into the diode at ff, 85 C.
+   Fix: l = 1 um, 4 nA.
+
+Power-down devices failed li.3 and met2 spacing
+   Cause: 1 um fingers in the row generator left the strips' li 0.165 um from the gate contact
+   band, and the en_b via's met2 pad came 0.125 um from the end of the vbuf bus. Fix: 1.1 um
+   fingers, which give 0.215 um and 0.225 um.
+
+Power-down devices open in LVS
+   Cause: after the fingers were widened, the met1 drops from the vss and vcas strips stopped
+   at the diffusion edge, 45 nm short of the strips' met1. Fix: the drops reach the middle of
+   the strip.
+
+M1's current peaked at 15 to 25 mA while waking
+   Cause: the replica is cascoded by vcas, which the 20 uA branch charges slowly, so the
+   replica's 281 uA ran vrep to 1.6 V and M1's gate to 1.5 V through Rb before M2 turned on.
+   Fix: a clamp of four nfets from vrep to vcas, 0.37 to 0.54 V reverse-biased when settled,
+   which passes the replica's current into Ccas while vcas is low. The wake peak is 5 to 7 mA
+   and the power-up peak 6.6 to 8.6 mA.
+
+Clamp failed the kit's parameter check
+   Cause: one clamp device of nf = 4 at 1.1 um fingers stops ngspice at ss on a negative Pclm
+   and Drout, and at l = 1 um on a negative Dsub. Fix: four nf = 1 devices, as drawn.
+
+Idle current not measured at the crossings
+   Cause: signoff takes a figure three decades under its limit as one printed without its
+   unit's prefix, and the idle current at the cold crossings is under a nanoampere. Fix: the
+   powerdown bench lists idle_ua as printed (as_printed), since it is printed in uA.
+
+Figures from a stale layout
+   Cause: after a merge changed layout/lna_bias.py, signoff sim ran on the GDS from before it,
+   since build/ is rebuilt only by make layout, and the wake peaks read as without the clamp.
+   Fix: make layout before every run; the make targets of the benches depend on it.

@@ -2,11 +2,13 @@ Design review
 =============
 
 The plan was reviewed before design work by reading and hand calculation. DR1 to DR8 come
-from the first review, DR9 and DR10 from a second one, and DR11 to DR15 from the review of the
-first circuit. Each entry gives the failing case, its severity, the fix taken and the test or
-run that covers it. Figures are from the extracted lna_core and lna_bias in the run named in
-doc/design.rst (``signoff sim signoff/lna.toml ... --corner tt,ss_hot,ss_cold,ff_cold`` at
-commit a16072a) unless another run is named.
+from the first review, DR9 and DR10 from a second one, DR11 to DR15 from the review of the
+first circuit, DR16 from the review of the drawn core and DR17 to DR24 from the review of the
+modes plan (power-down, the gain step and their logic). Each entry gives the failing case, its
+severity, the fix taken and the test or run that covers it. Figures for DR1 to DR15 are from
+the extracted lna_core and lna_bias in ``signoff sim signoff/lna.toml ... --corner
+tt,ss_hot,ss_cold,ff_cold`` at commit a16072a, and those for DR16 onwards from the sign-off
+run named in doc/design.rst, unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -161,6 +163,71 @@ commit a16072a) unless another run is named.
        so (``make noise-table``).
      - Both Lm rows met on the extracted core at every corner (0.49 to 0.90 dB and 1.02 to
        1.06 dB). Known-answer test on a tee of known transfers (tests/cases/interstage_tee.spice).
+   * - DR16
+     - The load tank peaked below the band at every corner but ff_cold, because the drawn core
+       adds capacitance at out that Ct was not retuned for. The slow corners lost 3.5 dB at the
+       band edge (17.4 dB worst in band) and NF at ss_hot was 3.61 dB.
+     - serious
+     - Ct of 27 x 27 um (1.47 pF), so that the slow corners peak below the band and the fast
+       ones above. Lm went from 2 to 1.7 nH to hold M1's drain gain, and the match was retuned
+       (Cin 0.81 pF, Lg 4.0 nH). The change is recorded in doc/design.rst.
+     - Rows of the project's own at every corner: gain_band_centred (at least 20 dB),
+       s11_margin and s11_mixer_load (at most -12 dB at the ports and under the mixer load),
+       with d1_gain, mu_min and nf_244. Worst in band {gain_band_min} dB, NF at ss_hot
+       {nf_ss_hot} dB, S11 {s11_worst} dB and {s11_load_worst} dB under the mixer load, M1's
+       drain gain {d1_max} at most and {d1_cross} at the crossings (doc/crossings.rst).
+   * - DR17
+     - Switching a decoupled steering line onto vcas pulls vcas and M1's drain down.
+     - serious
+     - Not built yet: the gain step is later work, and no line is switched today.
+     - None yet. The steer bench is planned to print M1's and vcas's dips.
+   * - DR18
+     - A 2 us wake-up budget could not hold at ss_cold, where a 100 ns supply ramp already
+       settled only 1.94 us after the supply was up.
+     - serious
+     - The budget is 5 us. A clamp from vrep to vcas in lna_bias keeps the replica's current
+       from running M1's gate up while vcas charges, which shortened the wake at ss_cold from
+       2.0 to 1.7 us and cut M1's peak while waking from 15 to 25 mA to 5 to 7 mA.
+     - Rows wake and wake2 (at most 5 us, every corner) on the powerdown bench: {wake_range} us
+       for both wakes. The bench also runs at the crossings (doc/crossings.rst). lna_ctrl's
+       count is not built yet.
+   * - DR19
+     - In codes 1 to 3 of the gain step, Ld would carry only the load side's share of M1's
+       current, so a current read at Ld shows a correct change as a dip.
+     - serious
+     - The powerdown bench reads M1's current at Ls, which lies outside the core and carries
+       M1's current alone. The gain step and its steer bench are not built yet.
+     - powerdown bench (wake, wake2, wake_peak_ma read at Ls). Known-answer tests in
+       tests/test_benches.py, and a stand-in with no Ls must fail.
+   * - DR20
+     - The logic's break-before-make fault is not caught by the steer bench.
+     - serious
+     - Not built yet: lna_ctrl and its self-checking bench are later work.
+     - None yet.
+   * - DR21
+     - gain_code synchronised bit by bit passes through a wrong code.
+     - serious
+     - Not built yet: lna_ctrl is later work.
+     - None yet.
+   * - DR22
+     - The idle budget left out lna_ctrl's clocked flip-flops, about 6 uA at 32 MHz.
+     - minor
+     - The idle rows cover the analog supply of lna alone. lna_ctrl is not built yet, so its
+       idle current is not measured.
+     - Rows idle (tt) and idle_ff_hot on the analog supply. lna_ctrl's own figure is to come
+       from the flow's power report once the block exists.
+   * - DR23
+     - More fingers at M2 would lengthen the extracted tran bench by far more than 30 %.
+     - minor
+     - Not built yet: M2 is not split into steered groups today.
+     - The tran bench's run time is recorded in doc/design.rst as the reference.
+   * - DR24
+     - The 85 C leakage check ran at ss_hot, the least leaky of the locked corners.
+     - minor
+     - The idle current is also taken at ff, 85 C, 1.98 V (ff_cold with its temperature set
+       to 85 C).
+     - Row idle_ff_hot (at most 10 uA): {idle_hot} uA. Row idle (at most 1 uA at tt):
+       {idle_tt} uA. The leakage paths are listed in doc/design.rst.
    * - layout fault
      - A replica finger group drawn with M1's gate: its gate strap joins M1's gate bus and
        not the replica's vrep line, a slip a designer could make in the script's group list.
@@ -179,3 +246,11 @@ commit a16072a) unless another run is named.
        signoff/lna.toml) fails gain_model: 5.5 dB at ss_cold on a patched copy, and the
        faults check passed in ``make signoff`` at commit 5c5aca9 (49 s for this fault and
        the start-up fault at the four corners).
+   * - power-down fault
+     - The start-up hold device of cgm_ref gated by en in place of its inverse, a slip a
+       designer could make, so the start-up is held off whether en is high or low.
+     - serious
+     - The powerdown bench counts a wake whose settled current stays under half the design
+       value as 1 ms.
+     - The planted patch tests/faults/startup_hold_on_en.patch (a [[fault]] of
+       signoff/lna.toml) fails the row wake: {fault_text}.

@@ -94,6 +94,15 @@ def test_row_missing_from_report(amp):
 def test_corner_text(amp):
     assert summary(amp, "low_first")["corners"] == "every corner"
     assert summary(amp, "gain_mm")["corners"] == "tt, 3 mismatch samples"
+    assert summary(amp, "leak_hot")["corners"] == "ss_hot at temp 85, vdd 1.98"
+    assert summary(amp, "leak_hot")["worst"].where == "ss_hot temp=85 vdd=1.98"
+
+
+def test_corner_text_at_missing(amp):
+    config, rows, values, statuses = amp
+    values = dict(values, leak_hot=[datasheet.Value("tt temp=85 vdd=1.98", 0.5, "uA", "schematic")])
+    text = datasheet.summarise(rows["leak_hot"], config, values, statuses)["corners"]
+    assert text == "ss_hot at temp 85, vdd 1.98 (not measured at ss_hot)"
 
 
 def test_limit_text(amp):
