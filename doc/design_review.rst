@@ -28,7 +28,8 @@ run named in doc/design.rst, unless another run is named.
        band. The gate network was tuned with the Miller load in place.
      - Row d1_gain (at most 2, every corner): 1.10 to 1.86, and up to 1.95 at the crossings
        (doc/crossings.rst). mu_min at every corner on a 5 MHz grid: at least 2.40. Comparison with Lm shorted in the interstage bench and
-       in doc/design.rst.
+       in doc/design.rst. After the tank was centred (DR16, sign-off run): 1.31 to 1.73, and
+       1.84 at the crossings; mu at least 2.36.
    * - DR2
      - The shunt gate coil of Q = 10 cannot reach the planned efficiency, and its loss
        divides every later noise term, so NF at ss_hot reaches 3.7 to 3.9 dB.
@@ -37,7 +38,8 @@ run named in doc/design.rst, unless another run is named.
        toward the noise optimum.
      - nf_244 at all four corners: 3.61 dB at ss_hot, 3.72 dB at the worst crossing. Noise
        contribution table at ss_hot in doc/design.rst (``make noise-table``, schematic): Lg
-       0.43 of F - 1 = 1.24.
+       0.43 of F - 1 = 1.24. After the tank was centred (DR16, sign-off run): 3.44 dB at
+       ss_hot and 3.53 dB at the worst crossing.
    * - DR3
      - The load tank and buffer noise was undercounted, so at 14 to 18 dB of gain NF at
        ss_hot reached 3.9 to 4.3 dB.
@@ -134,7 +136,9 @@ run named in doc/design.rst, unless another run is named.
      - ibias_peak_ma at every corner: 9.6 to 15.1 mA (2.3 to 3.8 times) on the 10 us ramp,
        up to 23.6 mA (5.3 times) on a 100 ns ramp at ff_cold, which the met2 and met3 buses
        (33.6 mA at the kit's average limits) and each strip's vias (0.58 mA against 0.37 mA)
-       carry. Known-answer tests for the peak in tests/test_benches.py.
+       carry. Known-answer tests for the peak in tests/test_benches.py. The wake clamp added
+       for DR18 also lowers this peak: 6.7 to 8.6 mA at the corners in the sign-off run and at
+       most 9.7 mA at the crossings and ramps.
    * - DR13
      - At ss_cold the reference started only when the ramp passed about 1.51 V, and no
        figure showed the margin under 1.62 V.
@@ -173,9 +177,9 @@ run named in doc/design.rst, unless another run is named.
        (Cin 0.81 pF, Lg 4.0 nH). The change is recorded in doc/design.rst.
      - Rows of the project's own at every corner: gain_band_centred (at least 20 dB),
        s11_margin and s11_mixer_load (at most -12 dB at the ports and under the mixer load),
-       with d1_gain, mu_min and nf_244. Worst in band {gain_band_min} dB, NF at ss_hot
-       {nf_ss_hot} dB, S11 {s11_worst} dB and {s11_load_worst} dB under the mixer load, M1's
-       drain gain {d1_max} at most and {d1_cross} at the crossings (doc/crossings.rst).
+       with d1_gain, mu_min and nf_244. Worst in band 20.45 dB, NF at ss_hot
+       3.44 dB, S11 -14.1 dB and -13.7 dB under the mixer load, M1's
+       drain gain 1.73 at most and 1.84 at the crossings (doc/crossings.rst).
    * - DR17
      - Switching a decoupled steering line onto vcas pulls vcas and M1's drain down.
      - serious
@@ -188,7 +192,7 @@ run named in doc/design.rst, unless another run is named.
      - The budget is 5 us. A clamp from vrep to vcas in lna_bias keeps the replica's current
        from running M1's gate up while vcas charges, which shortened the wake at ss_cold from
        2.0 to 1.7 us and cut M1's peak while waking from 15 to 25 mA to 5 to 7 mA.
-     - Rows wake and wake2 (at most 5 us, every corner) on the powerdown bench: {wake_range} us
+     - Rows wake and wake2 (at most 5 us, every corner) on the powerdown bench: 1.13 to 1.67 us
        for both wakes. The bench also runs at the crossings (doc/crossings.rst). lna_ctrl's
        count is not built yet.
    * - DR19
@@ -226,8 +230,8 @@ run named in doc/design.rst, unless another run is named.
      - minor
      - The idle current is also taken at ff, 85 C, 1.98 V (ff_cold with its temperature set
        to 85 C).
-     - Row idle_ff_hot (at most 10 uA): {idle_hot} uA. Row idle (at most 1 uA at tt):
-       {idle_tt} uA. The leakage paths are listed in doc/design.rst.
+     - Row idle_ff_hot (at most 10 uA): 0.084 uA. Row idle (at most 1 uA at tt):
+       0.0029 uA. The leakage paths are listed in doc/design.rst.
    * - layout fault
      - A replica finger group drawn with M1's gate: its gate strap joins M1's gate bus and
        not the replica's vrep line, a slip a designer could make in the script's group list.
@@ -253,4 +257,4 @@ run named in doc/design.rst, unless another run is named.
      - The powerdown bench counts a wake whose settled current stays under half the design
        value as 1 ms.
      - The planted patch tests/faults/startup_hold_on_en.patch (a [[fault]] of
-       signoff/lna.toml) fails the row wake: {fault_text}.
+       signoff/lna.toml) fails the row wake: 1000 us at every corner in the faults check of the sign-off run, which took 103 s for the three faults of signoff/lna.toml.

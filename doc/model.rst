@@ -73,7 +73,7 @@ netlist/lna.spice and coil model, with the kit's ngspice init, in three runs
   circuits of the gain and noise benches. A cascode current under half its 4.5 mA design value
   stops the bench.
 * one transient from the operating point at a constant supply, with a 2.44 GHz tone at -40,
-  -30, -27, -25 and -23 dBm. Each level lasts 36 periods (14.75 ns), starts on a whole period
+  -33, -30, -28 and -26 dBm. Each level lasts 36 periods (14.75 ns), starts on a whole period
   and is measured over its last 20 periods by a least-squares fit of the tone. The run is
   73.8 ns at a 10 ps step, so no tone sits behind a supply ramp.
 
@@ -107,7 +107,7 @@ measurements. The bench prints:
      - the model's gain at 2.44 GHz
      - gain_model (own), at least 12 dB
    * - follower_spare
-     - the follower's least drain current during the -23 dBm level over its idle current
+     - the follower's least drain current during the -26 dBm level over its idle current
      - follower_spare (own), at least 0.2
    * - gain_ac_db, gain_tran_low_db, nf_noise_db, nf_model_db, centre_ghz, band_q,
        band_misfit_db, c3_per_v2, iip3_fit_dbm, top_level_dbm, follower_idle_ma,
@@ -115,29 +115,33 @@ measurements. The bench prints:
      - the figures behind the rows
      -
 
-The top level keeps the buffer's sink from slewing into the mixer load. In a sweep of the
-same transient to -18 dBm (exploratory runs of model/transistors.py on the extracted core) the
-follower's least current fell to a fifth of its idle value at about -20.8 dBm at ss_cold and
--21.9 dBm at ff_cold, so -23 dBm leaves about 1 dB of level at ff_cold. At -23 dBm the gain is
-0.11 dB (ff_cold) to 0.19 dB (ss_cold) compressed, and the cubic fits the five levels within
-0.003 dB at every corner (sign-off run).
+The top level keeps the buffer's sink from slewing into the mixer load. Before the load tank
+was centred, a sweep of the same transient to -18 dBm (exploratory runs of
+model/transistors.py on the extracted core at commit 5c5aca9) put the follower's least current
+at a fifth of its idle value at about -20.8 dBm at ss_cold and -21.9 dBm at ff_cold, and the
+top level was -23 dBm. Centring gave the slow corners 2.9 dB more gain, and at -23 dBm the
+follower then kept only 0.15 of its idle current at ss_cold, so every level above -40 dBm was
+lowered and the top level is now -26 dBm. There the follower keeps 0.35 (ss_cold) to 0.55
+(ff_cold) of its idle current in the sign-off run, and the intercept fitted to the five levels
+lies within 0.04 dB of the model's two-tone figure at every corner.
 
 The fault ``tests/faults/load_coil_ten_times.patch`` enters Ld as 20 nH. The model bench then
-fits a gain of 5.5 dB at ss_cold (``signoff sim`` on a patched copy), and ``signoff run``
-sees gain_model fail.
+fits a gain of 6.0 dB at ss_hot and at most 9.8 dB at any corner, and ``signoff run`` sees
+gain_model fail (faults check of the sign-off run at commit 1f4fbdb).
 
 Results
 -------
 
 The figures of the four corners in the sign-off run are in doc/datasheet.rst. In that run
-(``make signoff`` at commit 5c5aca9) the bench took 60 to 63 s a corner: 22 to 24 s for the
-transistor runs and 38 to 42 s for the model, most of it the two noise sequences. The faults
-check, which reruns this fault and the start-up fault at the four corners, took 49 s.
+(``make signoff`` at commit 1f4fbdb) the bench took 56 to 59 s a corner, most of it the two
+noise sequences. The faults check, which reruns this fault, the start-up fault and the
+power-down fault at the four corners, took 103 s.
 
-The model's gain agrees with the transistors within 0.12 dB. The transient at a 10 ps step
-reads 0.08 to 0.12 dB under the .ac gain where 2.44 GHz lies above the tank's centre (tt,
-ss_hot, ss_cold), because the trapezoidal rule pulls the resonance down (doc/design_notes.rst),
-and the model follows .ac.
+The model's gain agrees with the transistors within 0.09 dB. The transient at a 10 ps step
+reads 0.09 dB under the .ac gain at ss_hot and ss_cold, where 2.44 GHz lies above the fitted
+centre (2.36 GHz), and 0.02 to 0.07 dB over it at tt and ff_cold, where it lies below (2.47 and
+2.58 GHz), because the trapezoidal rule pulls the resonance down (doc/design_notes.rst), and
+the model follows .ac.
 
 The intercept comes from single-tone compression. The transistors' own two-tone intercept can
 differ from it, because second-order products mix back otherwise with two tones; no two-tone

@@ -15,8 +15,8 @@ xpout iref pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt l=8 w=128 nf=16 ad=18.56 as
 * start-up
 * the zero-current state is stable and xstart_inject alone pulls the core out of it. it sinks
 * from pbias so that nbias rises only with real loop current, which is what xstart_sense sees
-* the cascode current peaks higher, 1.6 to 4.3 times its settled value on a 10 us ramp, because
-* vrep comes up before vcas and rb with cbg then holds m1's gate high for a few tenths of a us
+* the cascode current peaks at 1.6 to 2.7 times its settled value on a 10 us ramp, because vrep
+* comes up before vcas; the clamp in lna_bias holds vrep near vcas until ccas is charged
 xstart_pullup start ncascode start_supply vdd sky130_fd_pr__pfet_01v8 l=8 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, subthreshold once ncascode is up
 xstart_sense start nbias vss vss sky130_fd_pr__nfet_01v8 l=1 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ quarter of xunit, far stronger than xstart_pullup once the core runs
 xstart_inject pbias start vss vss sky130_fd_pr__nfet_01v8 l=2 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ small, holds the reference's own power-up overshoot to 2.6x on a 100 ns ramp
