@@ -3,7 +3,9 @@ LNA design
 
 Figures here come from the extracted lna_core and lna_bias with the schematics of cgm_ref and
 sf_buffer and the lumped coils, in the sign-off run ``make signoff`` at commit 1f4fbdb
-(``signoff run`` on every configuration), unless another run is named beside them. Figures
+(``signoff run`` on every configuration), unless another run is named beside them. The
+clean-clone ``.ci/run`` at commit fba3f06, whose netlists differ only in a comment, gave the
+same values. Figures
 marked "schematic" come from ``signoff sim signoff/lna.toml ... --schematic`` at commit
 3e8f893, which has the same netlists, and those marked as exploratory runs come from decks
 that are not kept.
@@ -293,8 +295,8 @@ Noise
 
 The noise figure is taken from ``.noise`` with the port resistor noiseless, and the port's
 290 K noise is added to the input-referred density. The per-part table names devices, so it is
-a schematic run (``make noise-table``, and the same bench at tt with ``--schematic``, at commit
-3e8f893); the extracted noise figure at ss_hot is 0.07 dB above the schematic one.
+a schematic run (``make noise-table`` at commit 3e8f893, and the same bench at tt with
+``--schematic`` at commit 1f4fbdb, the same netlists); the extracted noise figure at ss_hot is 0.07 dB above the schematic one.
 
 .. list-table:: Noise factor shares, schematic
    :header-rows: 1
@@ -367,7 +369,7 @@ runs vrep towards vdd, and M1's gate follows through Rb. Before the clamp this g
 ff_cold). Four nfets in lna_bias, diode-connected from vrep to vcas, now pass the replica's
 current into Ccas while vcas is low. Settled, vcas lies 0.37 to 0.54 V above vrep, so the
 clamp is reverse-biased and leaks under a picoampere a unit at ff, 85 C (exploratory runs).
-The start voltage stays at least 110 mV under 1.62 V at every corner and crossing (row
+The start voltage stays at least 160 mV under 1.62 V at every corner and crossing (row
 vdd_start, at most 1.57 V).
 
 .. list-table:: Start-up bench, extracted core, 10 us supply ramp, sign-off run
@@ -503,12 +505,13 @@ stays at zero after en rises and both wake-up rows read 1000 us at every corner.
 Run times
 ---------
 
-From the clean-clone ``.ci/run`` on 8 cores at commit 0bacf73 (the same netlists and layout as
-a16072a), each run's deck against its log, extracted core: gain, noise and bias_points 1 s a
-run, sparam and interstage 1 to 2 s, startup 5 to 6 s, and tran 626 to 640 s a corner, whose
-10 ps step over 3.4 us across 385 extracted devices is the longest run; its time-out is 25
-minutes. The spec check of signoff/lna.toml, with its mismatch samples, took 653 s and the
-whole ``.ci/run`` 11 min 48 s. On the schematic the tran bench took 36 to 42 s a corner
-(``crossings/run.sh --schematic``). With the model bench (60 to 63 s a corner, in parallel
-with the tran bench) and its tests, the clean-clone ``.ci/run`` at commit b0bf099 took
-13 min 13 s, of which the spec check of signoff/lna.toml 657 s.
+In the sign-off run at commit 1f4fbdb, with nothing else running on 8 cores, each run's deck
+against its log on the extracted core: the model bench 56 to 59 s and tran 646 to 657 s a
+corner, whose 10 ps step over 3.4 us is the longest run; its time-out is 25 minutes. The tran
+time is the reference for the later gain step (DR23): it was 626 to 640 s at commit 0bacf73,
+before lna_bias gained its power-down devices and clamp. The spec check of signoff/lna.toml,
+with its mismatch samples, took 673 s and the faults check 103 s. The clean-clone ``.ci/run``
+at commit fba3f06 took 15 min 32 s, with a long model run beside it for most of that time: the
+spec check 735 s, tran 688 to 707 s a corner, startup and powerdown 8 to 16 s, and gain, noise,
+sparam, interstage and bias_points 1 to 6 s. On the schematic the
+tran bench took 53 to 58 s a corner (``--schematic`` at commit e9204da).

@@ -157,25 +157,27 @@ model.long`` on their parameter files: a two-tone sweep from -50 to -15 dBm a to
 samples a level, noise off) and a noise sequence of 2^24 samples, with the standard error
 over 16 blocks. These records are too long for CI.
 
-The run at commit 5c5aca9 took 1015 s for the four corners. The intercept holds at the value
-that c3 implies up to -30 dBm a tone and the products rise 3 dB for every dB of the tones;
-from -25 dBm on the tones' own compression lowers the measured intercept. The long noise
-sequence agrees with .noise within 0.005 dB at every corner.
+The run on the parameter files of the sign-off run at commit 1f4fbdb (``python3 -m model.long
+build/signoff/lna/spec/model``, the second step of ``make model-long``) took 1123 s for the four
+corners. The intercept holds at the value that c3 implies up to -30 dBm a tone, within
+0.07 dB, and the products rise 3 dB for every dB of the tones; from -25 dBm on the tones' own
+compression lowers the measured intercept. The long noise sequence agrees with .noise within
+0.003 dB at every corner.
 
 Input IP3 per tone (dBm) against the level of each tone (dBm), noise off, 2^15 samples a level:
 
 =========  =======  =======  ======  =====
 level      ff_cold  ss_cold  ss_hot  tt
 =========  =======  =======  ======  =====
--50        -4.02    -6.53    -4.75   -4.95
--45        -4.02    -6.53    -4.75   -4.95
--40        -4.02    -6.53    -4.75   -4.96
--35        -4.03    -6.54    -4.76   -4.97
--30        -4.05    -6.58    -4.79   -4.99
--25        -4.12    -6.71    -4.87   -5.08
--20        -4.36    -7.15    -5.16   -5.38
--15        -5.21    -8.94    -6.20   -6.48
-from c3    -4.02    -6.53    -4.75   -4.95
+-50        -2.37    -7.34    -5.53   -3.71
+-45        -2.37    -7.34    -5.53   -3.71
+-40        -2.37    -7.34    -5.54   -3.71
+-35        -2.38    -7.36    -5.55   -3.72
+-30        -2.39    -7.41    -5.58   -3.74
+-25        -2.44    -7.56    -5.68   -3.80
+-20        -2.60    -8.10    -6.02   -4.02
+-15        -3.15    -10.47   -7.33   -4.80
+from c3    -2.37    -7.34    -5.53   -3.71
 IM3 slope  3.000    3.000    3.000   3.000
 =========  =======  =======  ======  =====
 
@@ -184,8 +186,8 @@ Noise figure of 2^24 samples, seed 1, with its standard error over 16 blocks:
 =======  ==============  =============  ===================
 corner   .noise NF (dB)  model NF (dB)  standard error (dB)
 =======  ==============  =============  ===================
-ff_cold  2.465           2.466          0.006
-ss_cold  2.516           2.511          0.008
-ss_hot   3.608           3.603          0.010
-tt       2.941           2.939          0.008
+ff_cold  2.296           2.299          0.006
+ss_cold  2.387           2.385          0.008
+ss_hot   3.443           3.442          0.009
+tt       2.800           2.803          0.007
 =======  ==============  =============  ===================

@@ -66,7 +66,8 @@ doc/design_notes.rst.
 Every figure below comes from the extracted lna_core and lna_bias (Magic, capacitance only,
 with M1's gate and source metal in `lna` from the drawn geometry), the schematics of cgm_ref and
 sf_buffer, and the lumped coils, in `make signoff` (signoff 1.6c, `signoff run` on every
-configuration) at commit 1f4fbdb, unless a row names another run. signoff's own table
+configuration) at commit 1f4fbdb, unless a row names another run; the clean-clone CI run
+at commit fba3f06, whose netlists differ only in a comment, gave the same values. signoff's own table
 says "met on the schematic" for these rows, since cgm_ref and sf_buffer have no layout; the
 decks it runs hold the extracted lna_core and lna_bias. The schematic figures and the change
 that extraction made are in doc/design.rst; the crossings of the ranges are in
