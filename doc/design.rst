@@ -437,6 +437,12 @@ times come from the wake_wave bench at ss_cold, which agrees with the powerdown 
 
 .. image:: datasheet_wake.png
 
+Every bench drives en through 1 kohm, the driver's output resistance. The startup,
+startup_wave and tran benches ramp it with the supply, and the powerdown and wake_wave benches
+give it 1 ns edges. The small-signal benches (gain, noise, sparam, interstage, bias_points and
+the curve benches) and the model bench, whose runs start from an operating point, hold it at
+the supply, since an operating point has no edge.
+
 The plot comes from the wake_wave bench (``make datasheet-waves``, drawn by
 doc/datasheet_plots.py) at the four corners: the supply is held at the corner's value with en
 low, and en rises at 2 us with a 1 ns edge through 1 kohm.
