@@ -54,9 +54,10 @@ wiring at out pulled the tank below the band at every corner but ff_cold (DR16).
 to -11.3 dB at ff_cold, because the higher load impedance raises M2's input impedance and the
 Miller capacitance at M1's gate. Lm was therefore cut from 2 to 1.7 nH and the match retuned
 from Cin = 0.70 pF and Lg = 4.1 nH. Ct of 27 um balances the worst in-band gain of the slow
-and fast corners (26.8 and 27.2 um gave 20.39 and 20.12 dB, and 27.5 um, which puts tt's
-peak at 2.43 GHz, 19.93 dB), and Lm of 1.7 nH holds M1's drain gain at 1.84 at the worst
-crossing, where 1.75 nH gave 1.87 and 1.5 nH cost 0.07 dB of noise figure at ss_hot. The
+and fast corners (in exploratory runs on the extracted core, 26.8 and 27.2 um gave 20.39 and
+20.12 dB, and 27.5 um, which puts tt's peak at 2.43 GHz, 19.93 dB), and Lm of 1.7 nH holds M1's drain gain at 1.84 at the worst
+crossing, where 1.75 nH gave 1.87 and 1.5 nH cost 0.07 dB of noise figure at ss_hot (exploratory
+runs). The
 attempts are in doc/design_notes.rst.
 
 .. list-table:: Before and after centring, extracted core, ``signoff sim signoff/lna.toml gain noise sparam interstage --samples 0`` at commits b5629c5 (before) and 93666d3 (after)
@@ -420,20 +421,23 @@ each of those blocks inverts it locally. With en low, cgm_ref holds pbias at vdd
 vss, so the zero-current state is its only one, and its start-up is held off twice: the start
 node is held at vss and the pull-up's supply is opened, which also keeps the pull-up from
 drawing current. lna_bias holds its PMOS mirror gate at vdd and pulls vrep, vcas and vbuf to
-vss, so M1's gate discharges through Rb (within 1 mV in 0.7 us), and M2 and the buffer sink
-are off. sf_buffer has no en pin. With its sink off the follower draws only leakage (3.3 nA at
-ff, 85 C on the schematic) and holds rfout up, at 1.20 V at ss_cold, 1.56 V at tt and 1.91 V at
-ff, 85 C. A pull-down at rfout would load the mixer node with its drain junction.
+vss, so M1's gate discharges through Rb (within 1 mV in 0.7 us in exploratory runs of the
+block), and M2 and the buffer sink are off. sf_buffer has no en pin. With its sink off the
+follower draws only leakage (3.3 nA at ff, 85 C, schematic at commit e9204da) and holds rfout
+up, at 1.20 V at ss_cold, 1.56 V at tt and 1.91 V at ff, 85 C. A pull-down at rfout would load
+the mixer node with its drain junction.
 
-When en rises with the supply settled, the reference starts from its own start-up circuit as
-at power-up. At ss_cold the pull-up lifts the start node within 0.1 us and the reference is
-within 1 % at about 0.64 us (schematic, before the clamp). vbuf reaches half its value at
-0.41 us and vcas at 0.55 us, and vcas is within 1 % at 1.30 us. The clamp holds M1's gate to
-1.01 V at its peak against 0.85 V settled, so M1's current peaks at 6.7 mA at 0.74 us and then
-settles with M1's gate through Rb and Cbg, the last quantity within 1 % at 1.63 us. These
-times come from the wake_wave bench at ss_cold, which agrees with the powerdown bench's
-1.67 us. Without the clamp vrep ran to 1.61 V, M1's gate to 1.49 V and M1's current peaked at
-15 to 25 mA over the corners.
+When en rises with the supply settled, the reference starts from its own start-up circuit as at
+power-up. At ss_cold the pull-up lifts the start node within 0.1 us and the reference is within
+1 % at about 0.64 us (schematic at commit e9204da, before the clamp). vbuf reaches half its
+value at 0.41 us and vcas at 0.55 us, and vcas is within 1 % at 1.30 us. The clamp holds M1's
+gate to 1.01 V at its peak against 0.85 V settled, so M1's current peaks at 6.7 mA at 0.74 us
+and then settles with M1's gate through Rb and Cbg, the last quantity within 1 % at 1.63 us.
+These times come from the wake_wave bench at ss_cold on the extracted core (``make
+datasheet-waves`` at commit 3e8f893), which agrees with the powerdown bench's 1.67 us. Without
+the clamp vrep ran to 1.61 V and M1's gate to 1.49 V at ss_cold (schematic at commit e9204da),
+and M1's current peaked at 15 to 25 mA over the corners (extracted, ``signoff sim
+signoff/lna.toml powerdown`` at commit 0b30260).
 
 .. image:: datasheet_wake.png
 

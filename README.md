@@ -13,7 +13,7 @@ The receiver switches the amplifier off between packets with the pin en. With en
 reference, the mirrors and the buffer sink carry no current and the bias nodes sit at vss, so
 the supply draws leakage alone, a few nanoamperes. When en rises with the supply settled, the
 reference starts by its own start-up circuit and the amplifier settles within 1.7 us at every
-corner.
+corner (powerdown bench, extracted core, in the sign-off run named under Results).
 
 ```
            Cin          gate  Rg     g                    d1        s2                   out
