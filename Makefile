@@ -9,7 +9,7 @@ WAVE_BENCHES := gain_curve sparam_curve startup_wave wake_wave
 WAVE_CORNERS := tt ss_hot ss_cold ff_cold
 SIGNOFF_RUN ?= build/signoff
 
-.PHONY: sim test tools deps signoff noise-table crossings layout layout-png datasheet-waves datasheet model-long clean $(BENCHES)
+.PHONY: sim test tools deps signoff noise-table idle-table crossings layout layout-png datasheet-waves datasheet model-long clean $(BENCHES)
 
 # the drawn blocks, from their klayout.db scripts; GDS stays in build/
 layout: $(LAYOUTS:%=build/gds/%.gds)
@@ -35,6 +35,10 @@ $(BENCHES): tools layout
 
 noise-table: tools
 	signoff sim $(CONFIG) noise_parts --corner ss_hot --schematic
+
+# supply current with en low by device, at the leakiest case, ff at 85 c and 1.98 v
+idle-table: tools
+	signoff sim $(CONFIG) idle_parts --corner ff_cold --at temp=85 --schematic
 
 # the model's long records, outside ci: a two-tone sweep over levels and 2^24 noise samples
 # at each corner, from parameter files that the model bench writes at the four corners

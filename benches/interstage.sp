@@ -60,10 +60,11 @@ noise v(rfout) vport lin 1 2.44g 2.44g 1
 let nf = 10 * log10(1 + inoise_spectrum^2 / const.source_density)
 set nf_short = "$&nf"
 
-* coil shorted, gate network retuned at tt to the same s11
-alter l.xdut.xlg.lcoil = 4.8n
-alter r.xdut.xlg.rloss = 7.359
-alter c.xdut.xcin.c1 = 0.76p
+* coil shorted, gate network retuned: the least noise figure at ss_hot that keeps s11 under the
+* mixer load at -12 db or less at every corner, from a sweep of lg and cin on the extracted core
+alter l.xdut.xlg.lcoil = 4.4n
+alter r.xdut.xlg.rloss = 6.746
+alter c.xdut.xcin.c1 = 0.96p
 ac lin 9 2.40g 2.48g
 let zin = v(rfin) / (-i(vport))
 let s11 = db((zin - 50) / (zin + 50))

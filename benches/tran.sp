@@ -1,16 +1,17 @@
-lna transient gain of a -40 dbm 2.44 ghz tone after a 1 us supply ramp
+lna transient gain of a -40 dbm 2.44 ghz tone from the operating point
 .include ../netlist/coil.spice
 .include ../netlist/lna.spice
 
-vsupply supply 0 pwl(0 0 1u {vdd})
+vsupply supply 0 {vdd}
 rsupply supply vdd 0.2
 
-* enable rises with the supply, through the driver's output resistance
-ven en_drive 0 pwl(0 0 1u {vdd})
+* enable held high through the driver's output resistance
+ven en_drive 0 {vdd}
 ren en_drive en 1k
 
-* -40 dbm available from 50 ohm is a 6.325 mv emf, starting at 3 us
-vport src 0 dc 0 sin(0 6.325m 2.44g 3u)
+* -40 dbm available from 50 ohm is a 6.325 mv emf. the run starts from the operating point,
+* so the tone starts at 20 ns and the start-up from a ramp is left to the startup bench
+vport src 0 dc 0 sin(0 6.325m 2.44g 20n)
 rport src rfin 50
 
 xdut rfin rfout vdd 0 en lna
@@ -18,17 +19,22 @@ cmixer rfout 0 250f
 
 .control
 set num_threads=1
-save v(src) v(rfout)
-tran 10p 3.4u 0 10p
+save v(src) v(rfout) l.xdut.xls.lcoil#branch
+tran 10p 0.42u 0 10p
 
 * the tank and the match settle within a few ns, so the last 100 ns carry the tone alone
-meas tran out_max max v(rfout) from=3.3u to=3.4u
-meas tran out_min min v(rfout) from=3.3u to=3.4u
-meas tran emf_max max v(src) from=3.3u to=3.4u
-meas tran emf_min min v(src) from=3.3u to=3.4u
+meas tran out_max max v(rfout) from=0.32u to=0.42u
+meas tran out_min min v(rfout) from=0.32u to=0.42u
+meas tran emf_max max v(src) from=0.32u to=0.42u
+meas tran emf_min min v(src) from=0.32u to=0.42u
 let incident = (emf_max - emf_min) / 4
 let output = (out_max - out_min) / 2
 let gain_tran_db = 20 * log10(output / incident)
-print gain_tran_db
+
+* m1's current at ls, which carries nothing else: a failed operating point, which ngspice
+* turns into a transient one without a word, shows here rather than as a pass
+meas tran ibias_mean avg l.xdut.xls.lcoil#branch from=0.32u to=0.42u
+let ibias_ma = ibias_mean * 1e3
+print gain_tran_db ibias_ma
 .endc
 .end

@@ -2,7 +2,7 @@ Design notes
 ============
 
 Failures met while building the first circuit, drawing its core, fitting its model, centring its
-tank and adding power-down, each with its cause and fix.
+tank, adding power-down and shortening the tone bench, each with its cause and fix.
 
 Core and benches
 ----------------
@@ -239,3 +239,18 @@ Figures from a stale layout
    Cause: after a merge changed layout/lna_bias.py, signoff sim ran on the GDS from before it,
    since build/ is rebuilt only by make layout, and the wake peaks read as without the clamp.
    Fix: make layout before every run; the make targets of the benches depend on it.
+
+Run time
+--------
+
+Tone bench past its time-out on a slower machine
+   Cause: the tran bench ramped the supply over 1 us and started its tone at 3 us, so ngspice
+   stepped at 10 ps through 3 us of start-up and settling before it read anything. On the
+   extracted core that took 646 to 707 s a corner here, and on a clean clone on another
+   8-core machine it had not finished after its 25-minute time-out at any corner (46 min
+   33 s at tt given 90 minutes). Fix: the bench starts from the operating point with en and
+   the supply at their settled values, the tone starts at 20 ns, and the gain is read over
+   the last 100 ns of 0.42 us. It prints M1's current at Ls beside the gain, and the row
+   tran_bias holds that current to the cascode window, so a wrong or dead operating point is
+   a miss. The start-up from a ramp stays with the startup and powerdown benches, which need
+   no small step.

@@ -339,10 +339,24 @@ def test_startup_missing_coil_fails(tmp_path):
 
 # transient bench
 
-def test_tran_gain_of_4(tmp_path):
-    figures, failed = run_bench(tmp_path, "tran", "amp_flat.spice")
+def test_tran_gain_and_bias(tmp_path):
+    figures, failed = run_bench(tmp_path, "tran", "amp_biased.spice")
     assert not failed
     assert figures["gain_tran_db"] == pytest.approx(db(4), abs=0.05)
+    assert figures["ibias_ma"] == pytest.approx(4.2, rel=1e-3)
+
+
+def test_tran_dead_bias_reads_zero(tmp_path):
+    figures, failed = run_bench(tmp_path, "tran", "amp_unbiased.spice")
+    assert not failed
+    assert figures["gain_tran_db"] == pytest.approx(db(4), abs=0.05)
+    # 1.8 v across 1 megohm
+    assert figures["ibias_ma"] == pytest.approx(1.8e-3, rel=1e-2)
+
+
+def test_tran_missing_coil_fails(tmp_path):
+    figures, failed = run_bench(tmp_path, "tran", "amp_flat.spice")
+    assert failed or "ibias_ma" not in figures
 
 
 def test_tran_garbled_netlist_fails(tmp_path):

@@ -1,0 +1,45 @@
+lna supply current with en low, by device, schematic names
+.include ../netlist/coil.spice
+.include ../netlist/lna.spice
+
+vsupply supply 0 {vdd}
+rsupply supply vdd 0.2
+
+* enable low, through the driver's output resistance
+ven en_drive 0 0
+ren en_drive en 1k
+
+vport src 0 dc 0
+rport src rfin 50
+
+xdut rfin rfout vdd 0 en lna
+cmixer rfout 0 250f
+
+.control
+set num_threads=1
+op
+
+* drain currents of the devices that hang from vdd, in na
+let idle_na = -i(vsupply) * 1e9
+let ref_diode_na = abs(@m.xdut.xref.xpdiode.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e9
+let ref_mirror_na = abs(@m.xdut.xref.xpmirror.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e9
+let ref_out_na = abs(@m.xdut.xref.xpout.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e9
+let ref_start_na = abs(@m.xdut.xref.xstart_enable.msky130_fd_pr__pfet_01v8[id]) * 1e9
+let ref_inverter_na = abs(@m.xdut.xref.xenable_p.msky130_fd_pr__pfet_01v8[id]) * 1e9
+let bias_diode_na = abs(@m.xdut.xbias.xpmosdiode.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e9
+let bias_replica_na = abs(@m.xdut.xbias.xreplicasource.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e9
+let bias_cascode_na = abs(@m.xdut.xbias.xcascodesource.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e9
+let bias_sink_na = abs(@m.xdut.xbias.xbuffersource.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e9
+let bias_pullup_na = abs(@m.xdut.xbias.xoff_mirror.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e9
+let bias_inverter_na = abs(@m.xdut.xbias.xenable_p.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e9
+let m2_na = abs(@m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8[id]) * 1e9
+let follower_na = abs(@m.xdut.xbuf.xfollower.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e9
+let parts_na = ref_diode_na + ref_mirror_na + ref_out_na + ref_start_na + ref_inverter_na
+let parts_na = parts_na + bias_diode_na + bias_replica_na + bias_cascode_na + bias_sink_na
+let parts_na = parts_na + bias_pullup_na + bias_inverter_na + m2_na + follower_na
+let rest_na = idle_na - parts_na
+print idle_na bias_replica_na bias_sink_na ref_out_na m2_na bias_pullup_na ref_mirror_na
+print ref_diode_na ref_start_na ref_inverter_na bias_diode_na bias_cascode_na bias_inverter_na
+print follower_na rest_na
+.endc
+.end

@@ -1,0 +1,7 @@
+* the gain of amp_biased with a dead bias: no current through the degeneration coil
+.subckt lna rfin rfout vdd vss en
+rin rfin vss 50 noisy=0
+eout rfout vss rfin vss 4
+rleak vdd s 1meg
+xls s vss coil l=1n
+.ends lna
