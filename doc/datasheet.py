@@ -12,7 +12,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-CONFIGS = ["lna", "lna_core", "lna_bias"]
+CONFIGS = ["lna", "lna_core", "lna_bias", "cgm_ref", "sf_buffer"]
+DRAWN = CONFIGS[1:]
 CURVE_BENCHES = {
     "gain_curve": ["frequency", "gain_db"],
     "sparam_curve": ["frequency", "s11_db"],
@@ -393,6 +394,10 @@ def row_cells(summary, block=None):
     return [block] + cells if block else cells
 
 
+def listed(names):
+    return " and ".join(filter(None, [", ".join(names[:-1]), names[-1] if names else ""]))
+
+
 def heading(text, mark="-"):
     return f"{text}\n{mark * len(text)}\n"
 
@@ -443,7 +448,7 @@ def gather(signoff, waves, root=ROOT):
     noise_parts = read_figures(waves / "ss_hot" / "noise_parts.log", [key for key, _ in NOISE_PARTS] + ["nf_db"])
 
     areas = {}
-    for name in ["lna_core", "lna_bias"]:
+    for name in DRAWN:
         figure = f"{name}.area_um2"
         if figure not in run[name]["report"]["figures"]:
             raise DatasheetError(f"{signoff / name / 'report.json'}: no figure {figure}")
@@ -543,14 +548,18 @@ def render(data, signoff, waves, plots, root=ROOT):
     # rows
     out.append(heading("Specification"))
     config = lna["config"]
-    drawn = " and ".join(cell for cell in config.cells if cell in config.drawn) or "no block"
-    plain = " and ".join(cell for cell in config.cells if cell not in config.drawn) or "no block"
+    drawn = listed([cell for cell in config.cells if cell in config.drawn]) or "no block"
+    plain = listed([cell for cell in config.cells if cell not in config.drawn]) or "no block"
+    if plain == "no block":
+        netlists = f"The whole amplifier runs the extracted netlists of {drawn}."
+    else:
+        netlists = (f"The whole amplifier runs the extracted netlists of {drawn} and the schematics of "
+                    f"{plain}, which are not drawn. signoff's own table labels such rows schematic, "
+                    "because not every block has a layout.")
     out.append(
         "Each row of the specification is judged at the corners named, and its worst figure is given "
         "with the corner or sample that gave it. Stretch rows are printed and gate nothing. \"Shown on\" "
-        f"names the netlists that gave the figure. The whole amplifier runs the extracted netlists of "
-        f"{drawn} and the schematics of {plain}, which are not drawn. signoff's own table labels such "
-        "rows schematic, because not every block has a layout.\n")
+        f"names the netlists that gave the figure. {netlists}\n")
     header = ["row", "limit", "corners", "worst", "where", "shown on", "status"]
     lines = [row_cells(summarise(row, lna["config"], lna["values"], lna["report"]["statuses"]))
              for row in lna["config"].rows if row.origin == "specification"]
@@ -683,7 +692,7 @@ def render(data, signoff, waves, plots, root=ROOT):
     out.append("The areas are lvs's figures in the sign-off runs of the drawn blocks.\n")
     out.append(list_table("Drawn blocks", ["block", "core area (um2)"],
                           [[name, f"{area:.0f}"] for name, area in data["areas"].items()]))
-    out.append(".. image:: lna_core.png\n   :width: 100%\n\n.. image:: lna_bias.png\n   :width: 100%\n")
+    out.append("\n".join(f".. image:: {name}.png\n   :width: 100%\n" for name in DRAWN))
     return "\n".join(out)
 
 

@@ -219,3 +219,10 @@ def test_number():
     assert datasheet.number(0.98880) == "0.989"
     assert datasheet.number(0.0088278) == "0.0088"
     assert datasheet.number(0) == "0"
+
+
+def test_listed():
+    assert datasheet.listed([]) == ""
+    assert datasheet.listed(["core"]) == "core"
+    assert datasheet.listed(["core", "bias"]) == "core and bias"
+    assert datasheet.listed(["core", "bias", "reference"]) == "core, bias and reference"
