@@ -22,7 +22,7 @@ LEVEL_PERIODS = 36
 SETTLE_PERIODS = 16
 
 IBIAS_DESIGN_MA = 4.5
-FOLLOWER_CURRENT = "@m.xdut.xbuf.xfollower.msky130_fd_pr__nfet_01v8_lvt[id]"
+FOLLOWER_MODEL = "sky130_fd_pr__nfet_01v8_lvt"
 LOAD_COIL_CURRENT = "l.xdut.xld.lcoil#branch"
 
 FIGURE = re.compile(r"^(\w+)\s+=\s+(\S+)\s*$", re.M)
@@ -175,6 +175,34 @@ print nf_db
     return figures
 
 
+def follower_probes(netlist):
+    """Drain-current probes of the follower's devices in sf_buffer.
+
+    The drawn block comes back as one device a finger, renumbered and with drain and source
+    in either order, so the follower is found by its nets: an lvt nfet between vdd and out.
+    """
+    path = Path(netlist)
+    if not path.is_file():
+        raise RuntimeError(f"missing deck input: {path}")
+    text = path.read_text().lower().replace("\n+", " ")
+    probes, inside = [], False
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            inside = words[1:2] == ["sf_buffer"]
+        elif words[0] == ".ends":
+            inside = False
+        elif inside and words[0].startswith("x"):
+            terminals = [word for word in words[1:] if "=" not in word]
+            if len(terminals) == 5 and terminals[-1] == FOLLOWER_MODEL and {terminals[0], terminals[2]} == {"vdd", "out"}:
+                probes.append(f"@m.xdut.xbuf.{words[0]}.m{FOLLOWER_MODEL}[id]")
+    if not probes:
+        raise RuntimeError(f"{path} holds no follower device in sf_buffer")
+    return probes
+
+
 def _mean(times, values):
     """Time average of unevenly spaced samples."""
     areas = 0.5 * (values[1:] + values[:-1]) * np.diff(times)
@@ -209,7 +237,7 @@ def stepped_tone(folder, header, netlist, root, levels_dbm=LEVELS_DBM):
     level_s = LEVEL_PERIODS * PERIOD_S
     stop_s = len(levels_dbm) * level_s
     sources, emf_node = _level_sources(levels_dbm, level_s)
-    vectors = [f"v({emf_node})", "v(rfout)", FOLLOWER_CURRENT]
+    vectors = [f"v({emf_node})", "v(rfout)"] + follower_probes(netlist)
     body = f"""
 * constant supply, the transient starts from the operating point
 vsupply supply 0 {{vdd}}
@@ -238,7 +266,10 @@ wrdata tone.txt {" ".join(vectors)}
     text = _deck("lna model bench, 2.44 ghz tone in rising levels", header, netlist, root, body)
     _run(folder, "tone", text, ["tone.txt"])
     data = read_table(Path(folder) / "tone.txt", vectors)
-    return measure_levels(*data.T, levels_dbm)
+    # the kit's id reads the same whichever terminal the extraction calls the drain, so each
+    # finger counts by its magnitude
+    follower = np.abs(data[:, 3:]).sum(axis=1)
+    return measure_levels(data[:, 0], data[:, 1], data[:, 2], follower, levels_dbm)
 
 
 def measure_levels(times, emf, output, follower, levels_dbm):

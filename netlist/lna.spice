@@ -23,7 +23,7 @@ xlm d1 s2 coil l=1.7n $ m1 drain gain under 1.9 at every crossing, d1 resonance 
 
 * load tank
 xld out vdd coil l=2n $ small l so that rq sets the gain and ct absorbs m2 and the buffer
-xct out vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.47 pf, with the drawn core at out the slow corners peak below the band and the fast above
+xct out vdd sky130_fd_pr__cap_mim_m3_1 w=26.85 l=26.85 $ 1.46 pf, 16 ff under 27 x 27 um for the drawn buffer's input at out; the slow corners peak below the band and the fast above
 xrq out vdd vss sky130_fd_pr__res_high_po w=1.41 l=1.5 $ about 400 ohm, sets 22 db of gain and widens the band
 
 * bias decoupling

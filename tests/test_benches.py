@@ -3,6 +3,7 @@ import os
 import re
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -450,6 +451,36 @@ def test_bias_mirror_open_reference_fails(tmp_path):
 def test_bias_mirror_garbled_netlist_fails(tmp_path):
     figures, failed = run_bench(tmp_path, "bias_mirror", "bias_mirror_garbled.spice", netlist="lna_bias.spice", kit=True)
     assert failed or "mirror_err_pct" not in figures
+
+
+# sf_buffer gain bench: out over in at 2.44 ghz into the mixer load, and the sink current
+
+def follower_gain_bar():
+    with open(ROOT / "signoff" / "sf_buffer.toml", "rb") as handle:
+        rows = tomllib.load(handle)["spec"]
+    return next(row["min"] for row in rows if row["name"] == "follower_gain")
+
+
+def test_sf_buffer_gain_known(tmp_path):
+    figures, failed = run_bench(tmp_path, "sf_buffer_gain", "sf_buffer_known.spice", netlist="sf_buffer.spice", kit=True)
+    assert not failed
+    assert figures["sink_ma"] == pytest.approx(2.4, rel=1e-3)
+    assert figures["out_v"] == pytest.approx(0.9, rel=1e-3)
+    # the mixer load's 250 ff is driven by an ideal source here, so it takes nothing off the gain
+    assert figures["gain_db"] == pytest.approx(db(0.5), abs=1e-3)
+
+
+@pytest.mark.parametrize("case", ["sf_buffer_dead_sink.spice", "sf_buffer_no_follower.spice"])
+def test_sf_buffer_gain_broken_block_misses(tmp_path, case):
+    figures, failed = run_bench(tmp_path, "sf_buffer_gain", case, netlist="sf_buffer.spice", kit=True)
+    assert not failed
+    assert figures["gain_db"] < follower_gain_bar() - 10
+    assert figures["sink_ma"] < 1e-3
+
+
+def test_sf_buffer_gain_garbled_netlist_fails(tmp_path):
+    figures, failed = run_bench(tmp_path, "sf_buffer_gain", "amp_garbled.spice", netlist="sf_buffer.spice", kit=True)
+    assert failed or "gain_db" not in figures
 
 
 # power-down bench: idle supply current with en low, and two wakes from en

@@ -8,8 +8,8 @@ import pytest
 
 from model import transistors
 from model.fit import band_pass_db, fit_band_pass, fit_c3, iip3_from_c3, model_parameters, noise_density
-from model.transistors import (LEVELS_DBM, PERIOD_S, measure_levels, read_figures, read_table,
-                               run_transistors)
+from model.transistors import (LEVELS_DBM, PERIOD_S, follower_probes, measure_levels, read_figures,
+                               read_table, run_transistors)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -291,6 +291,36 @@ def test_read_table(tmp_path):
     path = tmp_path / "sweep.txt"
     path.write_text(" frequency       gain\n 2.40000000e+09  2.00000000e+01 \n 2.50000000e+09  1.95000000e+01 \n")
     assert read_table(path, ["gain"]).tolist() == [[2.4e9, 20.0], [2.5e9, 19.5]]
+
+
+# the follower's devices, found by their nets
+
+def test_follower_probes_by_nets(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt other in out vdd vss\n"
+                       "X0 vdd in out vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15\n"
+                       ".ends other\n"
+                       ".subckt sf_buffer in out vbuf vdd vss\n"
+                       "X0 vdd in out vss sky130_fd_pr__nfet_01v8_lvt ad=0.725 pd=5.29 w=5 l=0.15\n"
+                       "X1 vss vbuf out vss sky130_fd_pr__nfet_01v8 w=4 l=0.5\n"
+                       "X2 out in vdd vss\n+ sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15\n"
+                       "X3 vdd vdd vdd vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15\n"
+                       ".ends sf_buffer\n")
+    assert follower_probes(netlist) == ["@m.xdut.xbuf.x0.msky130_fd_pr__nfet_01v8_lvt[id]",
+                                        "@m.xdut.xbuf.x2.msky130_fd_pr__nfet_01v8_lvt[id]"]
+
+
+def test_follower_probes_on_the_schematic():
+    assert follower_probes(ROOT / "netlist" / "sf_buffer.spice") == [
+        "@m.xdut.xbuf.xfollower.msky130_fd_pr__nfet_01v8_lvt[id]"]
+
+
+def test_follower_probes_without_a_follower_raise(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt sf_buffer in out vbuf vdd vss\nX1 vss vbuf out vss sky130_fd_pr__nfet_01v8 w=4 l=0.5\n"
+                       ".ends sf_buffer\n")
+    with pytest.raises(RuntimeError, match="no follower"):
+        follower_probes(netlist)
 
 
 # transistor runs on stand-in circuits

@@ -9,7 +9,7 @@ rtank tank vss 1k noisy=0
 ltank tank vss 13.262912n
 ctank tank vss 0.33157279p
 eout rfout vss tank vss 1
-xbuf tank vdd vss nokit_buffer
+xbuf tank buffer_out vss vdd vss sf_buffer
 xld ld vdd coil l=2n
 iload ld vss dc 4.3m
 .ends lna

@@ -1,14 +1,17 @@
 * stand-in cells for the model bench tests: a follower whose source current is forced, so its
-* drain current is known, under the device name that the model bench probes
-.subckt nokit_buffer in vdd vss
-xfollower vdd gate source vss nokit_follower
+* drain current is known, in two fingers drawn in either terminal order as the extraction gives
+* them, and a shorted dummy that the bench must leave out
+.subckt sf_buffer in out vbuf vdd vss
+x0 vdd gate out vss sky130_fd_pr__nfet_01v8_lvt
+x1 out gate vdd vss sky130_fd_pr__nfet_01v8_lvt
+x2 vdd vdd vdd vss sky130_fd_pr__nfet_01v8_lvt
 vgate gate vss 1.5
-isink source vss dc 2m
-gswing source vss in vss 4m
-.ends nokit_buffer
+isink out vss dc 2m
+gswing out vss in vss 4m
+.ends sf_buffer
 
-.subckt nokit_follower d g s b
+.subckt sky130_fd_pr__nfet_01v8_lvt d g s b
 msky130_fd_pr__nfet_01v8_lvt d g s b nokit_nmos w=100u l=1u
-.ends nokit_follower
+.ends sky130_fd_pr__nfet_01v8_lvt
 
 .model nokit_nmos nmos level=1 vto=0.5 kp=200u
