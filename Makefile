@@ -3,7 +3,7 @@ BENCHES := gain noise sparam startup tran interstage bias_points powerdown model
 CORNER ?= tt
 PYTHON ?= python3
 
-LAYOUTS := lna_core lna_bias
+LAYOUTS := lna_core lna_bias cgm_ref
 
 WAVE_BENCHES := gain_curve sparam_curve startup_wave wake_wave
 WAVE_CORNERS := tt ss_hot ss_cold ff_cold
@@ -26,7 +26,7 @@ sim: tools layout
 		signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done
 	@echo
-	@echo "results at $(CORNER), extracted lna_core and lna_bias, schematic cgm_ref and sf_buffer"
+	@echo "results at $(CORNER), extracted lna_core, lna_bias and cgm_ref, schematic sf_buffer"
 	@sed -n '1,2p' build/signoff/lna.sim.gain/spec/table.md
 	@for bench in $(BENCHES); do sed -n '3,$$p' build/signoff/lna.sim.$$bench/spec/table.md; done
 

@@ -1,16 +1,16 @@
 .subckt cgm_ref iref vdd vss en
 
 * beta multiplier core
-xunit nbias nbias vss vss sky130_fd_pr__nfet_01v8 l=1 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ moderate inversion at 10 uA keeps the corner spread small
-xwide wide_drain nbias wide_source vss sky130_fd_pr__nfet_01v8 l=1 w=160 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86 $ k=8, eight xunit copies with the same finger
-xres wide_source vss vss sky130_fd_pr__res_high_po w=1.41 l=32.8 $ centres the extracted core's cascode current in its window over the crossings, about 19.5 ua out at tt (4.35 ma of cascode current / 16 / 14)
-xunit_cascode ncascode ncascode nbias vss sky130_fd_pr__nfet_01v8_lvt l=1 w=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ low vt and wide so xpmirror keeps headroom at 1.62 v
-xwide_cascode pbias ncascode wide_drain vss sky130_fd_pr__nfet_01v8_lvt l=1 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ shields xwide vds from the supply
-xpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt l=8 w=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ long l for output resistance, low vt for headroom
-xpmirror ncascode pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt l=8 w=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ matches xpdiode
+xunit nbias nbias vss vss sky130_fd_pr__nfet_01v8 l=1 w=20 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ moderate inversion at 10 uA keeps the corner spread small
+xwide wide_drain nbias wide_source vss sky130_fd_pr__nfet_01v8 l=1 w=160 nf=16 ad=23.2 as=31.9 pd=164.64 ps=226.38 $ k=8, eight xunit copies with the same finger
+xres wide_source vss vss sky130_fd_pr__res_high_po w=1.41 l=32.2 $ centres the cascode current of the extracted core, bias and reference in its window, 3.23 ma at ss_cold and 5.69 ma at ff, 85 c, 1.62 v, res low; about 19.6 ua out at tt (4.39 ma of cascode current / 16 / 14)
+xunit_cascode ncascode ncascode nbias vss sky130_fd_pr__nfet_01v8_lvt l=1 w=40 nf=4 ad=5.8 as=11.6 pd=41.16 ps=82.32 $ low vt and wide so xpmirror keeps headroom at 1.62 v
+xwide_cascode pbias ncascode wide_drain vss sky130_fd_pr__nfet_01v8_lvt l=1 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ shields xwide vds from the supply
+xpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt l=8 w=64 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74 $ long l for output resistance, low vt for headroom
+xpmirror ncascode pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt l=8 w=64 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74 $ matches xpdiode
 
 * output mirror
-xpout iref pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt l=8 w=128 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22 $ two xpdiode units for 2:1, long l for line regulation
+xpout iref pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt l=8 w=128 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9 $ two xpdiode units for 2:1, long l for line regulation
 
 * start-up
 * the zero-current state is stable and xstart_inject alone pulls the core out of it. it sinks
@@ -18,7 +18,7 @@ xpout iref pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt l=8 w=128 nf=16 ad=18.56 as
 * the cascode current peaks at 1.6 to 2.7 times its settled value on a 10 us ramp, because vrep
 * comes up before vcas; the clamp in lna_bias holds vrep near vcas until ccas is charged
 xstart_pullup start ncascode start_supply vdd sky130_fd_pr__pfet_01v8 l=8 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, subthreshold once ncascode is up
-xstart_sense start nbias vss vss sky130_fd_pr__nfet_01v8 l=1 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ quarter of xunit, far stronger than xstart_pullup once the core runs
+xstart_sense start nbias vss vss sky130_fd_pr__nfet_01v8 l=1 w=5 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ quarter of xunit, far stronger than xstart_pullup once the core runs
 xstart_inject pbias start vss vss sky130_fd_pr__nfet_01v8 l=2 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ small, holds the reference's own power-up overshoot to 2.6x on a 100 ns ramp
 
 * power-down

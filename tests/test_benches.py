@@ -452,6 +452,39 @@ def test_bias_mirror_garbled_netlist_fails(tmp_path):
     assert failed or "mirror_err_pct" not in figures
 
 
+# cgm_ref start bench: the block alone from a supply ramp, its settled iref into a copy of
+# lna_bias's fold, the supply at half of it and the settling time
+
+def test_cgm_ref_start_settled(tmp_path):
+    figures, failed = run_bench(tmp_path, "cgm_ref_start", "cgm_ref_settled.spice", netlist="cgm_ref.spice", kit=True)
+    assert not failed
+    assert figures["iref_ua"] == pytest.approx(20, rel=1e-3)
+    assert 0.3 < figures["iref_v"] < 1.0
+    # half of 20 ua at 5.05 us, with the 1 kohm load on the supply
+    ramp_v = 1.8 * 5.05e-6 / 10e-6
+    assert figures["vdd_start_v"] == pytest.approx(ramp_v - 0.2 * (10e-6 + ramp_v / 1000), abs=2e-3)
+    # within 1 % of 20 ua from 5.099 us
+    assert figures["settle_us"] == pytest.approx(5.1, abs=0.02)
+
+
+def test_cgm_ref_start_late(tmp_path):
+    figures, failed = run_bench(tmp_path, "cgm_ref_start", "cgm_ref_late.spice", netlist="cgm_ref.spice", kit=True)
+    assert not failed
+    assert figures["iref_ua"] == pytest.approx(15, rel=1e-3)
+    # starts 2 us after the ramp, at the settled supply
+    assert figures["vdd_start_v"] == pytest.approx(1.8 - 0.2 * (7.5e-6 + 1.8 / 1000), abs=2e-3)
+    assert figures["settle_us"] == pytest.approx(12.1, abs=0.02)
+
+
+def test_cgm_ref_start_dead_reads_low(tmp_path):
+    figures, failed = run_bench(tmp_path, "cgm_ref_start", "cgm_ref_dead.spice", netlist="cgm_ref.spice", kit=True)
+    assert not failed
+    # under the iref_window row's 14 ua by far, and no start voltage or settling time
+    assert figures["iref_ua"] == pytest.approx(0.001, rel=1e-2)
+    assert "vdd_start_v" not in figures
+    assert "settle_us" not in figures
+
+
 # power-down bench: idle supply current with en low, and two wakes from en
 
 def wake_time_us(time_constant_us, share):
