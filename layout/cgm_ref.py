@@ -4,9 +4,10 @@ Run from anywhere: python3 layout/cgm_ref.py (make layout). Sizes in nm.
 
 Floor plan, from the bottom: the resistor, straight; over it the beta multiplier's nmos pair in
 one row and its lvt cascodes in a second row in line with it; the start-up and power-down devices
-right of those, outside the matched rows; and the pmos mirrors in one array above everything, in
-an n-well ringed by an n-tap on vdd. A p-tap ring on vss surrounds the block. Met2 runs across,
-met3 up; the reason for each placement stands beside its code.
+right of those, outside the matched rows, with the start-up's MIM under their tracks; and the
+pmos mirrors in one array above everything, in an n-well ringed by an n-tap on vdd. A p-tap ring
+on vss surrounds the block. Met2 runs across, met3 up, met4 only on the MIM; the reason for each
+placement stands beside its code.
 """
 import os
 
@@ -16,12 +17,12 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "psdm": (94, 20), "nsdm": (93, 44),
     "lvtn": (125, 44), "poly": (66, 20), "polyres": (66, 13), "rpm": (86, 20), "npc": (95, 20),
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
-    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
     "met1_label": (68, 5), "met2_label": (69, 5), "met3_label": (70, 5),
 }
 
 # cut size and spacing, nm
-CUTS = {"licon": (170, 170), "mcon": (170, 190), "via1": (150, 170), "via2": (200, 200)}
+CUTS = {"licon": (170, 170), "mcon": (170, 190), "via1": (150, 170), "via2": (200, 200), "via3": (200, 200)}
 
 # mos rows, nm (the contacted strips and gate zone of layout/lna_bias.py)
 INNER = 280             # contacted strip between two gates, licon.11 on both sides
@@ -46,6 +47,11 @@ RES_W = 1410
 RES_L = 32200
 RES_HEAD = 2000         # licon slots along the resistor, licon.1c
 RES_SLOTS = (-355, 355)  # two slots across 1.41 um, as Magic cuts them (0.19 um at 0.52 um apart)
+
+# xstart_hold's capm, w along x and l along y as Magic reads them; l fills the height between
+# the substrate ring's vias and the start-up tracks
+HOLD_W = 36000
+HOLD_L = 3600
 
 # heights, nm: the resistor at the bottom, the pair and cascode rows side by side above it, the
 # pmos array above both in its n-well
@@ -446,6 +452,32 @@ bus(vss_y, ptap[0] + 205, ptap[2] - 205)
 via1(ptap[0] + 205, vss_y)
 via1(ptap[2] - 205, vss_y)
 box("met1", heads[1] - 500, ptap[1] + 205, heads[1] + 500, RES_Y)
+
+# --- xstart_hold, ncascode to vss -------------------------------------------------------------
+# right of the resistor and under the start-up tracks, where the only wiring below is the
+# substrate ring. ncascode is the met4 top plate and vss the met3 bottom plate, which screens
+# the top plate from everything under it, so the capacitor couples ncascode to vss alone. The
+# met4 lead climbs beside the n-well to ncascode's right trunk, right of where the pbias, en and
+# vdd tracks end, so it crosses only the vss and ncascode tracks
+hold_top = ROW_Y - 200
+hold = (nc_x[1] + 250 - HOLD_W, hold_top - HOLD_L, nc_x[1] + 250, hold_top)
+box("capm", *hold)
+box("met4", *hold)
+cuts("via3", hold[0] + 140, hold[1] + 140, hold[2] - 140, hold[3] - 140)
+
+# bottom plate down to the ring's bottom side
+ring_y = ptap[1] + 205
+box("met3", hold[0] - 140, ring_y - 165, hold[2] + 140, hold[3] + 140)
+for x in range(hold[0] + 500, hold[2] - 1000, 3000):
+    via1(x, ring_y)
+    via2(x + 500, ring_y)
+    box("met2", x - 160, ring_y - 185, x + 685, ring_y + 185)
+
+# top plate lead to ncascode's trunk
+lead_y = ROW_Y + TRACKS["ncascode"] + 800
+box("met3", nc_x[1] - 200, lead_y - 200, nc_x[1] + 200, lead_y + 200)
+box("via3", nc_x[1] - 100, lead_y - 100, nc_x[1] + 100, lead_y + 100)
+box("met4", nc_x[1] - 250, hold[3] - 500, nc_x[1] + 250, lead_y + 200)
 
 # --- ports -------------------------------------------------------------------------------------
 label("met1", "vdd", ntap[0] + 205, (ntap[1] + ntap[3]) // 2)

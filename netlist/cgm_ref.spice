@@ -20,6 +20,7 @@ xpout iref pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt l=8 w=128 nf=8 ad=18.56 as=
 xstart_pullup start ncascode start_supply vdd sky130_fd_pr__pfet_01v8 l=8 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, subthreshold once ncascode is up
 xstart_sense start nbias vss vss sky130_fd_pr__nfet_01v8 l=1 w=5 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ quarter of xunit, far stronger than xstart_pullup once the core runs
 xstart_inject pbias start vss vss sky130_fd_pr__nfet_01v8 l=2 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ small, holds the reference's own power-up overshoot to 2.6x on a 100 ns ramp
+xstart_hold ncascode vss sky130_fd_pr__cap_mim_m3_1 w=36 l=3.6 $ about 270 fF against the pull-up gate's 18 fF of wiring from pbias and vdd, the size at which ss_hot starts at its schematic supply again
 
 * power-down
 * en low holds both mirror gates at their rails and the start-up off, so only the zero-current
