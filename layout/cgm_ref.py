@@ -1,13 +1,6 @@
 """cgm_ref (netlist/cgm_ref.spice) drawn with klayout.db into build/gds/cgm_ref.gds.
 
 Run from anywhere: python3 layout/cgm_ref.py (make layout). Sizes in nm.
-
-Floor plan, from the bottom: the resistor, straight; over it the beta multiplier's nmos pair in
-one row and its lvt cascodes in a second row in line with it; the start-up and power-down devices
-right of those, outside the matched rows, with the start-up's MIM under their tracks; and the
-pmos mirrors in one array above everything, in an n-well ringed by an n-tap on vdd. A p-tap ring
-on vss surrounds the block. Met2 runs across, met3 up, met4 only on the MIM; the reason for each
-placement stands beside its code.
 """
 import os
 
