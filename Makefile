@@ -72,7 +72,7 @@ datasheet-waves: tools layout
 	cp build/signoff/lna.sim.noise_parts/spec/noise_parts/ss_hot/run.log build/datasheet/ss_hot/noise_parts.log
 
 # from an earlier sign-off run (make signoff), which this target never starts
-datasheet: $(SIGNOFF_RUN)/lna/report.json $(SIGNOFF_RUN)/lna_core/report.json $(SIGNOFF_RUN)/lna_bias/report.json datasheet-waves
+datasheet: $(SIGNOFF_RUN)/lna/report.json $(LAYOUTS:%=$(SIGNOFF_RUN)/%/report.json) datasheet-waves
 	$(PYTHON) doc/datasheet.py --signoff $(SIGNOFF_RUN) --waves build/datasheet
 
 $(SIGNOFF_RUN)/%/report.json:

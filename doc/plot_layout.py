@@ -1,7 +1,8 @@
 """Writes a small PNG of a drawn block: python3 doc/plot_layout.py build/gds/CELL.gds doc/CELL.png.
 
-Generator of doc/lna_core.png, doc/lna_bias.png and doc/sf_buffer.png (make layout-png), from
-the GDS that make layout builds; every layer in KLayout's default colours, labels shown.
+Generator of doc/lna_core.png, doc/lna_bias.png, doc/cgm_ref.png and doc/sf_buffer.png (make
+layout-png), from the GDS that make layout builds; every layer in KLayout's default colours,
+labels shown.
 """
 import sys
 
