@@ -158,7 +158,8 @@ def source_label(config, figure, netlist=None):
     # the model bench also prints figures of its own transistor runs, which are no model figures
     if figure.split(".", 1)[0] == "model" and figure not in MODEL_TRANSISTOR_FIGURES:
         return MODEL_LABEL
-    if netlist not in (None, "layout", "schematic"):
+    # "configured" is signoff's word for a run on every cell's configured netlist, mixed or not
+    if netlist not in (None, "layout", "schematic", "configured"):
         raise DatasheetError(f"{config.name}: unknown netlist '{netlist}' for {figure}")
     if netlist == "layout":
         return "extracted layout"
@@ -559,7 +560,10 @@ def render(data, signoff, waves, plots, root=ROOT):
     out.append(
         "Each row of the specification is judged at the corners named, and its worst figure is given "
         "with the corner or sample that gave it. Stretch rows are printed and gate nothing. \"Shown on\" "
-        f"names the netlists that gave the figure. {netlists}\n")
+        f"names the netlists that gave the figure. {netlists} The transient rows run the tran bench, "
+        "which starts from the operating point with its tone from 20 ns, although the locked "
+        "description of tran_gain_typ names a supply ramp. The start-up from a supply ramp is shown by "
+        "the startup bench.\n")
     header = ["row", "limit", "corners", "worst", "where", "shown on", "status"]
     lines = [row_cells(summarise(row, lna["config"], lna["values"], lna["report"]["statuses"]))
              for row in lna["config"].rows if row.origin == "specification"]

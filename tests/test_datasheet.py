@@ -133,6 +133,15 @@ def test_source_label_drawn_block():
     assert datasheet.source_label(config, "ratio.ratio") == "extracted layout"
 
 
+def test_source_label_configured(amp):
+    config = amp[0]
+    assert datasheet.source_label(config, "gain.gain_db", "configured") == MIXED
+    config.drawn = list(config.cells)
+    assert datasheet.source_label(config, "gain.gain_db", "configured") == "extracted layout"
+    config.drawn = []
+    assert datasheet.source_label(config, "gain.gain_db", "configured") == "schematic"
+
+
 def test_source_label_schematic_only(amp):
     config = amp[0]
     config.drawn = []
