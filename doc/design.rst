@@ -1,14 +1,13 @@
 LNA design
 ==========
 
-Figures here come from the extracted lna_core and lna_bias with the schematics of cgm_ref and
-sf_buffer and the lumped coils, in the sign-off run ``make signoff`` at commit 1f4fbdb
-(``signoff run`` on every configuration), unless another run is named beside them. The
-clean-clone ``.ci/run`` at commit fba3f06, whose netlists differ only in a comment, gave the
-same values. Figures
-marked "schematic" come from ``signoff sim signoff/lna.toml ... --schematic`` at commit
-3e8f893, which has the same netlists, and those marked as exploratory runs come from decks
-that are not kept.
+Figures here come from the extracted lna_core, lna_bias, cgm_ref and sf_buffer and the lumped
+coils, in the sign-off run ``make signoff`` at commit 0d4d1e8 (``signoff run`` on every
+configuration), unless another run is named beside them. The clean-clone ``.ci/run`` at commit
+cb9e74f, which differs from it only in the datasheet, its generator and that generator's tests,
+gave the same values. Figures marked "schematic" come from ``signoff sim signoff/lna.toml ...
+--schematic`` at the commit named beside them, and those marked as exploratory runs come from
+decks that are not kept.
 
 Core
 ----
@@ -21,7 +20,7 @@ in width to halve the transient's device count (doc/design_notes.rst). The repli
 M1's fingers, a ratio of 16, and takes 281 uA from lna_bias. M2 is 128 fingers of 6 um. Its
 width lowers its gate-source voltage, and its larger source capacitance is what the
 interstage coil tunes out. The cascode gate is a diode at twice M2's current density over a
-res_high_po offset, which leaves M1 0.40 to 0.50 V of drain voltage over the four corners
+res_high_po offset, which leaves M1 0.40 to 0.51 V of drain voltage over the four corners
 (0.40 V at ss_cold). A row of the project's own holds it at 0.35 V or more.
 
 The replica fingers sit in M1's row. The replica is cascoded by 8 fingers at M2's current
@@ -29,20 +28,20 @@ density, with their gate on vcas, so its drain sits at M1's drain voltage. Its s
 through four res_high_po in parallel, about 25 ohm, 16 times the 1.53 ohm DC resistance of Ls.
 M1's source also carries 0.75 ohm of drawn metal that the copy does not, so M1 runs at 0.99
 to 1.01 times 16 times the replica on the block alone (row m1_replica_ratio of
-signoff/lna_core.toml), and the settled cascode current is 4.36 mA at tt.
+signoff/lna_core.toml), and the settled cascode current is 4.39 mA at tt.
 
 The gate network is Cin = 0.81 pF (20 x 20 um), Lg = 4.0 nH and Ls = 1 nH. Lg resonates the
 gate, and Cin then takes the real part to 50 ohm. The match is held a little off the noise
 optimum: Lg of 3.95 nH gives S11 1.1 dB lower at ss_hot but NF 0.02 dB higher there.
 
-The load tank is Ld = 2 nH with Ct = 1.47 pF (27 x 27 um) and Rq of about 400 ohm. In
+The load tank is Ld = 2 nH with Ct = 1.46 pF (26.85 x 26.85 um) and Rq of about 400 ohm. In
 exploratory runs the tank with Q = 10 alone gave 26 dB, which leaves less margin on mu and on
 the later linearity rows. Rq sets 22.5 dB at tt and widens the band, so the band edges lose
 at most 0.85 dB (ss_hot). Ct is set for the capacitance that the drawn core adds at out
-(about 140 fF to s2 and 55 fF to vcas), so that the slow corners peak below the band and
-ff_cold above it. The interstage coil Lm is 1.7 nH.
+(about 140 fF to s2 and 55 fF to vcas) and for the drawn buffer's input, so that the slow
+corners peak below the band and ff_cold above it. The interstage coil Lm is 1.7 nH.
 
-The buffer is an nfet_01v8_lvt follower (150 um) with a 40-finger sink of 2.4 mA at tt. The
+The buffer is an nfet_01v8_lvt follower (150 um) with a 40-finger sink of 2.2 mA at tt. The
 lvt device lifts the output by about 0.09 V at ss_cold, which the sink needs for headroom.
 
 Tank centring
@@ -119,14 +118,47 @@ than 0.002. The crossings hold the same rows (doc/crossings.rst). The model benc
 were lowered by 3 dB at the top, since the slow corners' higher gain left the follower short of
 spare current at -23 dBm (doc/model.rst).
 
+Drawing the buffer added about 9 fF at out (85 fF into the follower's gate at 2.44 GHz against
+76 fF on the schematic), which moved the tank down again and took the worst in-band gain from
+20.46 to 20.28 dB at ss_cold with Ct at 27 um. Ct of 26.85 um balances the corners again:
+26.7, 26.8, 26.9 and 27 um gave a worst in-band gain of 20.34, 20.44, 20.45 and 20.28 dB
+(``signoff sim signoff/lna.toml gain`` at the four corners on the drawn buffer, exploratory
+runs before commit 760fa72), and 26.85 um gives 20.50 dB at ff_cold in the sign-off run.
+
 Layout
 ------
 
-Both drawn blocks are klayout.db scripts (layout/lna_core.py, layout/lna_bias.py) that
-``make layout`` builds into build/gds/. Both pass the kit's KLayout deck and Magic's full
-rules and match their schematics in ``signoff run signoff/lna_core.toml`` and
-``signoff/lna_bias.toml``. The plots doc/lna_core.png and doc/lna_bias.png come from
-doc/plot_layout.py (``make layout-png``).
+Every active block is drawn by a klayout.db script (layout/lna_core.py, layout/lna_bias.py,
+layout/cgm_ref.py and layout/sf_buffer.py) that ``make layout`` builds into build/gds/. Each
+passes the kit's KLayout deck and Magic's full rules and matches its schematic in ``signoff run
+signoff/NAME.toml``, and each carries one row of the project's own on the block alone. The
+plots doc/lna_core.png, doc/lna_bias.png, doc/cgm_ref.png and doc/sf_buffer.png come from
+doc/plot_layout.py (``make layout-png``). Only the MIM capacitors, Rb, Rq and the lumped coils
+of lna stay schematic, with the wire estimates between the blocks.
+
+.. list-table:: Drawn blocks, sign-off run
+   :header-rows: 1
+
+   * - block
+     - area (um2, lvs)
+     - extracted devices
+     - wiring capacitance (fF, pex)
+   * - lna_core
+     - 3199
+     - 296
+     - 603
+   * - lna_bias
+     - 2773
+     - 99
+     - 525
+   * - cgm_ref
+     - 4820
+     - 60
+     - 629
+   * - sf_buffer
+     - 661
+     - 74
+     - 89
 
 .. image:: lna_core.png
    :width: 100%
@@ -139,11 +171,11 @@ the row, contacted at every strip position, under a met1 and met3 gate bus on bo
 row of 128 fingers sits above M1's, with the replica cascode at its right end; the four
 res_high_po of the Ls-drop copy sit beside the replica's end, and a p+ tap ring surrounds
 the block. Source and drain buses are met2 and met3, 3.5 um wide, which carry 33.6 mA at the
-kit's average current limits (tech LEF, 90 C) against 5.8 mA settled at the worst crossing.
+kit's average current limits (tech LEF, 90 C) against 5.9 mA settled at the worst crossing.
 The largest power-up peak before the wake clamp, 23.6 mA at ff, -40 C on a 100 ns ramp
 (DR12), was inside that too, and each strip's two vias and met2 riser carry 0.58 and 0.81 mA
 against the 0.37 mA a strip took at that peak. With the clamp the largest peak at any corner,
-crossing or ramp is 9.7 mA.
+crossing or ramp is 9.0 mA (9.7 mA before cgm_ref and sf_buffer were drawn).
 
 M1's gate and source metal resistances, which the capacitance-only extraction leaves out,
 are computed in netlist/lna.spice from the drawn straps with the kit's sheet and contact
@@ -180,10 +212,52 @@ trunk and the vcas and vbuf buses already pass. Each has a diffusion of its own,
 short gates side by side would put their poly contact heads 60 nm apart. en and en_b run on
 met2 between that row and the n-tap ring, and en is labelled on met2 in the top cell.
 
+.. image:: cgm_ref.png
+   :width: 100%
+
+cgm_ref (4820 um2) has its PMOS mirrors in one array of two rows of 16 um fingers
+(L = 8 um) in pairs on one drain, reading BCCA over ACCB (A xpdiode, B xpmirror, C xpout), so
+the three share the array's centroid. Each row ends in a dummy on vdd, and an n-tap stripe
+between the rows keeps every PMOS diffusion within 15 um of a tap. Below the array the beta
+multiplier's pair is one row of 10 um fingers (L = 1 um): xwide's sixteen fingers in groups
+of 4, 8 and 4 with xunit's two between them, mirrored about the row's centre, with a dummy on
+wide_source at each side. The lvt cascodes form a second row in line with the pair, so nbias
+and wide_drain run straight across both rows on met2. The res_high_po (l = 32.2 um) lies
+straight under the rows, and the start-up and power-down devices sit right of the cascode
+row, outside the matched rows. ncascode, the gate of the start-up pull-up, runs between lines
+that stay still during power-up and climbs to the array outside the n-well, since charge
+coupled into it from pbias and vdd delays the start. The start-up's hold capacitor (36 x
+3.6 um MIM) lies along the bottom edge with only the substrate ring under it, its met3 plate on
+vss screening the met4 plate on ncascode. The finger split changed with the drawing (xunit and
+xwide now 10 um fingers, the PMOS 16 um), which took the extracted block from 89 fingers to 60
+devices.
+
+.. image:: sf_buffer.png
+   :width: 100%
+
+sf_buffer (661 um2) has the sink's 40 fingers (4 um, L = 0.5 um, one lna_bias sink diode
+each) in one row at the bottom and the follower's 30 lvt fingers (5 um) in a row above it.
+Each row ends in a dummy tied to its own rail. The out line (1.2 um of met2 and met3) runs
+between the rows, so the sink drains and the follower sources reach it on short risers. The
+sink's sources run down into the vss line and the follower's drains up into the vdd line, both
+1.2 to 1.3 um wide, which carry 6.7 mA or more at the kit's average current limits (tech LEF,
+90 C) against the follower's 2.3 mA at ff_cold. Each row's gates are contacted on the side
+facing out only, so in meets out only where the follower bootstraps it, and in and vbuf leave
+on met1 at the left end. The extraction adds 89 fF of wiring, 58 fF of it on out and about
+9 fF effective at in. The follower's poly gate resistance is about 27 ohm by hand (30 fingers
+of 33 squares contacted on one side, 17.9 ohm, and 29 poly contacts, 5.2 ohm, with the bar and
+metal), which the models leave out. An ideal 27 ohm in series with the gate cost 0.009 dB of
+gain at ss_cold and 0.035 dB of noise figure at ss_hot in a schematic run that is not kept, so
+no resistor stands for it in lna.
+
 What extraction changed
 -----------------------
 
-.. list-table:: Schematic against extracted, ``--schematic`` at commit 3e8f893 and the sign-off run, same netlists
+The first table compares the whole circuit on the schematics of lna_core and lna_bias with the
+same circuit on their extraction, both with cgm_ref and sf_buffer as schematics, as they were
+before those two were drawn.
+
+.. list-table:: lna_core and lna_bias, schematic against extracted, ``--schematic`` at commit 3e8f893 and the sign-off run at commit 1f4fbdb, same netlists
    :header-rows: 1
 
    * - figure
@@ -235,11 +309,87 @@ schematic, which has no wire loads in lna_core any more, Lm's noise benefit fall
 tt and turns to a loss of 0.17 dB at ff_cold. The rows are judged on the extracted core, where
 it is 0.71 to 1.04 dB.
 
+Drawing cgm_ref and sf_buffer moved the whole circuit less. The second table holds lna_core and
+lna_bias extracted in both columns and changes only the view of the reference and the buffer,
+on the same netlists (Ct already at 26.85 um and the start-up's hold capacitor in place).
+
+.. list-table:: cgm_ref and sf_buffer, schematic against extracted, ``signoff sim`` with a copy of signoff/lna.toml without their layout keys (``--samples 0``) at commit 4294449 and the sign-off run
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - gain at 2.44 GHz (dB)
+     - 22.47 / 22.46
+     - 21.56 / 21.41
+     - 21.49 / 21.34
+     - 21.16 / 21.21
+   * - gain in band, least (dB)
+     - 22.06 / 22.08
+     - 20.75 / 20.57
+     - 20.71 / 20.52
+     - 20.45 / 20.50
+   * - noise figure (dB)
+     - 2.79 / 2.79
+     - 3.42 / 3.43
+     - 2.38 / 2.39
+     - 2.30 / 2.29
+   * - S11 in band, worst, ports at 50 ohm (dB)
+     - -15.7 / -15.9
+     - -14.2 / -14.2
+     - -14.1 / -14.1
+     - -14.0 / -14.0
+   * - S11 in band, worst, under the mixer load (dB)
+     - -14.8 / -15.0
+     - -14.6 / -14.6
+     - -14.4 / -14.4
+     - -13.6 / -13.6
+   * - Rollett mu, least
+     - 2.85 / 2.59
+     - 3.00 / 2.63
+     - 2.90 / 2.59
+     - 2.35 / 2.32
+   * - supply power (mW)
+     - 12.66 / 12.66
+     - 11.06 / 11.00
+     - 8.38 / 8.31
+     - 14.33 / 14.44
+   * - cascode current (mA)
+     - 4.39 / 4.39
+     - 4.27 / 4.26
+     - 3.24 / 3.23
+     - 4.51 / 4.52
+   * - supply at half the cascode current (V)
+     - 1.24 / 1.30
+     - 1.22 / 1.26
+     - 1.33 / 1.38
+     - 1.30 / 1.37
+   * - wake-up from en (us)
+     - 1.35 / 1.39
+     - 1.51 / 1.56
+     - 1.59 / 1.62
+     - 1.16 / 1.17
+   * - transient gain (dB)
+     - 22.50 / 22.49
+     - 21.48 / 21.32
+     - 21.41 / 21.25
+     - 21.24 / 21.28
+
+The drawn buffer loads the tank with its wiring at out and in, which Ct takes in, and costs the
+slow corners 0.15 dB of gain at 2.44 GHz. Mu falls by 0.03 to 0.37, since the wiring at out
+couples the output to vdd and vss, and stays at 2.32 or more. The drawn reference starts
+47 to 66 mV later on the supply ramp, because its wiring couples pbias and vdd into the
+start-up pull-up's gate; without the hold capacitor the drawing had taken the start voltage
+to 1.54 V at ss_cold against the row's 1.57 V (doc/design_notes.rst). The noise figure, S11,
+the cascode current and the wake-up move by 0.01 dB, 0.3 dB, 0.02 mA and 0.06 us or less.
+
 Interstage coil
 ---------------
 
 At 2.44 GHz the cascode node shunts little by hand estimate, so Lm can do no more than about
-a dB. Lm = 1.7 nH keeps M1's drain gain at 1.31 to 1.73 in band and puts the d1 resonance
+a dB. Lm = 1.7 nH keeps M1's drain gain at 1.33 to 1.73 in band and puts the d1 resonance
 above the band (near 7.3 GHz in an exploratory sweep). The interstage bench compares it with Lm shorted at the same
 bias. Its two figures are taken from M1's gate on, so the gate network does not enter them,
 and both are rows of the project's own with a least value of 0.1 dB. M2's noise transfer is
@@ -248,12 +398,17 @@ gain from the port to the load, so the figure holds on the extracted core, whose
 renumbered.
 
 The whole amplifier is compared too. With Lm shorted the Miller load at the gate falls and the
-gate network tuned for Lm is then off, so the bench also retunes it. Its retuned values (Lg =
-4.8 nH, Cin = 0.76 pF) were chosen on the first schematic and were not chosen again after the
-tank was centred, so the retuned arm no longer has the best match (S11 -10.9 dB at ff_cold).
-No row reads it.
+gate network tuned for Lm is then off, so the bench also retunes it. The retuned arm takes
+Lg = 4.4 nH and Cin = 0.96 pF, the least noise figure at ss_hot that keeps S11 under the mixer
+load at -12 dB or less at every corner, the criterion of the design's own match. They were
+chosen from a sweep of Lg (3.6 to 5.0 nH) and Cin (0.66 to 1.16 pF) with Lm shorted on the
+extracted core at the four corners (exploratory runs at commit 9903699). Over that sweep the
+shorted circuit's noise figure at ss_hot is 3.57 dB at the least, and the pairs that give it
+leave S11 at -10.1 to -10.7 dB at ff_cold. Before this retune the arm held values chosen on the
+first schematic (4.8 nH, 0.76 pF), which gave S11 of -10.9 dB at ff_cold. No row reads the
+arm.
 
-.. list-table:: Interstage bench, extracted core, sign-off run
+.. list-table:: Interstage bench, extracted circuit, sign-off run
    :header-rows: 1
 
    * - corner
@@ -264,40 +419,43 @@ No row reads it.
      - S11 in band, with / shorted / retuned (dB)
    * - tt
      - +0.60
-     - -1.04
-     - 22.49 / 21.38 / 21.42
-     - 2.80 / 2.96 / 2.81
-     - -15.2 / -22.4 / -11.9
+     - -1.05
+     - 22.46 / 21.36 / 21.39
+     - 2.79 / 2.95 / 2.71
+     - -15.0 / -22.6 / -14.6
    * - ss_hot
      - +0.73
-     - -0.97
-     - 21.31 / 20.04 / 20.18
-     - 3.44 / 3.70 / 3.65
-     - -14.5 / -23.3 / -13.8
+     - -0.98
+     - 21.41 / 20.15 / 20.23
+     - 3.43 / 3.68 / 3.56
+     - -14.6 / -23.6 / -15.6
    * - ss_cold
      - +0.70
-     - -0.98
-     - 21.28 / 20.05 / 20.17
-     - 2.39 / 2.57 / 2.54
-     - -14.4 / -24.3 / -13.5
+     - -0.99
+     - 21.34 / 20.11 / 20.19
+     - 2.39 / 2.57 / 2.47
+     - -14.4 / -24.6 / -15.5
    * - ff_cold
      - +0.43
-     - -0.71
-     - 21.30 / 20.02 / 20.19
-     - 2.30 / 2.40 / 2.08
-     - -13.7 / -14.2 / -10.9
+     - -0.70
+     - 21.21 / 19.93 / 19.98
+     - 2.29 / 2.40 / 1.98
+     - -13.6 / -14.2 / -12.2
 
-On the extracted core Lm gives 1.07 to 1.13 dB of gain against the retuned short and, at
-ss_hot, 0.21 dB of noise figure against it. The S11 figures of this bench are taken under the mixer
-load.
+Against the retuned short, Lm gives 1.07 to 1.23 dB of gain at every corner and 0.13 dB of
+noise figure at ss_hot, the binding corner, and 0.08 dB at ss_cold. At tt and ff_cold the
+retuned short has the lower noise figure (by 0.08 and 0.31 dB), because its match sits nearer
+the noise optimum there while the design's match is held for S11 across the corners. The S11
+figures of this bench are taken under the mixer load.
 
 Noise
 -----
 
 The noise figure is taken from ``.noise`` with the port resistor noiseless, and the port's
 290 K noise is added to the input-referred density. The per-part table names devices, so it is
-a schematic run (``make noise-table`` at commit 3e8f893, and the same bench at tt with
-``--schematic`` at commit 1f4fbdb, the same netlists); the extracted noise figure at ss_hot is 0.07 dB above the schematic one.
+a schematic run (``signoff sim signoff/lna.toml noise_parts --corner tt,ss_hot --schematic`` at
+commit 0d4d1e8, the ss_hot half of which is ``make noise-table``). The extracted noise figure at
+ss_hot is 0.08 dB above the schematic one.
 
 .. list-table:: Noise factor shares, schematic
    :header-rows: 1
@@ -309,13 +467,13 @@ a schematic run (``make noise-table`` at commit 3e8f893, and the same bench at t
      - 0.370
      - 0.375
    * - M1
-     - 0.410
-     - 0.267
+     - 0.407
+     - 0.266
    * - M2
-     - 0.129
+     - 0.127
      - 0.069
    * - buffer (follower and sink)
-     - 0.066
+     - 0.063
      - 0.034
    * - gate and source metal
      - 0.074
@@ -333,35 +491,42 @@ a schematic run (``make noise-table`` at commit 3e8f893, and the same bench at t
      - 0.003
      - 0.003
    * - total F - 1
-     - 1.174
-     - 0.913
+     - 1.165
+     - 0.911
    * - noise figure (dB)
-     - 3.37
-     - 2.82
+     - 3.35
+     - 2.81
 
 The shunt coil's loss and M1 are the largest terms, as the plan expected. M1's share grows at
 ss_hot with temperature. Centring the tank raised the gain at ss_hot by 3 dB, which halved the
-buffer's share there (0.115 before). The ss_hot margin to 4.0 dB on the extracted core is
-0.56 dB, and 0.47 dB at the crossing ss, 85 C, res low (doc/crossings.rst).
+buffer's share there (0.115 before). The ss_hot margin to 4.0 dB on the extracted circuit is
+0.57 dB, and 0.47 dB at the crossing ss, 85 C, res low (doc/crossings.rst).
 
 Bias and start-up
 -----------------
 
 cgm_ref is a beta multiplier with k = 8, lvt NMOS cascodes and an lvt PMOS mirror of L = 8 um,
-giving about 19.5 uA at tt. Its current follows 1/R^2, and its resistor (l = 32.8 um) is set
-so that the cascode current of the extracted core sits near the middle of its window over the
-corners and crossings: 3.23 mA at ss_cold and 5.62 mA at ff, 85 C, 1.62 V, res low, against
-3.15 to 5.85 mA. The gain at ss_cold is still 21.3 dB because the reference holds gm rather
-than current. Over 10 mismatch samples a corner (``signoff sim signoff/lna.toml gain startup
---corner tt,ss_hot,ss_cold,ff_cold`` at commit 3e8f893) the settled current spans 4.08 to
-4.63 mA at tt and 2.98 to 3.48 mA at ss_cold. The window row is set on the corners alone, and
-the sign-off judges the gain and power rows on every sample at tt. The largest ff_cold sample
-takes 15.06 mW, over the 15 mW that the specification sets at the typical corner; it is
-recorded and not mended, like the 18.48 mW of the hottest fast crossing (doc/crossings.rst).
+giving 19.9 uA at tt. Its current follows 1/R^2, and its resistor (l = 32.2 um) is set so that
+the cascode current of the extracted circuit sits near the middle of its window over the
+corners: 3.23 mA at ss_cold and 4.52 mA at ff_cold against 3.15 to 5.85 mA. The resistor was
+32.8 um before the drawing, whose 10 um NMOS fingers lowered iref by 1.1 % at tt and 1.8 % at
+ss_cold. At the crossings the current spans 3.46 mA (ff, -40 C, 1.98 V, res high) to 5.69 mA (ff,
+85 C, 1.62 V, res low) and reaches 5.90 mA at ff, 85 C, 1.98 V, res low, 0.9 % over the
+window (doc/crossings.rst). The gain at ss_cold is
+still 21.3 dB because the reference holds gm rather than current. Over 10 mismatch samples a
+corner (``signoff sim signoff/lna.toml gain startup --corner tt,ss_hot,ss_cold,ff_cold`` at
+commit 8380930) the settled current spans 4.08 to 4.81 mA at tt and 2.96 to 3.61 mA at ss_cold.
+The window row is set on the corners alone, and the sign-off judges the gain and power rows on
+every sample at tt. Two ff_cold samples take more than 15 mW (the largest 15.48 mW), over the
+15 mW that the specification sets at the typical corner. They are recorded and not mended, like
+the 18.78 mW of the hottest fast crossing (doc/crossings.rst).
 
 The start-up circuit is one injecting device from the PMOS gate to vss, enabled while the
-NMOS gate is low. With its drain on the wrong node the reference stays at zero at every
-corner, which is a planted fault.
+NMOS gate is low. Its weak pull-up has ncascode as its gate, and a MIM of 36 x 3.6 um (about
+270 fF) holds ncascode to vss while the supply ramps, against the 18 fF of wiring from pbias
+and vdd that the drawing put on it (doc/design_notes.rst). With the injector's drain on the
+wrong node the reference stays at zero at every corner, which is a planted fault in the
+schematic and the drawing alike.
 
 While the supply ramps, vrep comes up before vcas. The replica is cascoded by vcas, so until
 the 20 uA branch has charged the 5 pF of Ccas the replica's 281 uA cannot flow through it and
@@ -370,10 +535,10 @@ runs vrep towards vdd, and M1's gate follows through Rb. Before the clamp this g
 ff_cold). Four nfets in lna_bias, diode-connected from vrep to vcas, now pass the replica's
 current into Ccas while vcas is low. Settled, vcas lies 0.37 to 0.54 V above vrep, so the
 clamp is reverse-biased and leaks under a picoampere a unit at ff, 85 C (exploratory runs).
-The start voltage stays at least 160 mV under 1.62 V at every corner and crossing (row
+The start voltage stays at least 235 mV under 1.62 V at every corner and crossing (row
 vdd_start, at most 1.57 V).
 
-.. list-table:: Start-up bench, extracted core, 10 us supply ramp, sign-off run
+.. list-table:: Start-up bench, extracted circuit, 10 us supply ramp, sign-off run
    :header-rows: 1
 
    * - corner
@@ -383,35 +548,39 @@ vdd_start, at most 1.57 V).
      - settling after the ramp (us)
      - power (mW)
    * - tt
-     - 4.36
-     - 7.25
-     - 1.33
+     - 4.39
+     - 7.27
+     - 1.30
      - 0
-     - 12.56
+     - 12.66
    * - ss_hot
-     - 4.22
-     - 6.65
-     - 1.27
+     - 4.26
+     - 6.64
+     - 1.26
      - 0
-     - 10.93
+     - 11.00
    * - ss_cold
      - 3.23
-     - 8.57
-     - 1.46
-     - 0.06
-     - 8.37
-   * - ff_cold
-     - 4.50
-     - 7.32
-     - 1.43
+     - 8.31
+     - 1.38
      - 0
-     - 14.32
+     - 8.31
+   * - ff_cold
+     - 4.52
+     - 7.84
+     - 1.37
+     - 0
+     - 14.44
 
-The tran bench ramps the supply in 1 us and starts its tone at 3 us. From a 1 us ramp
-(``signoff sim signoff/lna.toml startup --at ramp=1e-6`` at commit 1f4fbdb) the cascode
-current stays within 1 % of its settled value from 1.15 us after the ramp's end at tt, 1.35 us
-at ss_hot, 1.58 us at ss_cold and 0.96 us at ff_cold, with peaks of 5.1 to 6.8 mA, so the tone
-at 3 us starts after the bias has settled.
+The tran bench starts from the operating point with the supply and en at their settled
+values. Its -40 dBm tone starts at 20 ns and the gain is read over the last 100 ns of 0.42 us,
+once the tank and the match have settled. It prints M1's current at Ls beside the gain, and a
+row of the project's own (tran_bias) holds that current to the cascode window, so an operating
+point that ngspice found in a wrong or dead state is a miss rather than a pass. The current
+(4.41, 4.29, 3.25 and 4.55 mA) lies 0.5 to 0.7 % above the startup bench's settled value,
+which is read at Ld, whose DC drop drives a small share of the cascode current through Rq. The start-up from a ramp is shown by the startup and powerdown benches, whose runs
+need no small step. The locked description of the row tran_gain_typ still names a supply ramp,
+as the bench did before (doc/design_notes.rst).
 
 Power-down
 ----------
@@ -430,22 +599,22 @@ the mixer node with its drain junction.
 When en rises with the supply settled, the reference starts from its own start-up circuit as at
 power-up. At ss_cold the pull-up lifts the start node within 0.1 us and the reference is within
 1 % at about 0.64 us (schematic at commit e9204da, before the clamp). vbuf reaches half its
-value at 0.41 us and vcas at 0.55 us, and vcas is within 1 % at 1.30 us. The clamp holds M1's
-gate to 1.01 V at its peak against 0.85 V settled, so M1's current peaks at 6.7 mA at 0.74 us
-and then settles with M1's gate through Rb and Cbg, the last quantity within 1 % at 1.63 us.
-These times come from the wake_wave bench at ss_cold on the extracted core (``make
-datasheet-waves`` at commit 3e8f893), which agrees with the powerdown bench's 1.67 us. Without
+value at 0.42 us and vcas at 0.53 us, and vcas is within 1 % at 1.15 us. The clamp holds M1's
+gate to 0.97 V at its peak against 0.85 V settled, so M1's current peaks at 6.2 mA at 0.71 us
+and then settles with M1's gate through Rb and Cbg, the last quantity within 1 % at 1.62 us.
+These times come from the wake_wave bench at ss_cold on the extracted circuit (``make
+datasheet-waves`` at commit 0d4d1e8), which agrees with the powerdown bench's 1.62 us. Without
 the clamp vrep ran to 1.61 V and M1's gate to 1.49 V at ss_cold (schematic at commit e9204da),
 and M1's current peaked at 15 to 25 mA over the corners (extracted, ``signoff sim
 signoff/lna.toml powerdown`` at commit 0b30260).
 
 .. image:: datasheet_wake.png
 
-Every bench drives en through 1 kohm, the driver's output resistance. The startup,
-startup_wave and tran benches ramp it with the supply, and the powerdown and wake_wave benches
-give it 1 ns edges. The small-signal benches (gain, noise, sparam, interstage, bias_points and
-the curve benches) and the model bench, whose runs start from an operating point, hold it at
-the supply, since an operating point has no edge.
+Every bench drives en through 1 kohm, the driver's output resistance. The startup and
+startup_wave benches ramp it with the supply, and the powerdown and wake_wave benches give it
+1 ns edges. The small-signal benches (gain, noise, sparam, interstage, bias_points and the
+curve benches), the tran bench and the model bench, whose runs start from an operating point,
+hold it at the supply, since an operating point has no edge.
 
 The plot comes from the wake_wave bench (``make datasheet-waves``, drawn by
 doc/datasheet_plots.py) at the four corners: the supply is held at the corner's value with en
@@ -459,7 +628,7 @@ current (at Ls), vcas or vbuf lies outside 1 % of its mean over the last microse
 high period. A wake whose settled current is under half the design value of 4.5 mA counts as
 1 ms. Each corner runs in about 10 s on the extracted core.
 
-.. list-table:: Powerdown bench, extracted core, sign-off run
+.. list-table:: Powerdown bench, extracted circuit, sign-off run
    :header-rows: 1
 
    * - corner
@@ -469,45 +638,72 @@ high period. A wake whose settled current is under half the design value of 4.5 
      - peak M1 current (mA)
      - settled M1 current (mA)
    * - tt
-     - 2.9
-     - 1.33
-     - 1.32
-     - 5.01
-     - 4.38
+     - 3.2
+     - 1.39
+     - 1.38
+     - 4.87
+     - 4.41
    * - ss_hot
-     - 9.2
-     - 1.52
-     - 1.51
-     - 5.30
-     - 4.24
+     - 9.7
+     - 1.56
+     - 1.56
+     - 5.13
+     - 4.28
    * - ss_cold
-     - 1.1
+     - 1.4
+     - 1.62
      - 1.67
-     - 1.67
-     - 6.82
-     - 3.25
+     - 6.26
+     - 3.24
    * - ff_cold
-     - 0.73
-     - 1.13
-     - 1.13
-     - 5.19
-     - 4.53
+     - 0.91
+     - 1.17
+     - 1.17
+     - 5.48
+     - 4.55
    * - ff_cold at 85 C
      - 84
-     - 1.03
-     - 1.04
-     - 5.89
-     - 5.86
+     - 1.17
+     - 1.18
+     - 6.13
+     - 5.93
 
 The rows hold the idle current to 1 uA at tt and to 10 uA at ff, 85 C, 1.98 V, and each wake-up
-to 5 us at every corner. At ff, 85 C the idle current flows mostly through the replica's
-mirror (46 nA into the vrep pull-down), then the sink bias mirror (9 nA), the reference's
-output device into the fold (7 nA), M2 (4.5 nA), the mirror pull-up and the reference's own
-mirror (about 4 nA each) and the start-up branch through its opened supply device (1.5 nA).
-These come from device currents saved in a copy of the bench on the schematic at commit
-e9204da, before the clamp, which leaves the idle current unchanged to three digits. The supply
-device is of minimum width for that reason, which took the start-up branch down from 5.3 nA.
-The lvt mirror pull-up has l = 1 um, which cut its leakage into the diode from 38 nA to 4 nA.
+to 5 us at every corner. The idle current by device comes from the idle_parts bench, which
+names devices and so runs on the schematic (``make idle-table`` at commit 0d4d1e8): at ff,
+85 C, 1.98 V it gives 78 nA against the extracted circuit's 84 nA.
+
+.. list-table:: Supply current with en low by device, ff, 85 C, 1.98 V, schematic
+   :header-rows: 1
+
+   * - device
+     - current (nA)
+   * - replica mirror (xreplicasource), into the vrep pull-down
+     - 45.8
+   * - sink bias mirror (xbuffersource), into the vbuf pull-down
+     - 9.0
+   * - reference output device (xpout), into the fold
+     - 7.4
+   * - mirror pull-up (xoff_mirror), into the diode
+     - 4.4
+   * - reference mirror (xpmirror)
+     - 3.7
+   * - cascode branch mirror (xcascodesource)
+     - 3.3
+   * - M2
+     - 1.8
+   * - start-up branch, through its opened supply device (xstart_enable)
+     - 1.5
+   * - follower
+     - 0.7
+   * - the rest (inverters, diodes, junctions)
+     - 0.6
+   * - total
+     - 78.2
+
+The start-up supply device is of minimum width for that reason, which took the start-up
+branch down from 5.3 nA. The lvt mirror pull-up has l = 1 um, which cut its leakage into the
+diode from 38 nA to 4 nA.
 
 A planted fault gates the start-up hold device by en instead of its inverse, so the reference
 stays at zero after en rises and both wake-up rows read 1000 us at every corner.
@@ -515,13 +711,95 @@ stays at zero after en rises and both wake-up rows read 1000 us at every corner.
 Run times
 ---------
 
-In the sign-off run at commit 1f4fbdb, with nothing else running on 8 cores, each run's deck
-against its log on the extracted core: the model bench 56 to 59 s and tran 646 to 657 s a
-corner, whose 10 ps step over 3.4 us is the longest run; its time-out is 25 minutes. The tran
-time is the reference for the later gain step (DR23): it was 626 to 640 s at commit 0bacf73,
-before lna_bias gained its power-down devices and clamp. The spec check of signoff/lna.toml,
-with its mismatch samples, took 673 s and the faults check 103 s. The clean-clone ``.ci/run``
-at commit fba3f06 took 15 min 32 s, with a long model run beside it for most of that time: the
-spec check 735 s, tran 688 to 707 s a corner, startup and powerdown 8 to 16 s, and gain, noise,
-sparam, interstage and bias_points 1 to 6 s. On the schematic the
-tran bench took 53 to 58 s a corner (``--schematic`` at commit e9204da).
+The clean-clone ``.ci/run`` at commit cb9e74f (every block drawn, the tran bench from the
+operating point) took 7 min 14 s on 8 cores with an empty HOME and nothing else running: the
+tests 135 s, the layouts a few seconds, the sign-off of lna 268 s (its spec check 143 s with the
+mismatch samples, its faults check 125 s for three faults at four corners) and each drawn
+block's own sign-off 5 to 6 s. The table gives each bench's run a corner in that run, from its
+deck to the end of its log, on the extracted circuit, and its time-out.
+
+.. list-table:: Bench run times, clean-clone CI run at commit cb9e74f
+   :header-rows: 1
+
+   * - bench
+     - tt (s)
+     - ss_hot (s)
+     - ss_cold (s)
+     - ff_cold (s)
+     - time-out (minutes)
+   * - tran
+     - 116
+     - 118
+     - 115
+     - 108
+     - 10
+   * - model (command)
+     - 64
+     - 62
+     - 65
+     - 62
+     - 10
+   * - startup (mismatch samples up to 12.5 s)
+     - 10.5
+     - 10.2
+     - 11.2
+     - 10.9
+     - 60
+   * - powerdown (ff_cold at 85 C, 10.7 s)
+     - 11.1
+     - 10.6
+     - 10.6
+     - 9.1
+     - 30
+   * - sparam
+     - 4.0
+     - 3.4
+     - 3.2
+     - 3.8
+     - 30
+   * - interstage
+     - 2.0
+     - 2.9
+     - 2.3
+     - 3.7
+     - 30
+   * - gain (mismatch samples up to 2.1 s)
+     - 1.9
+     - 2.1
+     - 2.1
+     - 1.9
+     - 30
+   * - noise
+     - 1.7
+     - 1.6
+     - 1.7
+     - 1.5
+     - 30
+   * - bias_points
+     - 1.2
+     - 1.3
+     - 1.2
+     - 1.3
+     - 30
+   * - cgm_ref start (block alone)
+     - 1.1
+     - 1.5
+     - 1.7
+     - 1.2
+     - 30
+   * - lna_core ratio, lna_bias mirror, sf_buffer gain (blocks alone)
+     - 0.7 or less
+     - 0.7 or less
+     - 1.0 or less
+     - 1.0 or less
+     - 30
+
+The tran bench's longest run is a fifth of its time-out and the model bench's a ninth. Every
+other bench's is under a hundredth of its time-out.
+The tran bench is the reference for the gain step (DR23). Before it started from the operating
+point it took 646 to 707 s a corner from a supply ramp with lna_core and lna_bias drawn (sign-off
+run at commit 1f4fbdb and the clean-clone CI run at commit fba3f06), and from the operating point
+on those two blocks alone about 104 to 111 s (``signoff sim signoff/lna.toml tran`` at commit
+3bfe184, tt and ss_cold). Drawing cgm_ref and sf_buffer took the extracted circuit from 395 to
+529 devices. The 1 ms supply ramps of the crossings take about 270 s a run outside CI
+(doc/crossings.rst).

@@ -2,7 +2,8 @@ Design notes
 ============
 
 Failures met while building the first circuit, drawing its core, fitting its model, centring its
-tank, adding power-down and shortening the tone bench, each with its cause and fix.
+tank, adding power-down, shortening the tone bench and drawing the reference and the buffer,
+each with its cause and fix.
 
 Core and benches
 ----------------
@@ -254,3 +255,67 @@ Tone bench past its time-out on a slower machine
    tran_bias holds that current to the cascode window, so a wrong or dead operating point is
    a miss. The start-up from a ramp stays with the startup and powerdown benches, which need
    no small step.
+
+Reference and buffer drawn
+--------------------------
+
+iref split in LVS
+   Cause: each PMOS row's iref bus in layout/cgm_ref.py was drawn from its strips only and
+   missed the iref trunk. Fix: the bus reaches the trunk.
+
+poly.2 in the start-up pfets
+   Cause: the 0.15 um gate's poly head sat 0.17 um from the 8 um gate across a 0.28 um strip.
+   Fix: a 0.4 um start_supply strip.
+
+met1.4 on xstart_sense's strips
+   Cause: the mcon column ran to within 20 nm of the met1 stub's ends. Fix: the column stops
+   30 nm inside the stub.
+
+LU.3 in the reference's PMOS array
+   Cause: Magic's full rules found the middle fingers over 15 um from the n-tap ring. Fix: an
+   n-tap stripe between the two rows.
+
+Cascode current low after the reference's finger split
+   Cause: 10 um NMOS fingers in place of 5 um lowered iref by 1.1 % at tt and 1.8 % at ss_cold
+   on the schematic, which left ss_cold at 3.167 mA against the window's 3.15 mA. Fix: the
+   resistor from 32.8 to 32.2 um, 3.23 mA at ss_cold. The hot currents rose by about 1.3 %
+   against the cold ones, so ff, 85 C, 1.98 V, res low now reads 5.90 mA, over the window's
+   5.85 mA (listed in doc/crossings.rst).
+
+Reference started later once drawn
+   Cause: wiring from pbias and vdd, which both rise with the supply on a ramp, coupled into
+   ncascode, the gate of the start-up pull-up, and held the pull-up off. The whole circuit's
+   start voltage rose from 1.33, 1.27, 1.46 and 1.43 V to 1.40, 1.33, 1.54 and 1.52 V at tt,
+   ss_hot, ss_cold and ff_cold, 30 mV under the row's 1.57 V at ss_cold. Reordering the met2
+   tracks cut the coupling from 19.5 to about 9 fF to pbias, which left 1.54 V. Fix: a MIM of
+   36 x 3.6 um (about 270 fF) from ncascode to vss, with ncascode on the shielded top plate,
+   which gives 1.30, 1.26, 1.38 and 1.37 V. The size is the one at which ss_hot starts at its
+   schematic supply again (107, 150 and 205 fF left it at 1.28 V or more). Settling on a 100 ns
+   ramp and the wake-up moved by 3 % or less.
+
+Start-up faults no longer caught
+   Cause: both planted start-up faults patched netlist/cgm_ref.spice alone, and once cgm_ref had
+   its layout key the whole circuit ran its extracted netlist, so the patched schematic was
+   never simulated and no row failed. Fix: each patch changes the schematic and the drawing
+   alike, and its [[fault]] rebuilds the layout with ``python3 layout/cgm_ref.py``.
+
+Follower's vbuf pad short of its gate band
+   Cause: the pad's met1 stopped 0.08 um before the band, a met1 spacing error, and LVS found
+   vbuf with no gate. Fix: both pads reach 1.5 um into the row over their bands.
+
+Cut follower stopped the buffer bench
+   Cause: with the follower missing, out was exactly zero and db() stopped ngspice. Fix: a
+   1e-9 floor, so such a block reads -180 dB and misses the row.
+
+Model bench lost the follower current
+   Cause: it probed the schematic's xfollower, and the extracted block has 30 renumbered
+   fingers with drain and source in either order. Fix: the fingers are found by their nets and
+   summed by magnitude, since the kit's id reads the same whichever terminal is the drain.
+
+Drawn buffer pulled the tank down
+   Cause: the block's capacitance at in lowered the worst in-band gain from 20.46 to 20.28 dB at
+   ss_cold. Fix: Ct from 27 to 26.85 um, 20.50 dB at worst (ff_cold).
+
+Load-coil fault patch stopped applying
+   Cause: its context holds the Ct line. Fix: regenerated from the new netlist.
+

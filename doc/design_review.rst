@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by reading and hand calculation. DR1 to DR8 come
 from the first review, DR9 and DR10 from a second one, DR11 to DR15 from the review of the
-first circuit, DR16 from the review of the drawn core and DR17 to DR24 from the review of the
-modes plan (power-down, the gain step and their logic). Each entry gives the failing case, its
+first circuit, DR16 from the review of the drawn core, DR17 to DR24 from the review of the
+modes plan (power-down, the gain step and their logic) and DR25 and DR26 from the review of the
+power-down landing. Each entry gives the failing case, its
 severity, the fix taken and the test or run that covers it. Figures for DR1 to DR15 are from
 the extracted lna_core and lna_bias in ``signoff sim signoff/lna.toml ... --corner
 tt,ss_hot,ss_cold,ff_cold`` at commit a16072a, and those for DR16 onwards from the sign-off
@@ -53,9 +54,11 @@ run named in doc/design.rst, unless another run is named.
      - serious
      - The start-up bench takes the settled value as the mean of the last microsecond,
        prints its slope, and reports 100 % when the current is under half of 4.5 mA.
-     - The planted start-up fault (tests/faults/startup_wrong_node.patch) fails bias_settle
-       in the faults check. Row ibias_window (3.15 to 5.85 mA, every corner): 3.23 to
-       4.50 mA. The dead-reference test case in tests/test_benches.py.
+     - The planted start-up fault (tests/faults/startup_wrong_node.patch, in cgm_ref's
+       schematic and drawing since the reference is drawn) fails bias_settle in the faults
+       check. Row ibias_window (3.15 to 5.85 mA, every corner): 3.23 to 4.50 mA, and 3.23 to
+       4.52 mA with every block drawn. The dead-reference test case in tests/test_benches.py,
+       and the dead-reference case of cgm_ref's own start bench.
    * - DR5
      - A one-finger replica in another cell moves M1's current 10 to 17 % per sigma, so a
        mismatch sample can take the power past 15 mW.
@@ -126,7 +129,10 @@ run named in doc/design.rst, unless another run is named.
      - ``make crossings`` (doc/crossings.rst): 5.52 mA at that crossing, 3.23 to 5.82 mA
        over all corners and crossings. Row ibias_window at the four corners. The power at
        ff, 85 C, 1.98 V, res low, 18.47 mW, is over 15 mW; the specification sets power at
-       typical conditions, and that crossing is listed there, not mended.
+       typical conditions, and that crossing is listed there, not mended. With cgm_ref drawn
+       (l = 32.2 um, crossings run at commit 4294449) that crossing gives 5.57 mA, the span is
+       3.23 to 5.90 mA (a ratio of 1.83), and ff, 85 C, 1.98 V, res low reads 5.90 mA, over
+       the window by 0.9 %; it is listed in doc/crossings.rst and not mended.
    * - DR12
      - During power-up the cascode current peaks at 2.3 to 3.05 times its settled value,
        nothing printed it, and the start-up comment said under 3 times.
@@ -138,7 +144,8 @@ run named in doc/design.rst, unless another run is named.
        (33.6 mA at the kit's average limits) and each strip's vias (0.58 mA against 0.37 mA)
        carry. Known-answer tests for the peak in tests/test_benches.py. The wake clamp added
        for DR18 also lowers this peak: 6.7 to 8.6 mA at the corners in the sign-off run and at
-       most 9.7 mA at the crossings and ramps.
+       most 9.7 mA at the crossings and ramps, and with every block drawn 6.6 to 8.3 mA and
+       9.0 mA.
    * - DR13
      - At ss_cold the reference started only when the ramp passed about 1.51 V, and no
        figure showed the margin under 1.62 V.
@@ -147,7 +154,10 @@ run named in doc/design.rst, unless another run is named.
        reaches half its settled value, and a row of the project's own holds it at 1.57 V or
        less.
      - Row vdd_start at every corner: 1.29 to 1.49 V; at most 1.48 V at the crossings.
-       Known-answer tests for a glitch, a bump and a current present from time zero.
+       Known-answer tests for a glitch, a bump and a current present from time zero. With
+       every block drawn and the start-up's hold capacitor: 1.26 to 1.38 V, and at most 1.39 V
+       at the crossings; the drawn reference without that capacitor had reached 1.54 V at
+       ss_cold.
    * - DR14
      - After a 1 us ramp the gain at the slow corners was still 0.5 to 0.6 dB high 1.1 to
        1.2 us after the ramp, and the quoted time constant came from a deck that was not kept.
@@ -193,7 +203,8 @@ run named in doc/design.rst, unless another run is named.
        from running M1's gate up while vcas charges, which shortened the wake at ss_cold from
        2.0 to 1.7 us and cut M1's peak while waking from 15 to 25 mA to 5 to 7 mA.
      - Rows wake and wake2 (at most 5 us, every corner) on the powerdown bench: 1.13 to 1.67 us
-       for both wakes. The bench also runs at the crossings (doc/crossings.rst). lna_ctrl's
+       for both wakes, and 1.17 to 1.67 us with every block drawn (sign-off run at commit
+       0d4d1e8). The bench also runs at the crossings (doc/crossings.rst). lna_ctrl's
        count is not built yet.
    * - DR19
      - In codes 1 to 3 of the gain step, Ld would carry only the load side's share of M1's
@@ -224,7 +235,9 @@ run named in doc/design.rst, unless another run is named.
      - More fingers at M2 would lengthen the extracted tran bench by far more than 30 %.
      - minor
      - Not built yet: M2 is not split into steered groups today.
-     - The tran bench's run time is recorded in doc/design.rst as the reference.
+     - The tran bench's run time is recorded in doc/design.rst as the reference. It was 646 to
+       707 s a corner from a ramp; from the operating point (DR25) and with every block drawn
+       it is given in the run-time table of doc/design.rst, which is the reference now.
    * - DR24
      - The 85 C leakage check ran at ss_hot, the least leaky of the locked corners.
      - minor
@@ -232,6 +245,26 @@ run named in doc/design.rst, unless another run is named.
        to 85 C).
      - Row idle_ff_hot (at most 10 uA): 0.084 uA. Row idle (at most 1 uA at tt):
        0.0029 uA. The leakage paths are listed in doc/design.rst.
+   * - DR25
+     - On a clean clone on another 8-core machine the tran bench, which stepped at 10 ps through
+       a 1 us supply ramp and 2 us of settling before its tone, had not finished after its
+       25-minute time-out at any corner, so CI failed after 31 min 43 s.
+     - serious
+     - The tran bench starts from the operating point with its tone from 20 ns and reads the
+       last 100 ns of 0.42 us. It prints M1's current at Ls, which the new row tran_bias holds to
+       the cascode window. Every bench's time-out is at least three times its longest run in
+       the clean-clone CI run.
+     - The clean-clone ``.ci/run`` at commit cb9e74f took 7 min 14 s on 8 cores, the tran
+       bench 108 to 118 s a corner against its time-out of 10 minutes (run-time table in
+       doc/design.rst).
+       Row tran_bias at every corner: 3.25 to 4.55 mA. Known-answer tests of the bench with and
+       without a bias current through Ls, and a stand-in with no Ls must fail.
+   * - DR26
+     - A cubic with the model's IIP3 puts the input P1dB near -13.4 dBm at tt, where a
+       transistor sweep compresses 1 dB near -18.3 dBm.
+     - minor
+     - Not built yet: the model's saturation comes with the control logic's model work.
+     - None yet.
    * - layout fault
      - A replica finger group drawn with M1's gate: its gate strap joins M1's gate bus and
        not the replica's vrep line, a slip a designer could make in the script's group list.
@@ -251,10 +284,12 @@ run named in doc/design.rst, unless another run is named.
        faults check passed in ``make signoff`` at commit 5c5aca9 (49 s for this fault and
        the start-up fault at the four corners).
    * - power-down fault
-     - The start-up hold device of cgm_ref gated by en in place of its inverse, a slip a
-       designer could make, so the start-up is held off whether en is high or low.
+     - The start-up hold device of cgm_ref gated by en in place of its inverse, in the
+       schematic and the drawing alike, a slip a designer could make, so the start-up is held
+       off whether en is high or low.
      - serious
      - The powerdown bench counts a wake whose settled current stays under half the design
        value as 1 ms.
      - The planted patch tests/faults/startup_hold_on_en.patch (a [[fault]] of
-       signoff/lna.toml) fails the row wake: 1000 us at every corner in the faults check of the sign-off run, which took 103 s for the three faults of signoff/lna.toml.
+       signoff/lna.toml, built with ``python3 layout/cgm_ref.py``) fails the row wake: 1000 us at
+       every corner in the faults check of the sign-off run at commit 0d4d1e8.

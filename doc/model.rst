@@ -64,8 +64,8 @@ Model bench
 -----------
 
 The bench ``model`` of signoff/lna.toml is the command ``python3 model/bench.py``. At each
-corner it simulates the configured netlists (extracted lna_core and lna_bias, schematic
-cgm_ref and sf_buffer) through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` with the project's
+corner it simulates the configured netlists (the extracted lna_core, lna_bias, cgm_ref and
+sf_buffer) through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` with the project's
 netlist/lna.spice and coil model, with the kit's ngspice init, in three runs
 (model/transistors.py):
 
@@ -121,25 +121,30 @@ model/transistors.py on the extracted core at commit 5c5aca9) put the follower's
 at a fifth of its idle value at about -20.8 dBm at ss_cold and -21.9 dBm at ff_cold, and the
 top level was -23 dBm. Centring gave the slow corners 2.9 dB more gain, and at -23 dBm the
 follower then kept only 0.15 of its idle current at ss_cold, so every level above -40 dBm was
-lowered and the top level is now -26 dBm. There the follower keeps 0.35 (ss_cold) to 0.55
-(ff_cold) of its idle current in the sign-off run, and the intercept fitted to the five levels
-lies within 0.04 dB of the model's two-tone figure at every corner.
+lowered and the top level is now -26 dBm. There the follower kept 0.35 (ss_cold) to 0.55
+(ff_cold) of its idle current with the schematic buffer (sign-off run at commit 1f4fbdb), and
+keeps 0.27 to 0.50 on the drawn buffer, whose wiring adds capacitance at out (sign-off run at
+commit 0d4d1e8). The extracted buffer comes back as 30 renumbered follower fingers, so the bench
+finds them by their nets (an lvt nfet between vdd and out) and sums their currents. The
+intercept fitted to the five levels lies within 0.04 dB of the model's two-tone figure at every
+corner.
 
 The fault ``tests/faults/load_coil_ten_times.patch`` enters Ld as 20 nH. The model bench then
-fits a gain of 6.0 dB at ss_hot and at most 9.8 dB at any corner, and ``signoff run`` sees
-gain_model fail (faults check of the sign-off run at commit 1f4fbdb).
+fits a gain of 6.0 dB at ss_cold and at most 9.8 dB at any corner, and ``signoff run`` sees
+gain_model fail (faults check of the sign-off run at commit 0d4d1e8).
 
 Results
 -------
 
-The figures of the four corners in the sign-off run are in doc/datasheet.rst. In that run
-(``make signoff`` at commit 1f4fbdb) the bench took 56 to 59 s a corner, most of it the two
-noise sequences. The faults check, which reruns this fault, the start-up fault and the
-power-down fault at the four corners, took 103 s.
+The figures of the four corners in the sign-off run (``make signoff`` at commit 0d4d1e8) are
+in doc/datasheet.rst. In the clean-clone CI run at commit cb9e74f, on the same netlists, the
+bench took 62 to 65 s a corner, most of it the two noise sequences, and the faults check, which
+reruns this fault, the start-up fault and the power-down fault at the four corners, took
+125 s.
 
 The model's gain agrees with the transistors within 0.09 dB. The transient at a 10 ps step
 reads 0.09 dB under the .ac gain at ss_hot and ss_cold, where 2.44 GHz lies above the fitted
-centre (2.36 GHz), and 0.02 to 0.07 dB over it at tt and ff_cold, where it lies below (2.47 and
+centre (2.36 GHz), and 0.02 to 0.08 dB over it at tt and ff_cold, where it lies below (2.47 and
 2.58 GHz), because the trapezoidal rule pulls the resonance down (doc/design_notes.rst), and
 the model follows .ac.
 
@@ -159,7 +164,11 @@ over 16 blocks. These records are too long for CI.
 
 The run on the parameter files of the sign-off run at commit 1f4fbdb (``python3 -m model.long
 build/signoff/lna/spec/model``, the second step of ``make model-long``) took 1123 s for the four
-corners. The intercept holds at the value that c3 implies up to -30 dBm a tone, within
+corners. It was not repeated on the four drawn blocks. There the intercepts that c3 implies are
+-4.41, -6.67, -8.89 and -2.82 dBm at tt, ss_hot, ss_cold and ff_cold (sign-off run at commit
+0d4d1e8), lower than below by 0.45 to 1.55 dB. The drawn buffer accounts for most of that: on
+it alone, before the reference was drawn, the model bench gave -8.87 dBm at ss_cold
+(exploratory run), which points to its wiring capacitance at out. The intercept holds at the value that c3 implies up to -30 dBm a tone, within
 0.07 dB, and the products rise 3 dB for every dB of the tones; from -25 dBm on the tones' own
 compression lowers the measured intercept. The long noise sequence agrees with .noise within
 0.003 dB at every corner.

@@ -45,17 +45,17 @@ corner (powerdown bench, extracted core, in the sign-off run named under Results
 
 | block | file | ports | contents | drawn |
 |---|---|---|---|---|
-| lna | netlist/lna.spice | rfin rfout vdd vss en | match, coils, tank, decoupling, M1's gate and source metal from the drawn core, the blocks below | no: MIM capacitors, res_high_po and lumped coils |
+| lna | netlist/lna.spice | rfin rfout vdd vss en | match, coils, tank, decoupling, M1's gate and source metal from the drawn core, wire estimates between the blocks, the blocks below | no: MIM capacitors, res_high_po and lumped coils |
 | lna_core | netlist/lna_core.spice | g s d1 s2 out vcas vrep vss | M1 (128 x 3 um), its cascoded replica (8 of M1's fingers, ratio 16), M2 (128 x 6 um), the Ls-drop copy, dummies | layout/lna_core.py, 3199 um2 |
 | lna_bias | netlist/lna_bias.spice | iref vrep vcas vbuf vdd vss en | mirrors for the replica (14 times iref, 281 uA at 20 uA), the cascode gate and the buffer sink; power-down switches and a wake clamp from vrep to vcas | layout/lna_bias.py, 2773 um2 |
-| cgm_ref | netlist/cgm_ref.spice | iref vdd vss en | constant-gm reference, about 19.5 uA out at tt, with its start-up circuit and power-down switches | no |
-| sf_buffer | netlist/sf_buffer.spice | in out vbuf vdd vss | lvt source follower and its 2.4 mA sink, off with vbuf at vss | no |
+| cgm_ref | netlist/cgm_ref.spice | iref vdd vss en | constant-gm reference, 19.9 uA out at tt, with its start-up circuit, the start-up's hold capacitor and power-down switches | layout/cgm_ref.py, 4820 um2 |
+| sf_buffer | netlist/sf_buffer.spice | in out vbuf vdd vss | lvt source follower and its 2.2 mA sink, off with vbuf at vss | layout/sf_buffer.py, 661 um2 |
 | coil | netlist/coil.spice | a b | lumped coil, R = 2 pi 2.44 GHz l / 10 | no: lumped model |
 
-The areas are lvs's figures (lna_core.area_um2, lna_bias.area_um2) in `signoff run
-signoff/lna_core.toml` and `signoff/lna_bias.toml`. `make layout` builds both GDS files from
-their scripts into build/gds/; `make layout-png` writes the plots doc/lna_core.png and
-doc/lna_bias.png with doc/plot_layout.py.
+Every active block is drawn. The areas are lvs's figures (NAME.area_um2) in `signoff run
+signoff/NAME.toml` for each drawn block. `make layout` builds the four GDS files from their
+scripts into build/gds/, and `make layout-png` writes the plots doc/lna_core.png,
+doc/lna_bias.png, doc/cgm_ref.png and doc/sf_buffer.png with doc/plot_layout.py.
 
 The design is described in doc/design.rst, the model in doc/model.rst, the review of the plan,
 of the circuit and of the modes in doc/design_review.rst and the failures met on the way in
@@ -63,55 +63,59 @@ doc/design_notes.rst.
 
 ## Results
 
-Every figure below comes from the extracted lna_core and lna_bias (Magic, capacitance only,
-with M1's gate and source metal in `lna` from the drawn geometry), the schematics of cgm_ref and
-sf_buffer, and the lumped coils, in `make signoff` (signoff 1.6c, `signoff run` on every
-configuration) at commit 1f4fbdb, unless a row names another run; the clean-clone CI run
-at commit fba3f06, whose netlists differ only in a comment, gave the same values. signoff's own table
-says "met on the schematic" for these rows, since cgm_ref and sf_buffer have no layout; the
-decks it runs hold the extracted lna_core and lna_bias. The schematic figures and the change
-that extraction made are in doc/design.rst; the crossings of the ranges are in
-doc/crossings.rst.
+Every figure below comes from the extracted lna_core, lna_bias, cgm_ref and sf_buffer (Magic,
+capacitance only, with M1's gate and source metal in `lna` from the drawn geometry) and the
+lumped coils, in `make signoff` (signoff 1.6c, `signoff run` on every configuration) at commit
+0d4d1e8, unless a row names another run. The clean-clone CI run at commit cb9e74f, which
+differs from it only in the datasheet, its generator and that generator's tests, gave the same
+values and took 7 min 14 s on 8 cores (each bench's run time is in doc/design.rst). The
+schematic figures and the change that the extraction of each block made are in doc/design.rst,
+and the crossings of the ranges are in doc/crossings.rst.
 
 The sign-off judges the two mismatch rows (gain_244_mm and power_mm) at tt alone, over 10
 fixed-seed samples. Their figures at ss_hot, ss_cold and ff_cold come from `signoff sim
-signoff/lna.toml gain startup --corner tt,ss_hot,ss_cold,ff_cold` at commit 3e8f893, the same
-netlists and layout, which draws 10 samples at each corner and which no row judges there. One
-ff_cold sample takes 15.06 mW, over the 15 mW that the specification sets at the typical
-corner.
+signoff/lna.toml gain startup --corner tt,ss_hot,ss_cold,ff_cold` at commit 8380930, the same
+netlists and layouts, which draws 10 samples at each corner and which no row judges there. Two
+ff_cold samples take more than 15 mW (the largest 15.48 mW), over the 15 mW that the
+specification sets at the typical corner.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| gain at 2.44 GHz (dB) | at least 12 at tt | 22.49 | 21.31 | 21.28 | 21.30 |
-| gain, 2.40 to 2.48 GHz, least (dB) | at least 10 | 22.14 | 20.46 | 20.45 | 20.60 |
-| gain at 2.44 GHz, mismatch, least sample (dB) | at least 12, judged at tt | 22.32 | 21.11 | 21.01 | 21.13 |
-| noise figure at 2.44 GHz (dB) | at most 4.0 | 2.80 | 3.44 | 2.39 | 2.30 |
-| S11, 2.40 to 2.48 GHz, worst (dB) | at most -8 (stretch -10) | -16.1 | -14.2 | -14.1 | -14.1 |
-| Rollett mu, 0.1 to 10 GHz, least | above 1 | 2.86 | 3.00 | 2.89 | 2.36 |
+| gain at 2.44 GHz (dB) | at least 12 at tt | 22.46 | 21.41 | 21.34 | 21.21 |
+| gain, 2.40 to 2.48 GHz, least (dB) | at least 10 | 22.08 | 20.57 | 20.52 | 20.50 |
+| gain at 2.44 GHz, mismatch, least sample (dB) | at least 12, judged at tt | 22.34 | 21.24 | 21.10 | 21.08 |
+| noise figure at 2.44 GHz (dB) | at most 4.0 | 2.79 | 3.43 | 2.39 | 2.29 |
+| S11, 2.40 to 2.48 GHz, worst (dB) | at most -8 (stretch -10) | -15.9 | -14.2 | -14.1 | -14.0 |
+| Rollett mu, 0.1 to 10 GHz, least | above 1 | 2.59 | 2.63 | 2.59 | 2.32 |
 | bias error 5 us after a 10 us ramp (%) | at most 5 | 0.00 | 0.00 | 0.00 | 0.00 |
-| supply power (mW) | at most 15 at tt | 12.56 | 10.93 | 8.37 | 14.32 |
-| supply power, mismatch, largest sample (mW) | at most 15, judged at tt | 13.13 | 11.38 | 8.85 | 15.06 |
-| transient gain of a -40 dBm tone (dB) | at least 12 at tt, 10 at every corner | 22.51 | 21.22 | 21.19 | 21.38 |
-| M1 drain voltage (V) | at least 0.35 (own row) | 0.50 | 0.49 | 0.40 | 0.47 |
-| M1 drain gain in band, largest | at most 2 (own row) | 1.65 | 1.31 | 1.31 | 1.73 |
-| gain, 2.40 to 2.48 GHz, least, tank centred (dB) | at least 20 (own row) | 22.14 | 20.46 | 20.45 | 20.60 |
-| S11 in band, both ports at 50 ohm (dB) | at most -12 (own row) | -16.1 | -14.2 | -14.1 | -14.1 |
-| S11 in band under the 250 fF mixer load (dB) | at most -12 (own row) | -15.2 | -14.5 | -14.4 | -13.7 |
-| settled cascode current (mA) | 3.15 to 5.85 (own row) | 4.36 | 4.22 | 3.23 | 4.50 |
-| supply at half the cascode current, 10 us ramp (V) | at most 1.57 (own row) | 1.33 | 1.27 | 1.46 | 1.43 |
+| supply power (mW) | at most 15 at tt | 12.66 | 11.00 | 8.31 | 14.44 |
+| supply power, mismatch, largest sample (mW) | at most 15, judged at tt | 13.50 | 11.68 | 9.02 | 15.48 |
+| transient gain of a -40 dBm tone (dB) | at least 12 at tt, 10 at every corner | 22.49 | 21.32 | 21.25 | 21.28 |
+| M1's current during the tone (mA) | 3.15 to 5.85 (own row) | 4.41 | 4.29 | 3.25 | 4.55 |
+| M1 drain voltage (V) | at least 0.35 (own row) | 0.51 | 0.50 | 0.40 | 0.47 |
+| M1 drain gain in band, largest | at most 2 (own row) | 1.66 | 1.34 | 1.33 | 1.73 |
+| gain, 2.40 to 2.48 GHz, least, tank centred (dB) | at least 20 (own row) | 22.08 | 20.57 | 20.52 | 20.50 |
+| S11 in band, both ports at 50 ohm (dB) | at most -12 (own row) | -15.9 | -14.2 | -14.1 | -14.0 |
+| S11 in band under the 250 fF mixer load (dB) | at most -12 (own row) | -15.0 | -14.6 | -14.4 | -13.6 |
+| settled cascode current (mA) | 3.15 to 5.85 (own row) | 4.39 | 4.26 | 3.23 | 4.52 |
+| supply at half the cascode current, 10 us ramp (V) | at most 1.57 (own row) | 1.30 | 1.26 | 1.38 | 1.37 |
 | gain from M1's gate, Lm against a short (dB) | at least 0.1 (own row) | 0.60 | 0.73 | 0.70 | 0.43 |
-| M2 noise at M1's gate, Lm against a short (dB) | at least 0.1 (own row) | 1.04 | 0.97 | 0.98 | 0.71 |
+| M2 noise at M1's gate, Lm against a short (dB) | at least 0.1 (own row) | 1.05 | 0.98 | 0.99 | 0.70 |
+
+The tran bench starts from the operating point, with its tone from 20 ns, and reads the gain
+over the last 100 ns of 0.42 us. The locked description of the row tran_gain_typ still names a
+supply ramp; the start-up from a ramp is shown by the startup and powerdown benches.
 
 Power-down, from the powerdown bench in the same run. The idle row at ff, 85 C, 1.98 V runs
 the ff_cold corner with its temperature set to 85 C, the leakiest case that the ranges allow.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| supply current with en low (uA) | at most 1 at tt (own row) | 0.0029 | 0.0092 | 0.0011 | 0.00073 |
+| supply current with en low (uA) | at most 1 at tt (own row) | 0.0032 | 0.0097 | 0.0014 | 0.00091 |
 | supply current with en low at ff, 85 C, 1.98 V (uA) | at most 10 (own row) | | | | 0.084 |
-| wake-up from en rising (us) | at most 5 (own row) | 1.33 | 1.52 | 1.67 | 1.13 |
-| second wake-up after en falls and rises (us) | at most 5 (own row) | 1.32 | 1.51 | 1.67 | 1.13 |
-| M1's peak current while waking (mA) | printed | 5.01 | 5.30 | 6.82 | 5.19 |
+| wake-up from en rising (us) | at most 5 (own row) | 1.39 | 1.56 | 1.62 | 1.17 |
+| second wake-up after en falls and rises (us) | at most 5 (own row) | 1.38 | 1.56 | 1.67 | 1.17 |
+| M1's peak current while waking (mA) | printed | 4.87 | 5.13 | 6.26 | 5.48 |
 
 The start-up figures of every corner (peak current, start voltage, settling time) and the
 wake-up waveform are in doc/design.rst.
@@ -122,19 +126,21 @@ The drawn blocks alone, extracted, in the same run:
 |---|---|---|---|---|---|---|
 | lna_core | M1's current over 16 times the replica's | 0.95 to 1.05 (own row) | 0.99 | 0.99 | 0.99 | 1.01 |
 | lna_bias | worst mirror output error against its finger ratio (%) | at most 15 (own row) | 1.4 | 11.6 | 9.5 | 1.2 |
+| cgm_ref | iref into a copy of lna_bias's fold after a 10 us ramp (uA) | 14 to 26 (own row) | 19.90 | 19.50 | 14.80 | 20.34 |
+| sf_buffer | voltage gain from in to out at 2.44 GHz into 250 fF (dB) | at least -2.5 (own row) | -1.56 | -1.71 | -1.59 | -1.46 |
 
 The real-number model (doc/model.rst) takes its parameters at each corner from the same
 extracted netlists, in the model bench of the same run. The first four rows are the model's
 or compare it with the transistors; the follower row comes from the bench's own transient of
-the extracted core. Its rows:
+the extracted circuit. Its rows:
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| model gain against the transistors' transient gain, difference (dB) | at most 1 | 0.02 | 0.09 | 0.09 | 0.08 |
-| input IP3 from the model (dBm) | at least -10 (stretch) | -3.74 | -5.57 | -7.37 | -2.41 |
+| model gain against the transistors' transient gain, difference (dB) | at most 1 | 0.03 | 0.09 | 0.08 | 0.08 |
+| input IP3 from the model (dBm) | at least -10 (stretch) | -4.41 | -6.67 | -8.89 | -2.82 |
 | model noise figure against .noise, difference (dB) | at most 0.3 (own row) | 0.06 | 0.06 | 0.05 | 0.04 |
-| model gain at 2.44 GHz (dB) | at least 12 (own row) | 22.48 | 21.31 | 21.28 | 21.30 |
-| follower's least current at the top tone level, share of idle | at least 0.2 (own row) | 0.46 | 0.50 | 0.35 | 0.55 |
+| model gain at 2.44 GHz (dB) | at least 12 (own row) | 22.46 | 21.41 | 21.33 | 21.20 |
+| follower's least current at the top tone level, share of idle | at least 0.2 (own row) | 0.40 | 0.43 | 0.27 | 0.50 |
 
 The datasheet, doc/datasheet.rst, gives every row with its corner and its source, the pins,
 the supply current, the start-up and wake-up waveforms, the power-down figures, the gain, S11
@@ -153,15 +159,16 @@ failed is on the pending list.
 On a fresh machine these two commands set up and run everything:
 
 ```
-make sim     # draws both blocks, runs every bench at tt on them, then the results table
+make sim     # draws the four blocks, runs every bench at tt on them, then the results table
 make test    # installs the Python packages, then the tests of the measurements, fits and model
 ```
 
 `make gain` (and noise, sparam, startup, tran, interstage, bias_points, powerdown, model) runs one bench, at
 another corner with `CORNER=ss_hot`. `make noise-table` prints each part's share of the noise
-factor at ss_hot, on the schematic, since it names devices. `make crossings` runs the whole
-circuit at the crossings of the specification's ranges (crossings/lna.toml, outside CI; about
-30 minutes with `JOBS=3`; results in doc/crossings.rst). `make signoff` runs every configuration in `signoff/`, as CI does in
+factor at ss_hot, and `make idle-table` each device's share of the supply current with en low
+at ff, 85 C, 1.98 V, both on the schematic, since they name devices. `make crossings` runs the
+whole circuit at the crossings of the specification's ranges (crossings/lna.toml, outside CI;
+about 7 minutes with `JOBS=4`; results in doc/crossings.rst). `make signoff` runs every configuration in `signoff/`, as CI does in
 `.ci/run`. `make datasheet` then rebuilds doc/datasheet.rst and its plots from that run and
 from curves at the four corners (`make datasheet-waves`, about two minutes, with the wake-up
 waveform of the wake_wave bench). `make model-long`
@@ -174,15 +181,16 @@ runs the model's long two-tone sweep and noise sequence at the four corners (out
 answers from `tests/cases/` (a flat and a sloped gain, inputs of 100 ohm and with a series coil or
 capacitor for S11 under the mixer load, a matched noisy resistor, a 6 dB pad and
 two tees, start-up currents that settle, undershoot, overshoot, ring or never start, resistor
-dividers for the operating point, controlled-source stand-ins for the core's ratio and the
-bias mirrors, behavioural wake-ups from en that settle, overshoot, wake once or never), and on
-broken netlists that must fail. `tests/test_model.py` runs the model in
+dividers for the operating point, a tone amplifier with and without its bias current through
+Ls, controlled-source stand-ins for the core's ratio, the bias mirrors, the reference's start
+and the follower, behavioural wake-ups from en that settle, overshoot, wake once or never), and
+on broken netlists that must fail. `tests/test_model.py` runs the model in
 Icarus on parameter files of known answer (a band-pass, a cubic of known intercept, a known
 noise density) and on missing, garbled and out-of-range ones that must stop it.
 `tests/test_fit.py` checks the band-pass, cubic and noise fits on synthetic data and the model
 bench's transistor runs on kit-free stand-in circuits, and `tests/test_datasheet.py` the
 datasheet's reader. `tests/faults/` holds the planted faults that `signoff run` applies to a
-copy of the project: a start-up device on the wrong node, a start-up hold device gated by en
-instead of its inverse, which the powerdown bench must show, and a load coil ten times too
-large, which the model must show (signoff/lna.toml), and a replica gate drawn onto M1's gate bus
-(signoff/lna_core.toml).
+copy of the project: a start-up device on the wrong node and a start-up hold device gated by en
+instead of its inverse, each in cgm_ref's schematic and drawing alike, which the startup and
+powerdown benches must show, a load coil ten times too large, which the model must show
+(signoff/lna.toml), and a replica gate drawn onto M1's gate bus (signoff/lna_core.toml).
