@@ -319,3 +319,13 @@ Drawn buffer pulled the tank down
 Load-coil fault patch stopped applying
    Cause: its context holds the Ct line. Fix: regenerated from the new netlist.
 
+
+Datasheet stopped on a netlist label
+   Cause: with every block drawn, signoff labels the lna rows' netlist "configured", which
+   doc/datasheet.py refused as unknown. Fix: "configured" reads as the extracted layout when
+   every cell has one and as the mixed label otherwise, with tests for both.
+
+Interstage comparison arm off its match
+   Cause: the bench's retuned arm with Lm shorted kept Lg and Cin chosen on the first
+   schematic, which gave S11 of -10.9 dB at ff_cold once the tank was centred. Fix: Lg 4.4 nH
+   and Cin 0.96 pF from a sweep on the extracted core, S11 -12.2 dB at worst.
