@@ -14,7 +14,7 @@ viref iref_source iref 0
 * replica held at its working voltage, the source takes the replica mirror's output
 vrep vrep 0 0.8
 
-xdut iref vrep vcas vbuf vdd 0 en lna_bias
+xdut iref vrep vcas vbuf vdd 0 en pmos_gate lna_bias
 
 * vcas and vbuf are loaded on the block by the cascode diode with its offset resistor and
 * by the sink diode. the extracted devices are renumbered, so each branch current is read

@@ -13,14 +13,15 @@ xrb vrep g 0 sky130_fd_pr__res_high_po w=0.35 l=10
 * m1's source to ground through the dc resistance of ls (1.53 ohm) and rsource (0.75 ohm) of netlist/lna.spice
 rls s 0 2.28
 
-* lm joins m1's drain to m2's source at dc; m2's drain to the supply through a meter
+* lm joins m1's drain to m2's source at dc; m2's drain, and its twins' drain, to the supply
+* through a meter; code 0, the load sides' lines on the cascode gate and the twins' at vss
 vmout vdd out dc 0
 
 * the cascode gate at 0.71 vdd, 1.28 v at tt, where lna_bias holds it
 rcas1 vdd vcas 29k
 rcas2 vcas 0 71k
 
-xcore g s d1 d1 out vcas vrep 0 lna_core
+xcore g s d1 d1 out vcas vrep 0 out vcas vcas vcas 0 0 0 lna_core
 
 .control
 set num_threads=1

@@ -12,7 +12,14 @@ ren en_drive en 1k
 vport src 0 dc 0
 rport src rfin 50
 
-xdut rfin rfout vdd 0 en lna
+* gain code 0, every group into the load: the steering pins from drivers of 1 kohm on the supply
+rto_out1 vdd to_out1 1k
+rto_out2 vdd to_out2 1k
+rto_out3 vdd to_out3 1k
+rto_dump1 to_dump1 0 1k
+rto_dump2 to_dump2 0 1k
+rto_dump3 to_dump3 0 1k
+xdut rfin rfout vdd 0 en to_out1 to_out2 to_out3 to_dump1 to_dump2 to_dump3 lna
 cmixer rfout 0 250f
 
 .control
@@ -32,7 +39,11 @@ let bias_cascode_na = abs(@m.xdut.xbias.xcascodesource.msky130_fd_pr__pfet_01v8_
 let bias_sink_na = abs(@m.xdut.xbias.xbuffersource.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e9
 let bias_pullup_na = abs(@m.xdut.xbias.xoff_mirror.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e9
 let bias_inverter_na = abs(@m.xdut.xbias.xenable_p.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e9
-let m2_na = abs(@m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8[id]) * 1e9
+* m2's groups into the load and its twins into vdd
+let m2_na = abs(@m.xdut.xcore.xm2a.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xcore.xm2b.msky130_fd_pr__nfet_01v8[id])
+let m2_na = m2_na + abs(@m.xdut.xcore.xm2c.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xcore.xm2d.msky130_fd_pr__nfet_01v8[id])
+let m2_na = m2_na + abs(@m.xdut.xcore.xm2a_dump.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xcore.xm2b_dump.msky130_fd_pr__nfet_01v8[id])
+let m2_na = (m2_na + abs(@m.xdut.xcore.xm2c_dump.msky130_fd_pr__nfet_01v8[id])) * 1e9
 let follower_na = abs(@m.xdut.xbuf.xfollower.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e9
 let parts_na = ref_diode_na + ref_mirror_na + ref_out_na + ref_start_na + ref_inverter_na
 let parts_na = parts_na + bias_diode_na + bias_replica_na + bias_cascode_na + bias_sink_na

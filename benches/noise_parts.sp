@@ -12,7 +12,14 @@ ren en_drive en 1k
 vport src 0 dc 0 ac 1
 rport src rfin 50 noisy=0
 
-xdut rfin rfout vdd 0 en lna
+* gain code 0, every group into the load: the steering pins from drivers of 1 kohm on the supply
+rto_out1 vdd to_out1 1k
+rto_out2 vdd to_out2 1k
+rto_out3 vdd to_out3 1k
+rto_dump1 to_dump1 0 1k
+rto_dump2 to_dump2 0 1k
+rto_dump3 to_dump3 0 1k
+xdut rfin rfout vdd 0 en to_out1 to_out2 to_out3 to_dump1 to_dump2 to_dump3 lna
 cmixer rfout 0 250f
 
 .control
@@ -28,7 +35,11 @@ let f_lg = onoise_r.xdut.xlg.rloss^2 * scale
 let f_ls = onoise_r.xdut.xls.rloss^2 * scale
 let f_lm = onoise_r.xdut.xlm.rloss^2 * scale
 let f_m1 = onoise.m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8^2 * scale
-let f_m2 = onoise.m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8^2 * scale
+* m2 is its four groups into the load and the three twins, which are off in code 0
+let f_m2 = onoise.m.xdut.xcore.xm2a.msky130_fd_pr__nfet_01v8^2 + onoise.m.xdut.xcore.xm2b.msky130_fd_pr__nfet_01v8^2
+let f_m2 = f_m2 + onoise.m.xdut.xcore.xm2c.msky130_fd_pr__nfet_01v8^2 + onoise.m.xdut.xcore.xm2d.msky130_fd_pr__nfet_01v8^2
+let f_m2 = f_m2 + onoise.m.xdut.xcore.xm2a_dump.msky130_fd_pr__nfet_01v8^2 + onoise.m.xdut.xcore.xm2b_dump.msky130_fd_pr__nfet_01v8^2
+let f_m2 = (f_m2 + onoise.m.xdut.xcore.xm2c_dump.msky130_fd_pr__nfet_01v8^2) * scale
 let f_gate = (onoise_r.xdut.rgate^2 + onoise_r.xdut.rsource^2) * scale
 let f_tank = (onoise_r.xdut.xld.rloss^2 + onoise_r.xdut.xrq.rhead^2 + onoise_r.xdut.xrq.rbody^2) * scale
 let f_buffer = (onoise.m.xdut.xbuf.xfollower.msky130_fd_pr__nfet_01v8_lvt^2 + onoise.m.xdut.xbuf.xsink.msky130_fd_pr__nfet_01v8^2) * scale

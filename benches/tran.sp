@@ -14,7 +14,14 @@ ren en_drive en 1k
 vport src 0 dc 0 sin(0 6.325m 2.44g 20n)
 rport src rfin 50
 
-xdut rfin rfout vdd 0 en lna
+* gain code 0, every group into the load: the steering pins from drivers of 1 kohm on the supply
+rto_out1 vdd to_out1 1k
+rto_out2 vdd to_out2 1k
+rto_out3 vdd to_out3 1k
+rto_dump1 to_dump1 0 1k
+rto_dump2 to_dump2 0 1k
+rto_dump3 to_dump3 0 1k
+xdut rfin rfout vdd 0 en to_out1 to_out2 to_out3 to_dump1 to_dump2 to_dump3 lna
 cmixer rfout 0 250f
 
 .control

@@ -48,6 +48,12 @@ PINS = {
     "vdd": ("supply", "1.8 V supply"),
     "vss": ("ground", "ground"),
     "en": ("input", "enable, 1.8 V CMOS, high to amplify; low leaves leakage alone"),
+    "to_out1": ("input", "group A of the cascode into the load while high, 1.8 V CMOS"),
+    "to_out2": ("input", "group B into the load while high"),
+    "to_out3": ("input", "group C into the load while high"),
+    "to_dump1": ("input", "group A's twin into vdd while high; high with to_out1 only during a change"),
+    "to_dump2": ("input", "group B's twin into vdd while high"),
+    "to_dump3": ("input", "group C's twin into vdd while high"),
 }
 
 NOISE_PARTS = [

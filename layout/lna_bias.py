@@ -359,7 +359,7 @@ label("met1", "vdd", ntap[0] + 205, (ntap[1] + ntap[3]) // 2)
 label("met1", "vss", ptap[0] + 205, (ptap[1] + ptap[3]) // 2)
 iref_band = next(band for band in nmos_bands if band[0] == "iref")
 label("met1", "iref", (iref_band[1] + iref_band[2]) // 2, W_UNIT + (ZONE[0] + ZONE[1]) // 2)
-for net in ("vrep", "vcas", "vbuf"):
+for net in ("vrep", "vcas", "vbuf", "pmos_gate"):
     label("met3", net, trunk_x[net], trunk_top - 300)
 label("met2", "en", en_x + 450, EN_Y)
 

@@ -1,4 +1,4 @@
-.subckt lna_bias iref vrep vcas vbuf vdd vss en
+.subckt lna_bias iref vrep vcas vbuf vdd vss en pmos_gate
 
 * reference fold
 xrefdiode1 iref iref vss vss sky130_fd_pr__nfet_01v8 l=4 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long l for mirror accuracy over supply

@@ -1,4 +1,4 @@
-.subckt lna_core g s d1 s2 out vcas vrep vss
+.subckt lna_core g s d1 s2 out vcas vrep vss vdd gout1 gout2 gout3 gdump1 gdump2 gdump3
 
 * common-source device and its replica, one row of 3 um fingers
 * drawn (layout/lna_core.py) as m1 32 | replica 4 | m1 64 | replica 4 | m1 32, each group its own diffusion
@@ -24,7 +24,17 @@ xdum2 vrs vrs vrs vss sky130_fd_pr__nfet_01v8 l=0.15 w=12 nf=4 ad=1.74 as=1.74 p
 xdum3 s2 s2 s2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=24 nf=4 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ two at each end of m2's row
 xdum4 repd repd repd vss sky130_fd_pr__nfet_01v8 l=0.15 w=24 nf=4 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ two at each end of the replica cascode
 
-* common-gate device
-xm2 out vcas s2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=768 nf=128 ad=111.36 as=113.1 pd=805.12 ps=817.7 $ twice m1, low vgs for headroom, lm then trims its noise
+* common-gate device, steered in groups for the gain step
+* m2 is eight units of 96 um (8 fingers of 12 um) in groups of 4, 2, 1 and 1 (a, b, c, d); a, b
+* and c each have a twin of equal width with its drain on vdd. each unit conducts into one side
+* in a settled code, so m1's drain sees the same width through lm in every code; d never
+* switches. 12 um fingers keep m2 and its twins at 120 fingers against m2's 128 of 6 um
+xm2a out gout1 s2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=384 nf=32 ad=55.68 as=59.16 pd=393.28 ps=417.86 $ group a, 4 units, into the load while to_out1 is high
+xm2b out gout2 s2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=192 nf=16 ad=27.84 as=31.32 pd=196.64 ps=221.22 $ group b, 2 units
+xm2c out gout3 s2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=96 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9 $ group c, 1 unit
+xm2d out vcas s2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=96 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9 $ group d, 1 unit, always into the load, on the cascode bias itself
+xm2a_dump vdd gdump1 s2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=384 nf=32 ad=55.68 as=59.16 pd=393.28 ps=417.86 $ twin of a, its current to vdd while to_dump1 is high
+xm2b_dump vdd gdump2 s2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=192 nf=16 ad=27.84 as=31.32 pd=196.64 ps=221.22 $ twin of b
+xm2c_dump vdd gdump3 s2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=96 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9 $ twin of c
 
 .ends lna_core

@@ -216,10 +216,12 @@ def test_curve_garbled_or_wrong_columns_fails():
 
 
 def test_ports():
-    assert datasheet.read_ports(CASES / "ports.spice") == ["rfout", "rfin", "en", "vss", "vdd"]
+    assert datasheet.read_ports(CASES / "ports.spice") == ["rfout", "rfin", "en", "vss", "vdd", "to_dump1", "to_dump2",
+                                                          "to_dump3", "to_out1", "to_out2", "to_out3"]
     with pytest.raises(DatasheetError, match="enable"):
         datasheet.read_ports(CASES / "ports_extra.spice")
-    assert datasheet.read_ports(ROOT / "netlist" / "lna.spice") == ["rfin", "rfout", "vdd", "vss", "en"]
+    assert datasheet.read_ports(ROOT / "netlist" / "lna.spice") == ["rfin", "rfout", "vdd", "vss", "en", "to_out1", "to_out2",
+                                                                  "to_out3", "to_dump1", "to_dump2", "to_dump3"]
 
 
 def test_number():

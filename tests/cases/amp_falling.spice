@@ -1,5 +1,5 @@
 * gain and drain gain fall across the band through one pole at 2 ghz
-.subckt lna rfin rfout vdd vss en
+.subckt lna rfin rfout vdd vss en to_out1 to_out2 to_out3 to_dump1 to_dump2 to_dump3
 rin rfin vss 50 noisy=0
 egate g vss rfin vss 1
 rgate g vss 1k noisy=0

@@ -1,5 +1,5 @@
 * 50 ohm input behind a 2 pf series capacitor, so s11 shrinks across the band
-.subckt lna rfin rfout vdd vss en
+.subckt lna rfin rfout vdd vss en to_out1 to_out2 to_out3 to_dump1 to_dump2 to_dump3
 cin rfin x 2p
 rin x vss 50 noisy=0
 egate g vss rfin vss 1

@@ -1,5 +1,5 @@
 * the gain of amp_biased with a dead bias: no current through the degeneration coil
-.subckt lna rfin rfout vdd vss en
+.subckt lna rfin rfout vdd vss en to_out1 to_out2 to_out3 to_dump1 to_dump2 to_dump3
 rin rfin vss 50 noisy=0
 eout rfout vss rfin vss 4
 rleak vdd s 1meg

@@ -1,5 +1,5 @@
 * resistor dividers put the probed nets at known fractions of vdd
-.subckt lna rfin rfout vdd vss en
+.subckt lna rfin rfout vdd vss en to_out1 to_out2 to_out3 to_dump1 to_dump2 to_dump3
 rin rfin vss 50
 rtop vdd out 1k
 rmid1 out vcas 1k

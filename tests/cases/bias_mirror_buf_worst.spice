@@ -1,6 +1,6 @@
 * controlled sources give the mirror outputs 14.7, 1.02 and 2.2 times iref: the sink's error
 * against its 2.75 is the largest
-.subckt lna_bias iref vrep vcas vbuf vdd vss en
+.subckt lna_bias iref vrep vcas vbuf vdd vss en pmos_gate
 vsense iref iref_load 0
 rref iref_load vss 40k
 frep vdd vrep vsense 14.7

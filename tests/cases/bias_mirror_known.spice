@@ -1,5 +1,5 @@
 * controlled sources give the mirror outputs 12.5, 0.8 and 3 times iref into the block's own loads
-.subckt lna_bias iref vrep vcas vbuf vdd vss en
+.subckt lna_bias iref vrep vcas vbuf vdd vss en pmos_gate
 vsense iref iref_load 0
 rref iref_load vss 40k
 frep vdd vrep vsense 12.5

@@ -1,6 +1,6 @@
 * controlled sources give the mirror outputs 11, 0.95 and 2.9 times iref: the replica's error
 * against its 14 is the largest
-.subckt lna_bias iref vrep vcas vbuf vdd vss en
+.subckt lna_bias iref vrep vcas vbuf vdd vss en pmos_gate
 vsense iref iref_load 0
 rref iref_load vss 40k
 frep vdd vrep vsense 11

@@ -1,5 +1,5 @@
 * the load coil is missing, so the start-up bench has nothing to read
-.subckt lna rfin rfout vdd vss en
+.subckt lna rfin rfout vdd vss en to_out1 to_out2 to_out3 to_dump1 to_dump2 to_dump3
 rin rfin vss 50
 iload vdd vss 4m
 rfoutload rfout vss 1k

@@ -2,7 +2,7 @@
 .subckt case_mim a b
 c1 a b 1p
 .ends case_mim
-.subckt lna rfin rfout vdd vss en
+.subckt lna rfin rfout vdd vss en to_out1 to_out2 to_out3 to_dump1 to_dump2 to_dump3
 xcin rfin gate case_mim
 xlg gate vss coil l=4.4n
 rgate gate g 10

@@ -1,5 +1,5 @@
 * as model_band_pass.spice, with a dead bias: 1 ua through the load coil
-.subckt lna rfin rfout vdd vss en
+.subckt lna rfin rfout vdd vss en to_out1 to_out2 to_out3 to_dump1 to_dump2 to_dump3
 rin rfin vss 50
 bcubic x vss v = v(rfin) - 100 * v(rfin) * v(rfin) * v(rfin)
 gdrive vss tank x vss 10m

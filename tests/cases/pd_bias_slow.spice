@@ -1,6 +1,6 @@
 * m1's current settles with a 0.1 us time constant; after the first rising edge of en vcas is
 * the slowest (0.4 us), after the second vbuf (0.3 us)
-.subckt lna rfin rfout vdd vss en
+.subckt lna rfin rfout vdd vss en to_out1 to_out2 to_out3 to_dump1 to_dump2 to_dump3
 rin rfin vss 50
 rfoutload rfout vss 1k
 ebuffer en_copy vss en vss 1

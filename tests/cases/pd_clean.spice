@@ -1,6 +1,6 @@
 * m1's current follows each rising edge of en to 4 ma with a 0.5 us time constant, vcas and
 * vbuf with 0.2 and 0.1 us; 0.5 ua of leakage from the supply throughout
-.subckt lna rfin rfout vdd vss en
+.subckt lna rfin rfout vdd vss en to_out1 to_out2 to_out3 to_dump1 to_dump2 to_dump3
 rin rfin vss 50
 rfoutload rfout vss 1k
 ebuffer en_copy vss en vss 1

@@ -1,6 +1,6 @@
 * a reference that never starts: m1's current reaches 1 ma with en high, under half its
 * design value, while vcas and vbuf follow en
-.subckt lna rfin rfout vdd vss en
+.subckt lna rfin rfout vdd vss en to_out1 to_out2 to_out3 to_dump1 to_dump2 to_dump3
 rin rfin vss 50
 rfoutload rfout vss 1k
 ebuffer en_copy vss en vss 1

@@ -1,5 +1,5 @@
 * m1's current is drawn from the supply without the degeneration coil that the bench reads
-.subckt lna rfin rfout vdd vss en
+.subckt lna rfin rfout vdd vss en to_out1 to_out2 to_out3 to_dump1 to_dump2 to_dump3
 rin rfin vss 50
 rfoutload rfout vss 1k
 ebuffer en_copy vss en vss 1

@@ -1,5 +1,5 @@
 * resistive tee with a shunt inductor, so that s11 and mu move the other way across frequency
-.subckt lna rfin rfout vdd vss en
+.subckt lna rfin rfout vdd vss en to_out1 to_out2 to_out3 to_dump1 to_dump2 to_dump3
 rseries1 rfin mid 20
 rshunt mid vss 100
 lshunt mid vss 10n

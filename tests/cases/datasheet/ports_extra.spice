@@ -1,3 +1,3 @@
-.subckt lna rfin rfout vdd vss en enable
+.subckt lna rfin rfout vdd vss en to_out1 to_out2 to_out3 to_dump1 to_dump2 to_dump3 enable
 r1 rfin rfout 50
 .ends lna
