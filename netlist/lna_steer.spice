@@ -26,7 +26,7 @@ xoffset_gout1_3 gout1_tail vss vss sky130_fd_pr__res_high_po w=0.69 l=45 $ as xo
 xoffset_gout1_4 gout1_tail vss vss sky130_fd_pr__res_high_po w=0.69 l=45 $ as xoffset_gout1_1
 xpass_gout1 gout1 gout1_off gout1_bias vdd sky130_fd_pr__pfet_01v8 l=0.15 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 5 um for each unit; no dc flows through it once the line is charged, so the line sits at its copy
 xpassn_gout1 gout1 gout1_on gout1_bias vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 2 um for each unit; the pfet alone passes little while the line is low, which stole a third of the copy's current from the charge
-xpull_gout1 gout1 gout1_off vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 2 um for each unit; empties the line within a few ns at the break and holds it at vss
+xpull_gout1 gout1 gout1_off vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 2 um for each unit; empties the line to 1 mv within about 20 ns of the break and holds it at vss
 xdec_gout1_1 gout1 vss sky130_fd_pr__cap_mim_m3_1 w=51 l=51 $ 5.2 pf for each unit of m2: vcas holds 5 pf for group d alone, besides its diode and wiring, and the line must be no worse an ac ground per unit
 xdec_gout1_2 gout1 vss sky130_fd_pr__cap_mim_m3_1 w=51 l=51 $ as xdec_gout1_1
 xdec_gout1_3 gout1 vss sky130_fd_pr__cap_mim_m3_1 w=51 l=51 $ as xdec_gout1_1
