@@ -8,7 +8,7 @@ view=extracted
 [ "${1:-}" = "--schematic" ] && view=schematic
 out=build/crossings/$view
 corners="ss_cold_low ff_hot_low ff_hot_high ss_hot_low ff_cold_high ff_hot_low_1v98"
-benches="gain noise sparam startup bias_points powerdown tran"
+benches="gain noise sparam startup bias_points powerdown tran steer"
 ramp_corners="ss_cold_ramp_100n ss_cold_ramp_1m ff_cold_ramp_100n ff_cold_ramp_1m"
 
 signoff validate "$config" || exit 1

@@ -1,0 +1,19 @@
+* steady bias; the gain settles slowly after the break of 0 to 3 and fast after 3 to 0
+.subckt lna rfin rfout vdd vss en to_out1 to_out2 to_out3 to_dump1 to_dump2 to_dump3
+rin rfin vss 50
+* load-side share of the signal current: groups of 4, 2 and 1 units on their pins, half of a group
+* on each side while both conduct, and one unit always on the load
+bshare share vss v=(1 + 4 * v(to_out1) / (v(to_out1) + v(to_dump1) + 1u)
++ + 2 * v(to_out2) / (v(to_out2) + v(to_dump2) + 1u)
++ + v(to_out3) / (v(to_out3) + v(to_dump3) + 1u)) / 8
+
+* the gain follows the share through a lag of 10 ns while to_out1 is high and 40 ns while
+* it is low, pins at 1.8 v
+blag share lag i=(v(share) - v(lag)) * 1p * (v(to_out1) / 1.8 / 10n + (1 - v(to_out1) / 1.8) / 40n)
+clag lag vss 1p
+bout rfout vss v=4 * v(lag) * v(rfin)
+
+bm1 vdd s i=4m
+xls s vss coil l=1n
+bcas vcas vss v=1.2
+.ends lna

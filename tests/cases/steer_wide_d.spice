@@ -1,0 +1,9 @@
+* the fixed unit is 1.2 units wide: each step falls short, most of all in code 3
+.subckt lna rfin rfout vdd vss en to_out1 to_out2 to_out3 to_dump1 to_dump2 to_dump3
+rin rfin vss 50
+bshare share vss v=(1.2 + 4 * v(to_out1) / (v(to_out1) + v(to_dump1) + 1u)
++ + 2 * v(to_out2) / (v(to_out2) + v(to_dump2) + 1u)
++ + v(to_out3) / (v(to_out3) + v(to_dump3) + 1u)) / 8.2
+bout drive vss v=8 * v(share) * v(rfin)
+rout drive rfout 100
+.ends lna
