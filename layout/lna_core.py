@@ -15,6 +15,18 @@ CUT = dict(licon=(0.17, 0.17), mcon=(0.17, 0.19), via=(0.15, 0.17), via2=(0.2, 0
 
 L, SD = 0.15, 0.29      # gate length; a contacted strip, licon.11 on both sides
 P = L + SD              # finger pitch 0.44 um, the ad/as of the schematic
+L2, W2 = 0.18, 12       # m2's row: gate length and finger width
+# m2's gate lines on met1, inner to outer on both sides of its row: vcas first, since group d
+# and the replica cascode share it
+LINES = ["vcas", "gout1", "gdump1", "gout2", "gdump2", "gout3", "gdump3"]
+GW, GP, G0 = 0.36, 0.56, 0.25  # line width and pitch, first line from the diffusion edge
+# m2's finger pairs about their drain strips, from the row's left end to its centre; the right
+# half mirrors it, so that every group and twin has its centroid at the row's centre. lower
+# case pairs drain into out and upper case into vdd; x holds one finger of a and one of b, X
+# one of each twin, and each sits between pairs of its two groups so that no bar is a lone finger's
+HALF = "aAbCaAdBaAcBaxbAXBaAdbaAcCaAbB"
+PAIRS = dict(a=("gout1",) * 2, b=("gout2",) * 2, c=("gout3",) * 2, d=("vcas",) * 2, x=("gout1", "gout2"),
+             A=("gdump1",) * 2, B=("gdump2",) * 2, C=("gdump3",) * 2, X=("gdump1", "gdump2"))
 GAP = 3 * P - 2 * SD - L  # diffusion break that keeps fingers on the 0.44 um grid
 DG, DB, WB = 1.8, 2.2, 3.5  # gate band and bus, outward from the diffusion edge
 # source and drain buses: met2 + met3 3.5 um wide carry 3.5 x (2.8 + 6.8) = 33.6 mA at the
@@ -59,70 +71,94 @@ def stack(x1, y1, x2, y2):
     cuts("via2", x1 + 0.04, y1 + 0.065, x2 - 0.04, y2 - 0.065)
 
 
-def island(x0, nl, n, nr, src, drn, gate):
-    """Fingers of one diffusion: nl and nr dummies tied to src, n fingers alternating src and drn."""
-    count = nl + n + nr
-    strips = [(x0 + SD / 2 + i * P, src if i <= nl or i >= nl + n or (i - nl) % 2 == 0 else drn,
+def island(x0, nl, n, nr, src, drn, gate, l=L, gates=None):
+    """Fingers of one diffusion: nl and nr dummies tied to src, n fingers alternating src and drn.
+
+    drn may be a list, one net for each drain strip, and gates one net for each finger.
+    """
+    count, pitch = nl + n + nr, l + SD
+    drains = drn if isinstance(drn, list) else [drn] * (n // 2 + 1)
+    gates = gates or [gate] * n
+    strips = [(x0 + SD / 2 + i * pitch, src if i <= nl or i >= nl + n or (i - nl) % 2 == 0 else drains[(i - nl) // 2],
                nl <= i <= nl + n) for i in range(count + 1)]
-    fingers = [(x0 + SD + L / 2 + j * P, gate if nl <= j < nl + n else src) for j in range(count)]
-    return dict(x0=x0, x1=x0 + count * P + SD, nl=nl, n=n, nr=nr, src=src, drn=drn, gate=gate,
+    fingers = [(x0 + SD + l / 2 + j * pitch, gates[j - nl] if nl <= j < nl + n else src) for j in range(count)]
+    return dict(x0=x0, x1=x0 + count * pitch + SD, nl=nl, n=n, nr=nr, src=src, drn=drn, gate=gate, l=l,
                 strips=strips, fingers=fingers)
+
+
+def diffusion(isl, yb, yt, riser):
+    """An island's diffusion, fingers and contacted strips; riser(x, net) takes each main strip on."""
+    rect("diff", isl["x0"], yb, isl["x1"], yt)
+    for x, net in isl["fingers"]:
+        rect("poly", x - isl["l"] / 2, yb - 0.48, x + isl["l"] / 2, yt + 0.48)  # fingers reach both gate bars
+    for i, (x, net, main) in enumerate(isl["strips"]):
+        cuts("licon", x - 0.085, yb + 0.12, x + 0.085, yt - 0.12)
+        # dummies and the strip beside them reach the bars in li1: their gate, drain and source are src
+        tied = not main or (i == isl["nl"] > 0) or (i == isl["nl"] + isl["n"] and isl["nr"] > 0)
+        edge = 0.48 if tied else -0.04
+        rect("li", x - 0.085, yb - edge, x + 0.085, yt + edge)
+        if not main:
+            continue
+        cuts("mcon", x - 0.085, yb + 0.1, x + 0.085, yt - 0.1)
+        rect("m1", x - 0.145, yb + 0.04, x + 0.145, yt - 0.04)
+        riser(x, net)
+
+
+def bars(isl, band, side, gate):
+    """Poly bars on one side, one for each run of fingers on one net; gate(heads, net) contacts a run."""
+    segments, start = [], 0
+    for j in range(1, len(isl["fingers"]) + 1):
+        if j == len(isl["fingers"]) or isl["fingers"][j][1] != isl["fingers"][start][1]:
+            segments.append((start, j - 1, isl["fingers"][start][1]))
+            start = j
+    for a, b, net in segments:
+        xa, xb = isl["fingers"][a][0] - isl["l"] / 2, isl["fingers"][b][0] + isl["l"] / 2
+        heads = [isl["strips"][k][0] for k in range(a + 1, b + 1)] or [isl["fingers"][a][0]]
+        if a == b:  # a lone finger's bar is widened round its own contact
+            xa, xb = xa - 0.06, xb + 0.06
+        rect("poly", xa, band(0.15, 0.48, side)[0], xb, band(0.15, 0.48, side)[1])
+        for x in heads:
+            rect("licon", x - 0.085, band(0.23, 0.40, side)[0], x + 0.085, band(0.23, 0.40, side)[1])
+        if net == isl["src"]:  # a dummy's bar joins the strips about it in li1
+            xs = [isl["strips"][k][0] for k in range(a, b + 2)]
+            rect("li", min(xs) - 0.085, band(0.15, 0.48, side)[0], max(xs) + 0.085, band(0.15, 0.48, side)[1])
+            continue
+        rect("li", heads[0] - 0.085, band(0.15, 0.48, side)[0], heads[-1] + 0.085, band(0.15, 0.48, side)[1])
+        gate(heads, net)
+
+
+def bands(yb, yt):
+    return lambda d1, d2, side: (yt + d1, yt + d2) if side > 0 else (yb - d2, yb - d1)
+
+
+def line_stack(x, y1, y2):
+    """A replica strip onto its own met3 line."""
+    rect("m2", x - 0.145, y1, x + 0.145, y2)
+    cuts("via", x - 0.075, y1 + 0.1, x + 0.075, y2 - 0.1)
+    cuts("via2", x - 0.1, y1 + 0.1, x + 0.1, y2 - 0.1)
 
 
 def row(yb, w, islands, gate, lines, link):
     """A row of fingers: gates strapped on both sides, sources down and drains up to their buses."""
     yt = yb + w
-
-    def band(d1, d2, side):
-        return (yt + d1, yt + d2) if side > 0 else (yb - d2, yb - d1)
-
+    band = bands(yb, yt)
     first, last = islands[0], islands[-1]
     bus = [i for i in islands if i["gate"] == gate and i["src"] not in lines]
     rect("nsdm", first["x0"] - 0.125, yb - 0.125, last["x1"] + 0.125, yt + 0.125)
     for isl in islands:
-        rect("diff", isl["x0"], yb, isl["x1"], yt)
-        for x, net in isl["fingers"]:
-            rect("poly", x - L / 2, yb - 0.48, x + L / 2, yt + 0.48)  # fingers reach both gate bars
-        for i, (x, net, main) in enumerate(isl["strips"]):
-            cuts("licon", x - 0.085, yb + 0.12, x + 0.085, yt - 0.12)
-            # dummies and the strip beside them reach the bars in li1: their gate, drain and source are src
-            tied = not main or (i == isl["nl"] > 0) or (i == isl["nl"] + isl["n"] and isl["nr"] > 0)
-            edge = 0.48 if tied else -0.04
-            rect("li", x - 0.085, yb - edge, x + 0.085, yt + edge)
-            if not main:
-                continue
-            cuts("mcon", x - 0.085, yb + 0.1, x + 0.085, yt - 0.1)
-            rect("m1", x - 0.145, yb + 0.04, x + 0.145, yt - 0.04)
-            if net in lines:  # replica devices: a stack onto their own met3 line
-                y1, y2 = lines[net]
-                rect("m2", x - 0.145, y1, x + 0.145, y2)
-                cuts("via", x - 0.075, y1 + 0.1, x + 0.075, y2 - 0.1)
-                cuts("via2", x - 0.1, y1 + 0.1, x + 0.1, y2 - 0.1)
+        def riser(x, net, isl=isl):
+            if net in lines:  # replica devices
+                line_stack(x, *lines[net])
             elif net == isl["src"]:  # sources down to the source bus, two via1 at the strip's end
                 cuts("via", x - 0.075, yb + 0.125, x + 0.075, yb + 0.595)
                 rect("m2", x - 0.145, yb + 0.68, x + 0.145, yb - DB - 0.5)
             else:  # drains up to the drain bus
                 cuts("via", x - 0.075, yt - 0.595, x + 0.075, yt - 0.125)
                 rect("m2", x - 0.145, yt - 0.68, x + 0.145, yt + DB + 0.5)
+
+        diffusion(isl, yb, yt, riser)
         for side in (1, -1):
-            segments, start = [], 0
-            for j in range(1, len(isl["fingers"]) + 1):
-                if j == len(isl["fingers"]) or isl["fingers"][j][1] != isl["fingers"][start][1]:
-                    segments.append((start, j - 1, isl["fingers"][start][1]))
-                    start = j
-            for a, b, net in segments:
-                xa, xb = isl["fingers"][a][0] - L / 2, isl["fingers"][b][0] + L / 2
-                heads = [isl["strips"][k][0] for k in range(a + 1, b + 1)] or [isl["fingers"][a][0]]
-                if a == b:  # a lone finger's bar is widened round its own contact
-                    xa, xb = xa - 0.06, xb + 0.06
-                rect("poly", xa, *band(0.15, 0.48, side)[:1], xb, band(0.15, 0.48, side)[1])
-                for x in heads:
-                    rect("licon", x - 0.085, band(0.23, 0.40, side)[0], x + 0.085, band(0.23, 0.40, side)[1])
-                if net == isl["src"]:  # a dummy's bar joins the strips about it in li1
-                    xs = [isl["strips"][k][0] for k in range(a, b + 2)]
-                    rect("li", min(xs) - 0.085, band(0.15, 0.48, side)[0], max(xs) + 0.085, band(0.15, 0.48, side)[1])
-                    continue
-                rect("li", heads[0] - 0.085, band(0.15, 0.48, side)[0], heads[-1] + 0.085, band(0.15, 0.48, side)[1])
+            def contact(heads, net, side=side):
                 if net == gate:  # the row's gate: mcon row under the gate bus
                     for x in heads:
                         rect("mcon", x - 0.085, band(0.23, 0.40, side)[0], x + 0.085, band(0.23, 0.40, side)[1])
@@ -136,6 +172,8 @@ def row(yb, w, islands, gate, lines, link):
                     rect("via", xm - 0.075, band(0.255, 0.405, side)[0], xm + 0.075, band(0.255, 0.405, side)[1])
                     rect("via2", xm - 0.1, band(0.23, 0.43, side)[0], xm + 0.1, band(0.23, 0.43, side)[1])
                     rect("m3", xm - 0.2, lines[net][0], xm + 0.2, band(0.17, 0.515, side)[1])
+
+            bars(isl, band, side, contact)
         if isl in bus:  # gate stacks between the source and drain risers, met1 bus to met3 bus
             for side in (1, -1):
                 for x, net, main in isl["strips"]:
@@ -155,6 +193,75 @@ def row(yb, w, islands, gate, lines, link):
     rect("m3", link, yb - DG, link + 1.2, yt + DG)
     stack(link + 0.1, yb - DG + 0.1, link + 1.1, yt + DG - 0.1)
     return yb, yt
+
+
+def steered_row(yb, islands, lines, left):
+    """M2's row: each finger's bar down li1 to its own gate line on both sides, sources down to
+    the s2 bus, drains up to the out bus or under it to the vdd bus."""
+    yt = yb + W2
+    band = bands(yb, yt)
+    main, end = islands[0], islands[-1]
+    edge = G0 + len(LINES) * GP
+    s2_bus, out_bus = (edge + 0.3, edge + 0.3 + WB), (edge + 0.3, edge + 4.3)
+    vdd_bus = (out_bus[1] + 0.6, out_bus[1] + 0.6 + WB)
+
+    def line(net, side):
+        k = LINES.index(net)
+        return band(G0 + k * GP, G0 + k * GP + GW, side)
+
+    # three via1 for a strip: 32 drain strips share the power-up peak, 0.74 mA each
+    def riser(x, net):
+        if net in lines:
+            line_stack(x, *lines[net])
+        elif net == "s2":
+            cuts("via", x - 0.075, yb + 0.125, x + 0.075, yb + 1.1)
+            rect("m2", x - 0.145, yb + 1.2, x + 0.145, band(*s2_bus, -1)[0])
+        elif net == "out":
+            cuts("via", x - 0.075, yt - 1.1, x + 0.075, yt - 0.125)
+            rect("m2", x - 0.145, yt - 1.2, x + 0.145, band(*out_bus, 1)[1] - 0.05)
+            cuts("via2", x - 0.1, band(*out_bus, 1)[0] + 0.1, x + 0.1, band(*out_bus, 1)[1] - 0.15)
+        else:
+            cuts("via", x - 0.075, yt - 1.1, x + 0.075, yt - 0.125)
+            rect("m2", x - 0.145, yt - 1.2, x + 0.145, band(*vdd_bus, 1)[1])
+
+    rect("nsdm", main["x0"] - 0.125, yb - 0.125, end["x1"] + 0.125, yt + 0.125)
+    for isl in islands:
+        diffusion(isl, yb, yt, riser)
+        for side in (1, -1):
+            def contact(heads, net, side=side):
+                y1, y2 = line(net, side)
+                reach = min(band(0.15, 0.48, side)[0], y1), max(band(0.15, 0.48, side)[1], y2)
+                for x in heads:
+                    rect("li", x - 0.085, reach[0], x + 0.085, reach[1])
+                    rect("mcon", x - 0.085, (y1 + y2) / 2 - 0.085, x + 0.085, (y1 + y2) / 2 + 0.085)
+
+            bars(isl, band, side, contact)
+    for side in (1, -1):
+        rect("npc", main["x0"], band(0.13, 0.50, side)[0], end["x1"], band(0.13, 0.50, side)[1])
+        for net in LINES:
+            y1, y2 = line(net, side)
+            rect("m1", left, y1, (end if net == "vcas" else main)["x1"], y2)
+
+    # each line's two sides meet in a met2 link at the row's left end, which carries its port
+    for k, net in enumerate(LINES):
+        x = left + k * 0.55
+        rect("m2", x, line(net, -1)[0], x + 0.32, line(net, 1)[1])
+        for side in (1, -1):
+            y1, y2 = line(net, side)
+            rect("via", x + 0.085, (y1 + y2) / 2 - 0.075, x + 0.235, (y1 + y2) / 2 + 0.075)
+        label("m2", net, x + 0.16, yb + W2 / 2)
+
+    # buses: s2 in met2 and met3 below, out in met3 above, vdd in met2 and met3 beyond it
+    for layer in ("m2", "m3"):
+        rect(layer, left, band(*s2_bus, -1)[0], main["x1"], band(*s2_bus, -1)[1])
+        rect(layer, left, band(*vdd_bus, 1)[0], main["x1"], band(*vdd_bus, 1)[1])
+    rect("m3", left, band(*out_bus, 1)[0], main["x1"], band(*out_bus, 1)[1])
+    for y1, y2 in (band(s2_bus[0] + 0.1, s2_bus[1] - 0.1, -1), band(vdd_bus[0] + 0.1, vdd_bus[1] - 0.1, 1)):
+        cuts("via2", left + 0.1, y1, main["x1"] - 0.1, y2)
+    label("m2", "s2", left + 0.6, band(*s2_bus, -1)[0] + WB / 2)
+    label("m3", "out", left + 0.6, band(*out_bus, 1)[0] + 2)
+    label("m2", "vdd", left + 0.6, band(*vdd_bus, 1)[0] + WB / 2)
+    return band(edge + 0.5, edge + 1.0, -1), band(edge + 0.5, edge + 1.0, 1)
 
 
 def resistor(px, py):
@@ -186,6 +293,14 @@ def ring(x1, y1, x2, y2):
         cuts("mcon", a + inset[0], b + inset[1], c - inset[0], d - inset[1])
 
 
+def stripe(x1, y1, x2, y2):
+    """A p+ tap stripe in tap and li1 alone, from the ring's side into the block under the buses."""
+    for layer in ("tap", "li"):
+        rect(layer, x1, y1, x2, y2)
+    rect("psdm", x1, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    cuts("licon", x1 + 0.1, y1 + 0.165, x2 - 0.1, y2 - 0.165)
+
+
 def label(layer, text, x, y):
     top.shapes(ly.layer(*TEXT[layer])).insert(db.DText(text, db.DTrans(db.DVector(grid(x), grid(y)))))
 
@@ -202,11 +317,14 @@ def build(path):
     row(0, 3, m1_row, "g", lines1, 0)
     end = m1_row[-1]["x1"]
     xr1, xr2 = end + 0.6, end + 1.6
-    yb2 = 3 + 2 * (DB + WB) + 0.6
-    m2_main = island(1.9, 2, 128, 2, "s2", "out", "vcas")
-    repcas = island(xr2 + 1.6, 2, 8, 2, "repd", "vrep", "vcas")
+    yb2 = 3 + DB + WB + 0.6 + G0 + len(LINES) * GP + 0.3 + WB
+    gates = [net for pair in HALF for net in PAIRS[pair]]
+    gates += [net for pair in reversed(HALF) for net in reversed(PAIRS[pair])]
+    drains = ["out" if pair.islower() else "vdd" for pair in HALF + HALF[::-1]]
+    m2_main = island(4.3, 2, len(gates), 2, "s2", drains, None, L2, gates)
+    repcas = island(xr2 + 1.6, 2, 2, 2, "repd", "vrep", "vcas", L2)
     lines2 = dict(repd=(yb2 + 2.0, yb2 + 2.6), vrep=(yb2 + 3.4, yb2 + 4.0))
-    row(yb2, 6, [m2_main, repcas], "vcas", lines2, 0)
+    taps = steered_row(yb2, [m2_main, repcas], lines2, 0.2)
     # replica lines along M1's row, risers to the replica cascode beside the row's end
     rect("m3", m1_row[1]["x0"], 1.2, xr2 + 0.6, 1.8)
     rect("m3", m1_row[1]["x0"], 2.15, xr1 + 0.6, 2.75)
@@ -227,15 +345,16 @@ def build(path):
     box = top.dbbox()
     x1, y1, x2, y2 = box.left - 1, box.bottom - 1, box.right + 1, box.top + 1
     ring(x1, y1, x2, y2)
+    # m2's row is 12 um tall inside 4 um of gate lines: stripes along both sides keep all of its
+    # diffusion within 15 um of a tap (LU.2)
+    for ya, yb in taps:
+        stripe(x1, ya, repcas["x1"], yb)
     rect("m1", rx[0] + 0.02, y1, rx[1] + 5.71, 0.25 - 4.68 + 0.2)
     rect("m1", rx[0] + 0.02, 0.85 + 2.575, x2, 0.85 + 4.62)
     label("m1", "vss", x1 - 0.25, 0)
     label("m1", "g", 0.6, 1.5)
     label("m2", "s", 0.6, -DB - WB / 2)
     label("m2", "d1", 0.6, 3 + DB + WB / 2)
-    label("m2", "s2", 0.6, yb2 - DB - WB / 2)
-    label("m2", "out", 0.6, yb2 + 6 + DB + WB / 2)
-    label("m1", "vcas", 0.6, yb2 + 3)
     label("m3", "vrep", xr1 + 0.3, 5)
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     ly.write(path)

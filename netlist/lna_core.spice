@@ -8,7 +8,7 @@ xrep repd vrep vrs vss sky130_fd_pr__nfet_01v8 l=0.15 w=24 nf=8 ad=3.48 as=5.22 
 * replica cascode
 * a plain diode replica sits at vds 0.75 v against m1's 0.4 v, and dibl at l = 0.15 um then
 * leaves m1 20 to 40 % short, so the replica drain is held at m1's drain voltage
-xrepcas vrep vcas repd vss sky130_fd_pr__nfet_01v8 l=0.15 w=48 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ 8 of m2's fingers, at m2's current density
+xrepcas vrep vcas repd vss sky130_fd_pr__nfet_01v8 l=0.18 w=24 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ 2 of m2's fingers, twice m2's current density: m2's drain sits near 1.3 v against 0.4 v here, and its dibl at 0.18 um left m1 1 to 4 % short of the ratio at equal density
 
 * ls drop copy
 * the replica's source is lifted by 16 times the dc resistance of ls (1.53 ohm), so that m1
@@ -21,20 +21,24 @@ xrs4 vrs vss vss sky130_fd_pr__res_high_po w=5.73 l=0.52 $ same as xrs1
 * dummies, drawn with gate, drain and source on the group's end strip (lvs drops them)
 xdum1 s s s vss sky130_fd_pr__nfet_01v8 l=0.15 w=24 nf=8 ad=3.48 as=3.48 pd=26.32 ps=26.32 $ m1's row: two at each row end, one at each side of a replica group
 xdum2 vrs vrs vrs vss sky130_fd_pr__nfet_01v8 l=0.15 w=12 nf=4 ad=1.74 as=1.74 pd=13.16 ps=13.16 $ one at each side of each replica group
-xdum3 s2 s2 s2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=24 nf=4 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ two at each end of m2's row
-xdum4 repd repd repd vss sky130_fd_pr__nfet_01v8 l=0.15 w=24 nf=4 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ two at each end of the replica cascode
+xdum3 s2 s2 s2 vss sky130_fd_pr__nfet_01v8 l=0.18 w=48 nf=4 ad=6.96 as=6.96 pd=49.16 ps=49.16 $ two at each end of m2's row
+xdum4 repd repd repd vss sky130_fd_pr__nfet_01v8 l=0.18 w=48 nf=4 ad=6.96 as=6.96 pd=49.16 ps=49.16 $ two at each end of the replica cascode
 
 * common-gate device, steered in groups for the gain step
-* m2 is eight units of 96 um (8 fingers of 12 um) in groups of 4, 2, 1 and 1 (a, b, c, d); a, b
-* and c each have a twin of equal width with its drain on vdd. each unit conducts into one side
-* in a settled code, so m1's drain sees the same width through lm in every code; d never
-* switches. 12 um fingers keep m2 and its twins at 120 fingers against m2's 128 of 6 um
-xm2a out gout1 s2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=384 nf=32 ad=55.68 as=59.16 pd=393.28 ps=417.86 $ group a, 4 units, into the load while to_out1 is high
-xm2b out gout2 s2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=192 nf=16 ad=27.84 as=31.32 pd=196.64 ps=221.22 $ group b, 2 units
-xm2c out gout3 s2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=96 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9 $ group c, 1 unit
-xm2d out vcas s2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=96 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9 $ group d, 1 unit, always into the load, on the cascode bias itself
-xm2a_dump vdd gdump1 s2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=384 nf=32 ad=55.68 as=59.16 pd=393.28 ps=417.86 $ twin of a, its current to vdd while to_dump1 is high
-xm2b_dump vdd gdump2 s2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=192 nf=16 ad=27.84 as=31.32 pd=196.64 ps=221.22 $ twin of b
-xm2c_dump vdd gdump3 s2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=96 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9 $ twin of c
+* m2 is 64 fingers of 12 um in groups a, b, c and d, nominally 4, 2, 1 and 1 units of 8 fingers;
+* a, b and c each have a twin of equal width with its drain on vdd. each finger conducts into one
+* side in a settled code, so m1's drain sees the same width through lm in every code; d never
+* switches. drawn (layout/lna_core.py) in finger pairs interleaved along one row and mirrored
+* about its centre, 120 fingers against the old m2's 128 of 6 um. l = 0.18 um, not 0.15, since a
+* load-side group's output resistance, with the dump side holding s2 at 1/gm, loads the tank most
+* in code 1: at 0.15 um code 1 stepped 0.4 to 1.1 db too far over the corners, at 0.18 um 0.4 to
+* 0.6 db, and 0.3 um costs 0.45 db of noise figure at ss_hot
+xm2a out gout1 s2 vss sky130_fd_pr__nfet_01v8 l=0.18 w=360 nf=30 ad=52.2 as=55.68 pd=368.7 ps=393.28 $ group a, into the load while to_out1 is high; 30 fingers, not 32, lift code 1's load share to 34 of 64 for the tank loading above
+xm2b out gout2 s2 vss sky130_fd_pr__nfet_01v8 l=0.18 w=216 nf=18 ad=31.32 as=31.32 pd=221.22 ps=221.22 $ group b, 18 fingers, the two that a gives up, so codes 2 and 3 keep 16 and 8 of 64
+xm2c out gout3 s2 vss sky130_fd_pr__nfet_01v8 l=0.18 w=96 nf=8 ad=13.92 as=13.92 pd=98.32 ps=98.32 $ group c, 1 unit
+xm2d out vcas s2 vss sky130_fd_pr__nfet_01v8 l=0.18 w=96 nf=8 ad=13.92 as=13.92 pd=98.32 ps=98.32 $ group d, 1 unit, always into the load, on the cascode bias itself
+xm2a_dump vdd gdump1 s2 vss sky130_fd_pr__nfet_01v8 l=0.18 w=360 nf=30 ad=52.2 as=52.2 pd=368.7 ps=368.7 $ twin of a, its current to vdd while to_dump1 is high
+xm2b_dump vdd gdump2 s2 vss sky130_fd_pr__nfet_01v8 l=0.18 w=216 nf=18 ad=31.32 as=31.32 pd=221.22 ps=221.22 $ twin of b
+xm2c_dump vdd gdump3 s2 vss sky130_fd_pr__nfet_01v8 l=0.18 w=96 nf=8 ad=13.92 as=13.92 pd=98.32 ps=98.32 $ twin of c
 
 .ends lna_core
