@@ -20,6 +20,13 @@ L2, W2 = 0.18, 12       # m2's row: gate length and finger width
 # and the replica cascode share it
 LINES = ["vcas", "gout1", "gdump1", "gout2", "gdump2", "gout3", "gdump3"]
 GW, GP, G0 = 0.36, 0.56, 0.25  # line width and pitch, first line from the diffusion edge
+# m2's drain strips are contacted at four points, out's strapped in met3 and vdd's in met2, with
+# no li1 or met1 along them: full straps beside s2's put 131 fF from out to s2, which the dump
+# side takes to ground in codes 1 to 3, so the tank's tuning moved with the code: codes 2 and 3
+# stepped up to 1 dB too far at ss and code 3 0.6 dB too short at ff. The strip's own diffusion
+# (120 ohm/sq) joins the points, about 80 ohm a strip in series with a cascode's drain, which
+# costs nothing
+PADS = 4
 # m2's finger pairs about their drain strips, from the row's left end to its centre; the right
 # half mirrors it, so that every group and twin has its centroid at the row's centre. lower
 # case pairs drain into out and upper case into vdd; x holds one finger of a and one of b, X
@@ -86,12 +93,18 @@ def island(x0, nl, n, nr, src, drn, gate, l=L, gates=None):
                 strips=strips, fingers=fingers)
 
 
-def diffusion(isl, yb, yt, riser):
-    """An island's diffusion, fingers and contacted strips; riser(x, net) takes each main strip on."""
+def diffusion(isl, yb, yt, riser, bare=()):
+    """An island's diffusion, fingers and contacted strips; riser(x, net) takes each main strip on.
+
+    Main strips on a net in bare get no contact column and no strap: their riser contacts them.
+    """
     rect("diff", isl["x0"], yb, isl["x1"], yt)
     for x, net in isl["fingers"]:
         rect("poly", x - isl["l"] / 2, yb - 0.48, x + isl["l"] / 2, yt + 0.48)  # fingers reach both gate bars
     for i, (x, net, main) in enumerate(isl["strips"]):
+        if main and net in bare:
+            riser(x, net)
+            continue
         cuts("licon", x - 0.085, yb + 0.12, x + 0.085, yt - 0.12)
         # dummies and the strip beside them reach the bars in li1: their gate, drain and source are src
         tied = not main or (i == isl["nl"] > 0) or (i == isl["nl"] + isl["n"] and isl["nr"] > 0)
@@ -197,7 +210,10 @@ def row(yb, w, islands, gate, lines, link):
 
 def steered_row(yb, islands, lines, left):
     """M2's row: each finger's bar down li1 to its own gate line on both sides, sources down to
-    the s2 bus, drains up to the out bus or under it to the vdd bus."""
+    the s2 bus, drains up to the out bus or under it to the vdd bus.
+
+    Returns the spans of the tap stripes that run under the s2 and out buses.
+    """
     yt = yb + W2
     band = bands(yb, yt)
     main, end = islands[0], islands[-1]
@@ -209,24 +225,33 @@ def steered_row(yb, islands, lines, left):
         k = LINES.index(net)
         return band(G0 + k * GP, G0 + k * GP + GW, side)
 
-    # three via1 for a strip: 32 drain strips share the power-up peak, 0.74 mA each
+    # three via1 on each source strip, and four contacts on each drain strip, carry the power-up
+    # peak: 32 drain strips of a side share it, 0.74 mA each
     def riser(x, net):
         if net in lines:
             line_stack(x, *lines[net])
         elif net == "s2":
             cuts("via", x - 0.075, yb + 0.125, x + 0.075, yb + 1.1)
             rect("m2", x - 0.145, yb + 1.2, x + 0.145, band(*s2_bus, -1)[0])
-        elif net == "out":
-            cuts("via", x - 0.075, yt - 1.1, x + 0.075, yt - 0.125)
-            rect("m2", x - 0.145, yt - 1.2, x + 0.145, band(*out_bus, 1)[1] - 0.05)
-            cuts("via2", x - 0.1, band(*out_bus, 1)[0] + 0.1, x + 0.1, band(*out_bus, 1)[1] - 0.15)
         else:
-            cuts("via", x - 0.075, yt - 1.1, x + 0.075, yt - 0.125)
-            rect("m2", x - 0.145, yt - 1.2, x + 0.145, band(*vdd_bus, 1)[1])
+            for k in range(PADS):
+                y = yb + (k + 0.5) * W2 / PADS
+                rect("licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+                rect("li", x - 0.085, y - 0.17, x + 0.085, y + 0.17)
+                rect("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+                rect("m1", x - 0.13, y - 0.2, x + 0.13, y + 0.2)
+                rect("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+                if net == "out":
+                    rect("m2", x - 0.145, y - 0.2, x + 0.145, y + 0.2)
+                    rect("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+            if net == "out":
+                rect("m3", x - 0.17, yb + (0.5 * W2 / PADS) - 0.2, x + 0.17, band(*out_bus, 1)[1])
+            else:
+                rect("m2", x - 0.145, yb + (0.5 * W2 / PADS) - 0.2, x + 0.145, band(*vdd_bus, 1)[1])
 
     rect("nsdm", main["x0"] - 0.125, yb - 0.125, end["x1"] + 0.125, yt + 0.125)
     for isl in islands:
-        diffusion(isl, yb, yt, riser)
+        diffusion(isl, yb, yt, riser, bare=("out", "vdd"))
         for side in (1, -1):
             def contact(heads, net, side=side):
                 y1, y2 = line(net, side)
