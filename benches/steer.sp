@@ -2,8 +2,9 @@ lna gain changes made before broken, from the operating point, with a tone aroun
 .include ../netlist/coil.spice
 .include ../netlist/lna.spice
 
-* make-to-break time of lna_ctrl, until its count is measured on the transistors
-.param make_break=0.5u
+* make-to-break time of lna_ctrl, 64 clocks at 32 mhz: a new line takes up to 1.57 us (ss_cold)
+* to come within 2 mv of vcas
+.param make_break=2.0u
 
 * changes, one each period: the new side's pins rise at make, the old side's fall at break
 .param edge=0.2n

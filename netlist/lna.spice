@@ -34,7 +34,7 @@ xcdec2 vdd vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ second half of the decoupl
 * blocks
 xref iref vdd vss en cgm_ref
 xbias iref vrep vcas vbuf vdd vss en pmos_gate lna_bias
-xsteer pmos_gate to_out1 to_out2 to_out3 to_dump1 to_dump2 to_dump3 gout1 gout2 gout3 gdump1 gdump2 gdump3 vdd vss en lna_steer
+xsteer pmos_gate vcas to_out1 to_out2 to_out3 to_dump1 to_dump2 to_dump3 gout1 gout2 gout3 gdump1 gdump2 gdump3 vdd vss en lna_steer
 xcore g s d1 s2 out vcas vrep vss vdd gout1 gout2 gout3 gdump1 gdump2 gdump3 lna_core
 xbuf out rfout vbuf vdd vss sf_buffer
 
@@ -43,6 +43,7 @@ cwire_gate gate vss 20f $ wire estimate, match to core
 cwire_out out vss 20f $ wire estimate, tank and buffer
 cwire_rfout rfout vss 15f $ wire estimate, buffer to mixer
 cwire_pmos_gate pmos_gate vss 30f $ wire estimate, bias mirror to the fourteen copies in the steering block
+cwire_vcas vcas vss 30f $ wire estimate, cascode bias to the twelve joins in the steering block
 cwire_gout1 gout1 vss 10f $ wire estimate, line bias to its group in the core
 cwire_gout2 gout2 vss 10f $ wire estimate, as cwire_gout1
 cwire_gout3 gout3 vss 10f $ wire estimate, as cwire_gout1

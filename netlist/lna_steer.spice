@@ -1,9 +1,14 @@
-.subckt lna_steer pmos_gate to_out1 to_out2 to_out3 to_dump1 to_dump2 to_dump3 gout1 gout2 gout3 gdump1 gdump2 gdump3 vdd vss en
+.subckt lna_steer pmos_gate vcas to_out1 to_out2 to_out3 to_dump1 to_dump2 to_dump3 gout1 gout2 gout3 gdump1 gdump2 gdump3 vdd vss en
 
 * each line has its own copy of lna_bias's cascode branch, one source, diode and offset resistor
 * for each 96 um unit of m2, so that it settles at vcas without drawing on vcas (dr17). the copies
 * run whether or not their line is on, and the pass joins the line to its copy: cutting a copy's
 * current instead moved its gate charge and kicked pmos_gate, which also feeds m1's replica
+
+* every copy is also joined to vcas, except a new side's from its make to the break. joined, the
+* copies' diode offsets (about 14 mv a unit) leave the lines, where they spread the gain steps by a
+* sigma of up to 1.1 db, and vcas sits at their mean whatever the code. a c-element for each group
+* keeps the old side joined until the break, so that a new line charges from its own copy alone
 
 * gout1, group a's load side, four units
 xnand_gout1_pa gout1_off to_out1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nand of the pin and en, low while the line is on; minimum size
@@ -126,5 +131,53 @@ xpass_gdump3 gdump3 gdump3_off gdump3_bias vdd sky130_fd_pr__pfet_01v8 l=0.15 w=
 xpassn_gdump3 gdump3 gdump3_on gdump3_bias vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xpassn_gout1, one unit
 xpull_gdump3 gdump3 gdump3_off vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xpull_gout1, one unit
 xdec_gdump3_1 gdump3 vss sky130_fd_pr__cap_mim_m3_1 w=51 l=51 $ as xdec_gout1_1
+
+* group a's join to vcas
+xinv_to_dump1_p to_dump1_b to_dump1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverts to_dump for the c-element, minimum size
+xinv_to_dump1_n to_dump1_b to_dump1 vss vss sky130_fd_pr__nfet_01v8 l=1 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ l=1, since it is held off across the supply in the reset state, as xinv_gout1_p is
+xhold1_pa hold1_up to_out1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ c-element pull-up, to_out low and to_dump high: the vdd side is held joined
+xhold1_pb join_out1 to_dump1_b hold1_up vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ upper of the series pair, 2 um against the keeper
+xhold1_nb join_out1 to_dump1_b hold1_down vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ c-element pull-down, to_out high and to_dump low: the load side is held joined, as in the reset state
+xhold1_na hold1_down to_out1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lower of the series pair, minimum size
+xinv_join1_p join_dump1 join_out1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the vdd side's join, minimum size
+xinv_join1_n join_dump1 join_out1 vss vss sky130_fd_pr__nfet_01v8 l=1 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ l=1, held off across the supply in the reset state
+xkeep1_p join_out1 join_dump1 vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, holds the state while both pins are high or both low; at l=2 it still lets the element flip within 0.35 ns of a pin's edge (ss_cold)
+xkeep1_n join_out1 join_dump1 vss vss sky130_fd_pr__nfet_01v8 l=2 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the keeper's pull-down, as xkeep1_p
+xjoin_gout1 gout1_bias join_out1 vcas vdd sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ joins the load side's copy while the c-element holds that side; a pfet, since vcas at 1.2 to 1.3 v leaves an nfet little drive. wider joins, 40 um for group a, brought the lines nearer vcas but raised its worst excursion in a change from 10 to 16 mv under mismatch
+xidle_gout1 gout1_bias to_out1 vcas vdd sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ joins the copy while its pin is low; a rising pin turns it off before the nand turns the pass on, so a new line never draws on vcas
+xjoin_gdump1 gdump1_bias join_dump1 vcas vdd sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ joins the vdd side's copy while the c-element holds that side, as xjoin_gout1
+xidle_gdump1 gdump1_bias to_dump1 vcas vdd sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ as xidle_gout1
+
+* group b's join to vcas
+xinv_to_dump2_p to_dump2_b to_dump2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xinv_to_dump1_p
+xinv_to_dump2_n to_dump2_b to_dump2 vss vss sky130_fd_pr__nfet_01v8 l=1 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xinv_to_dump1_n
+xhold2_pa hold2_up to_out2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xhold1_pa
+xhold2_pb join_out2 to_dump2_b hold2_up vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xhold1_pb
+xhold2_nb join_out2 to_dump2_b hold2_down vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xhold1_nb
+xhold2_na hold2_down to_out2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xhold1_na
+xinv_join2_p join_dump2 join_out2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xinv_join1_p
+xinv_join2_n join_dump2 join_out2 vss vss sky130_fd_pr__nfet_01v8 l=1 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xinv_join1_n
+xkeep2_p join_out2 join_dump2 vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xkeep1_p
+xkeep2_n join_out2 join_dump2 vss vss sky130_fd_pr__nfet_01v8 l=2 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xkeep1_n
+xjoin_gout2 gout2_bias join_out2 vcas vdd sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ as xjoin_gout1
+xidle_gout2 gout2_bias to_out2 vcas vdd sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ as xidle_gout1
+xjoin_gdump2 gdump2_bias join_dump2 vcas vdd sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ as xjoin_gout1
+xidle_gdump2 gdump2_bias to_dump2 vcas vdd sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ as xidle_gout1
+
+* group c's join to vcas
+xinv_to_dump3_p to_dump3_b to_dump3 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xinv_to_dump1_p
+xinv_to_dump3_n to_dump3_b to_dump3 vss vss sky130_fd_pr__nfet_01v8 l=1 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xinv_to_dump1_n
+xhold3_pa hold3_up to_out3 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xhold1_pa
+xhold3_pb join_out3 to_dump3_b hold3_up vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xhold1_pb
+xhold3_nb join_out3 to_dump3_b hold3_down vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xhold1_nb
+xhold3_na hold3_down to_out3 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xhold1_na
+xinv_join3_p join_dump3 join_out3 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xinv_join1_p
+xinv_join3_n join_dump3 join_out3 vss vss sky130_fd_pr__nfet_01v8 l=1 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xinv_join1_n
+xkeep3_p join_out3 join_dump3 vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xkeep1_p
+xkeep3_n join_out3 join_dump3 vss vss sky130_fd_pr__nfet_01v8 l=2 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xkeep1_n
+xjoin_gout3 gout3_bias join_out3 vcas vdd sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ as xjoin_gout1
+xidle_gout3 gout3_bias to_out3 vcas vdd sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ as xidle_gout1
+xjoin_gdump3 gdump3_bias join_dump3 vcas vdd sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ as xjoin_gout1
+xidle_gdump3 gdump3_bias to_dump3 vcas vdd sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ as xidle_gout1
 
 .ends lna_steer
