@@ -1,7 +1,7 @@
 .subckt lna rfin rfout vdd vss en to_out1 to_out2 to_out3 to_dump1 to_dump2 to_dump3
 
 * input match
-xcin rfin gate sky130_fd_pr__cap_mim_m3_1 w=18 l=18 $ 0.66 pf series arm, cancels the gate's reactance with lm at 2.3 nh; match held a little off the noise optimum
+xcin rfin gate sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5 $ about 0.70 pf series arm, takes the real part to 50 ohm; held off the noise optimum by s11 at the slow corners
 xlg gate vbg coil l=4n $ shunt arm, resonates the gate with the extracted core's gate capacitance
 * gate and source metal of the drawn core (layout/lna_core.py), which the extraction leaves out
 * (parasitics "c"), from the kit's magic sheet and contact resistances: poly 48.2 ohm/sq, li1 12.8,
@@ -19,7 +19,7 @@ xrb vrep vbg vss sky130_fd_pr__res_high_po w=0.35 l=10 $ about 10 kohm, 0.1 us w
 
 * degeneration and interstage
 xls sdeg vss coil l=1n $ real part of the gate impedance
-xlm d1 s2 coil l=2.3n $ takes in the twins' and off groups' capacitance at s2; 0.14 db of noise figure at ss_hot against 1.7 nh, m1 drain gain 1.3 to 1.6 over the corners
+xlm d1 s2 coil l=2.2n $ takes in the twins' and off groups' capacitance at s2; above 2.2 nh s11 in codes 1 to 3 passes -10 db at ss_cold
 
 * load tank
 xld out vdd coil l=2n $ small l so that rq sets the gain and ct absorbs m2 and the buffer
