@@ -69,9 +69,9 @@ set nf_short = "$&nf"
 
 * coil shorted, gate network retuned: the least noise figure at ss_hot that keeps s11 under the
 * mixer load at -12 db or less at every corner, from a sweep of lg and cin on the extracted core
-alter l.xdut.xlg.lcoil = 4.4n
-alter r.xdut.xlg.rloss = 6.746
-alter c.xdut.xcin.c1 = 0.96p
+alter l.xdut.xlg.lcoil = 4.6n
+alter r.xdut.xlg.rloss = 7.052
+alter c.xdut.xcin.c1 = 0.86p
 ac lin 9 2.40g 2.48g
 let zin = v(rfin) / (-i(vport))
 let s11 = db((zin - 50) / (zin + 50))
