@@ -45,13 +45,9 @@ let m2_na = m2_na + abs(@m.xdut.xcore.xm2c.msky130_fd_pr__nfet_01v8[id]) + abs(@
 let m2_na = m2_na + abs(@m.xdut.xcore.xm2a_dump.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xcore.xm2b_dump.msky130_fd_pr__nfet_01v8[id])
 let m2_na = (m2_na + abs(@m.xdut.xcore.xm2c_dump.msky130_fd_pr__nfet_01v8[id])) * 1e9
 * the steering lines' copies of the cascode source, their logic and their pass switches
-let steer_source_na = abs(@m.xdut.xsteer.xsource_gout1_1.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xsteer.xsource_gout1_2.msky130_fd_pr__pfet_01v8_lvt[id])
-let steer_source_na = steer_source_na + abs(@m.xdut.xsteer.xsource_gout1_3.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xsteer.xsource_gout1_4.msky130_fd_pr__pfet_01v8_lvt[id])
-let steer_source_na = steer_source_na + abs(@m.xdut.xsteer.xsource_gout2_1.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xsteer.xsource_gout2_2.msky130_fd_pr__pfet_01v8_lvt[id])
-let steer_source_na = steer_source_na + abs(@m.xdut.xsteer.xsource_gout3_1.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xsteer.xsource_gdump1_1.msky130_fd_pr__pfet_01v8_lvt[id])
-let steer_source_na = steer_source_na + abs(@m.xdut.xsteer.xsource_gdump1_2.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xsteer.xsource_gdump1_3.msky130_fd_pr__pfet_01v8_lvt[id])
-let steer_source_na = steer_source_na + abs(@m.xdut.xsteer.xsource_gdump1_4.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xsteer.xsource_gdump2_1.msky130_fd_pr__pfet_01v8_lvt[id])
-let steer_source_na = steer_source_na + abs(@m.xdut.xsteer.xsource_gdump2_2.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xsteer.xsource_gdump3_1.msky130_fd_pr__pfet_01v8_lvt[id])
+let steer_source_na = abs(@m.xdut.xsteer.xsource_gout1.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xsteer.xsource_gout2.msky130_fd_pr__pfet_01v8_lvt[id])
+let steer_source_na = steer_source_na + abs(@m.xdut.xsteer.xsource_gout3.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xsteer.xsource_gdump1.msky130_fd_pr__pfet_01v8_lvt[id])
+let steer_source_na = steer_source_na + abs(@m.xdut.xsteer.xsource_gdump2.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xsteer.xsource_gdump3.msky130_fd_pr__pfet_01v8_lvt[id])
 let steer_source_na = steer_source_na * 1e9
 let steer_logic_na = abs(@m.xdut.xsteer.xnand_gout1_pa.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xsteer.xnand_gout1_pb.msky130_fd_pr__pfet_01v8[id])
 let steer_logic_na = steer_logic_na + abs(@m.xdut.xsteer.xinv_gout1_p.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xsteer.xnand_gout2_pa.msky130_fd_pr__pfet_01v8[id])
@@ -67,22 +63,14 @@ let steer_pass_na = abs(@m.xdut.xsteer.xpass_gout1.msky130_fd_pr__pfet_01v8[id])
 let steer_pass_na = steer_pass_na + abs(@m.xdut.xsteer.xpass_gout3.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xsteer.xpass_gdump1.msky130_fd_pr__pfet_01v8[id])
 let steer_pass_na = steer_pass_na + abs(@m.xdut.xsteer.xpass_gdump2.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xsteer.xpass_gdump3.msky130_fd_pr__pfet_01v8[id])
 let steer_pass_na = steer_pass_na * 1e9
-* the c-elements and inverters that choose which copies join vcas
-let steer_join_na = abs(@m.xdut.xsteer.xinv_to_dump1_p.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xsteer.xhold1_pa.msky130_fd_pr__pfet_01v8[id])
-let steer_join_na = steer_join_na + abs(@m.xdut.xsteer.xinv_join1_p.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xsteer.xkeep1_p.msky130_fd_pr__pfet_01v8[id])
-let steer_join_na = steer_join_na + abs(@m.xdut.xsteer.xinv_to_dump2_p.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xsteer.xhold2_pa.msky130_fd_pr__pfet_01v8[id])
-let steer_join_na = steer_join_na + abs(@m.xdut.xsteer.xinv_join2_p.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xsteer.xkeep2_p.msky130_fd_pr__pfet_01v8[id])
-let steer_join_na = steer_join_na + abs(@m.xdut.xsteer.xinv_to_dump3_p.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xsteer.xhold3_pa.msky130_fd_pr__pfet_01v8[id])
-let steer_join_na = steer_join_na + abs(@m.xdut.xsteer.xinv_join3_p.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xsteer.xkeep3_p.msky130_fd_pr__pfet_01v8[id])
-let steer_join_na = steer_join_na * 1e9
 let follower_na = abs(@m.xdut.xbuf.xfollower.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e9
 let parts_na = ref_diode_na + ref_mirror_na + ref_out_na + ref_start_na + ref_inverter_na
 let parts_na = parts_na + bias_diode_na + bias_replica_na + bias_cascode_na + bias_sink_na
 let parts_na = parts_na + bias_pullup_na + bias_inverter_na + m2_na + follower_na
-let parts_na = parts_na + steer_source_na + steer_logic_na + steer_pass_na + steer_join_na
+let parts_na = parts_na + steer_source_na + steer_logic_na + steer_pass_na
 let rest_na = idle_na - parts_na
 print idle_na bias_replica_na bias_sink_na ref_out_na m2_na bias_pullup_na ref_mirror_na
 print ref_diode_na ref_start_na ref_inverter_na bias_diode_na bias_cascode_na bias_inverter_na
-print follower_na steer_source_na steer_logic_na steer_pass_na steer_join_na rest_na
+print follower_na steer_source_na steer_logic_na steer_pass_na rest_na
 .endc
 .end

@@ -329,3 +329,54 @@ Interstage comparison arm off its match
    Cause: the bench's retuned arm with Lm shorted kept Lg and Cin chosen on the first
    schematic, which gave S11 of -10.9 dB at ff_cold once the tank was centred. Fix: Lg 4.4 nH
    and Cin 0.96 pF from a sweep on the extracted core, S11 -12.2 dB at worst.
+
+Gain step
+---------
+
+Code 1 stepped 1.2 dB too far
+   Cause: with half of M2 into vdd, the dump side holds s2 near 1/gm, and the load side's
+   output resistance then loads the tank, which fell 1.3 dB at L = 0.15 um. Fix: M2 at
+   L = 0.18 um, and two fingers moved from group A to group B (30 and 18), so that code 1
+   keeps 34 of 64 fingers in the load and codes 2 and 3 keep 16 and 8.
+
+Code 3 stepped up to 3.7 dB short
+   Cause: group D sits on vcas, and the first line biases left the lines 5 to 24 mV under
+   vcas with an eighth of vcas's decoupling a unit, so D carried more than its eighth. Fix:
+   one copy of the vcas branch a unit of M2, joined to the line through a transmission gate,
+   and 5.2 pF a unit on every line.
+
+Extracted core detuned with the code
+   Cause: full met1 and li1 straps on M2's drains put 131 fF from out to s2, which the dump
+   side grounded in codes 1 to 3, so the tank moved with the code. Fix: each drain strip is
+   contacted at four points and strapped in met2 and met3, with no met1 beside s2, 37 fF.
+
+Latch-up rule on the taller row
+   Cause: the 12 um fingers put diffusion more than 15 um from a tap (LU.2). Fix: p+ tap
+   stripes under the s2 and out buses.
+
+Replica ratio 0.961 at ff_cold
+   Cause: the replica cascode at M2's own current density sits at 0.4 V of drain voltage
+   against M2's 1.3 V, and DIBL at L = 0.18 um left M1 short. Fix: two fingers, twice M2's
+   density, 0.996 to 1.020 extracted.
+
+Line copy starved by its pass device
+   Cause: a 2 um pfet in series with the copy's source dropped 67 mV and pushed the source
+   toward triode at 1.62 V, so lines sat 23 mV under vcas at ss_hot. Fix: the copies run all
+   the time and a transmission gate joins the line to its copy, carrying no DC once charged.
+
+Line make kicked vcas
+   Cause: a copy whose current was cut while its line was off went from triode to saturation
+   at the make, and its gate charge pulled pmos_gate down 18 mV, which raised vcas 21 mV and
+   M1's current 4.7 %. Fix: the copies always run, and pmos_gate moves less than 1 mV.
+
+Inverter leakage in power-down
+   Cause: l = 0.15 um pfets held off across the supply leaked about 50 nA each at ff, 85 C,
+   which lifted the idle current from 0.10 to 0.44 uA. Fix: l = 1 um.
+
+Copies drawn as multi-finger devices sat off vcas
+   Cause: an nf form is modelled otherwise than lna_bias's single devices, and the lines sat
+   3.5 mV off vcas at the cold corners. Fix: each unit repeats lna_bias's own devices.
+
+Tone bench read the code 3 gain 1.8 dB high
+   Cause: with the tone alone ngspice took steps of about 75 ps. Fix: the steer bench holds its
+   step at 10 ps inside its tone windows only, with gated sines at 15 GHz on their own loads.

@@ -14,6 +14,15 @@ xlg gate vbg coil l=4n $ shunt arm, resonates the gate with the extracted core's
 * met2 riser (1.24) = 28.2 ohm, 0.42 in parallel; met2 || met3 bus 3.5 um wide over 70.6 um, 0.23
 rgate gate g 2.0 $ 0.63 + 0.19 + 0.06 + 0.61 + 0.04 + 0.35 + 0.04 = 1.92 ohm, + 0.1 feed from the match
 rsource s sdeg 0.75 $ 0.42 + 0.23 = 0.65 ohm, + 0.1 feed to ls
+* m2's gate poly, which the extraction also leaves out: 12 um fingers at l = 0.18 contacted at
+* both ends, 48.2 * 12 / 0.18 / 12 = 268 ohm a finger, over each group's fingers
+rgate_a gout1 a_gate 8.9 $ group a, 30 fingers
+rgate_b gout2 b_gate 14.9 $ group b, 18 fingers
+rgate_c gout3 c_gate 33.5 $ group c, 8 fingers
+rgate_d vcas vcas_gate 33.5 $ group d, 8 fingers, in series with the replica cascode's gate too, which carries no signal
+rgate_a_dump gdump1 a_dump_gate 8.9 $ as rgate_a
+rgate_b_dump gdump2 b_dump_gate 14.9 $ as rgate_b
+rgate_c_dump gdump3 c_dump_gate 33.5 $ as rgate_c
 xcbg vbg vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 9.8 pf, 7 ohm at 2.44 ghz
 xrb vrep vbg vss sky130_fd_pr__res_high_po w=0.35 l=10 $ about 10 kohm, 0.1 us with cbg, keeps the replica off the gate
 
@@ -35,7 +44,7 @@ xcdec2 vdd vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ second half of the decoupl
 xref iref vdd vss en cgm_ref
 xbias iref vrep vcas vbuf vdd vss en pmos_gate lna_bias
 xsteer pmos_gate vcas to_out1 to_out2 to_out3 to_dump1 to_dump2 to_dump3 gout1 gout2 gout3 gdump1 gdump2 gdump3 vdd vss en lna_steer
-xcore g s d1 s2 out vcas vrep vss vdd gout1 gout2 gout3 gdump1 gdump2 gdump3 lna_core
+xcore g s d1 s2 out vcas_gate vrep vss vdd a_gate b_gate c_gate a_dump_gate b_dump_gate c_dump_gate lna_core
 xbuf out rfout vbuf vdd vss sf_buffer
 
 * wire estimates

@@ -40,6 +40,8 @@ corner (powerdown bench, extracted core, in the sign-off run named under Results
 | vdd | supply | 1.8 V analog supply, 1.62 to 1.98 V |
 | vss | ground | ground and substrate |
 | en | input | 1.8 V CMOS enable, high to amplify; low leaves leakage alone |
+| to_out1, to_out2, to_out3 | input | 1.8 V CMOS, group k of the cascode (A, B, C) conducts into the load while high |
+| to_dump1, to_dump2, to_dump3 | input | 1.8 V CMOS, group k's twin conducts into vdd while high |
 
 ## Blocks
 
