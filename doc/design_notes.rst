@@ -342,7 +342,7 @@ Code 1 stepped 1.2 dB too far
 Code 3 stepped up to 3.7 dB short
    Cause: group D sits on vcas, and the first line biases left the lines 5 to 24 mV under
    vcas with an eighth of vcas's decoupling a unit, so D carried more than its eighth. Fix:
-   one copy of the vcas branch a unit of M2, joined to the line through a transmission gate,
+   a copy of the vcas branch scaled to each group, joined to the line through a transmission gate,
    and 5.2 pF a unit on every line.
 
 Extracted core detuned with the code
@@ -373,9 +373,13 @@ Inverter leakage in power-down
    Cause: l = 0.15 um pfets held off across the supply leaked about 50 nA each at ff, 85 C,
    which lifted the idle current from 0.10 to 0.44 uA. Fix: l = 1 um.
 
-Copies drawn as multi-finger devices sat off vcas
-   Cause: an nf form is modelled otherwise than lna_bias's single devices, and the lines sat
-   3.5 mV off vcas at the cold corners. Fix: each unit repeats lna_bias's own devices.
+Per-unit copies and a latch for the join lengthened the tone bench
+   Cause: a copy of the vcas branch for each unit of M2 and a c-element for each group took
+   lna_steer to 124 transistors, and the extracted tran bench ran 34 % longer than before the
+   gain step. Fix: one copy a line, scaled to its group, and the join made by two pfets a copy,
+   one gated by its own pin and one by the other side's, 78 transistors and 21 % longer. A
+   copy's own offset now matters only while its line charges, since every settled copy is
+   joined to vcas.
 
 Tone bench read the code 3 gain 1.8 dB high
    Cause: with the tone alone ngspice took steps of about 75 ps. Fix: the steer bench holds its
