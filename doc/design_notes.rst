@@ -333,6 +333,9 @@ Interstage comparison arm off its match
 Gain step
 ---------
 
+The figures in these notes come from exploratory runs on decks that are not kept, between
+commits c98fe1d and 4227561, on the extracted lna_core unless called schematic.
+
 Code 1 stepped 1.2 dB too far
    Cause: with half of M2 into vdd, the dump side holds s2 near 1/gm, and the load side's
    output resistance then loads the tank, which fell 1.3 dB at L = 0.15 um. Fix: M2 at
@@ -384,3 +387,11 @@ Per-unit copies and a latch for the join lengthened the tone bench
 Tone bench read the code 3 gain 1.8 dB high
    Cause: with the tone alone ngspice took steps of about 75 ps. Fix: the steer bench holds its
    step at 10 ps inside its tone windows only, with gated sines at 15 GHz on their own loads.
+
+Load-coil fault patch stopped applying again
+   Cause: its context held the Lm line, which the retune changed. Fix: regenerated against the
+   retuned netlist; its context now holds only the tank's lines and Lm's.
+
+Stale pending rows failed the sign-off
+   Cause: the rows for the step error and S11 in codes 1 to 3 stayed in signoff/pending after
+   both were met, and signoff fails a pending row under which nothing fails. Fix: both removed.

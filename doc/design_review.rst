@@ -193,8 +193,14 @@ run named in doc/design.rst, unless another run is named.
    * - DR17
      - Switching a decoupled steering line onto vcas pulls vcas and M1's drain down.
      - serious
-     - Not built yet: the gain step is later work, and no line is switched today.
-     - None yet. The steer bench is planned to print M1's and vcas's dips.
+     - Each of M2's six gate lines is charged from its own copy of the cascode bias in
+       lna_steer, scaled to its group. A copy is joined to vcas only while its group is
+       settled, so a new line never draws on vcas, and the copies' offsets leave the lines.
+     - Rows steer_ibias_dip (at most 10 %) and steer_vcas (at most 20 mV) of the steer bench,
+       every ordered pair of codes at every corner, in the clean-clone ``.ci/run`` at commit
+       4227561: 0.41 to 0.78 % and 4.6 to 5.7 mV. The failing case itself, the lines joined
+       straight to vcas, gave an 848 mV dip of vcas and a 51 % dip of M1's current at ss_cold
+       for 0 to 3 in an exploratory schematic run whose deck is not kept.
    * - DR18
      - A 2 us wake-up budget could not hold at ss_cold, where a 100 ns supply ramp already
        settled only 1.94 us after the supply was up.
@@ -210,15 +216,18 @@ run named in doc/design.rst, unless another run is named.
      - In codes 1 to 3 of the gain step, Ld would carry only the load side's share of M1's
        current, so a current read at Ld shows a correct change as a dip.
      - serious
-     - The powerdown bench reads M1's current at Ls, which lies outside the core and carries
-       M1's current alone. The gain step and its steer bench are not built yet.
-     - powerdown bench (wake, wake2, wake_peak_ma read at Ls). Known-answer tests in
-       tests/test_benches.py, and a stand-in with no Ls must fail.
+     - The steer and powerdown benches read M1's current at Ls, which lies outside the core and
+       carries M1's current alone.
+     - steer bench (row steer_ibias_dip, read at Ls, clean-clone run at 4227561) and powerdown
+       bench (wake, wake2, wake_peak_ma). Known-answer tests in tests/test_steering.py and
+       tests/test_benches.py; a stand-in with no Ls must fail in both.
    * - DR20
      - The logic's break-before-make fault is not caught by the steer bench.
      - serious
-     - Not built yet: lna_ctrl and its self-checking bench are later work.
-     - None yet.
+     - Not built yet: lna_ctrl, its self-checking bench and the logic's fault come later. The
+       steer bench drives the pins from sources, made before broken by 2.0 us, the time the
+       logic is to take as its count.
+     - None yet; the fault is not planted.
    * - DR21
      - gain_code synchronised bit by bit passes through a wrong code.
      - serious
@@ -234,10 +243,13 @@ run named in doc/design.rst, unless another run is named.
    * - DR23
      - More fingers at M2 would lengthen the extracted tran bench by far more than 30 %.
      - minor
-     - Not built yet: M2 is not split into steered groups today.
-     - The tran bench's run time is recorded in doc/design.rst as the reference. It was 646 to
-       707 s a corner from a ramp; from the operating point (DR25) and with every block drawn
-       it is given in the run-time table of doc/design.rst, which is the reference now.
+     - M2 and its twins are drawn with 12 um fingers, 120 against the old 128, and the
+       extracted lna_core has 282 devices against 296.
+     - The redrawn core alone lengthened the tran bench by 0.8 %, but lna_steer (78
+       transistors, schematic) takes it 21 % over the time before the gain step (119 s against
+       98 s at tt, both run together on one machine), against a budget of 10 %. This is missed
+       and listed in signoff/pending. In the clean-clone run at 4227561 the tran bench took
+       135 to 144 s a corner against its 10-minute time-out.
    * - DR24
      - The 85 C leakage check ran at ss_hot, the least leaky of the locked corners.
      - minor

@@ -51,7 +51,7 @@ xbuf out rfout vbuf vdd vss sf_buffer
 cwire_gate gate vss 20f $ wire estimate, match to core
 cwire_out out vss 20f $ wire estimate, tank and buffer
 cwire_rfout rfout vss 15f $ wire estimate, buffer to mixer
-cwire_pmos_gate pmos_gate vss 30f $ wire estimate, bias mirror to the fourteen copies in the steering block
+cwire_pmos_gate pmos_gate vss 30f $ wire estimate, bias mirror to the six copies in the steering block
 cwire_vcas vcas vss 30f $ wire estimate, cascode bias to the twelve joins in the steering block
 cwire_gout1 gout1 vss 10f $ wire estimate, line bias to its group in the core
 cwire_gout2 gout2 vss 10f $ wire estimate, as cwire_gout1

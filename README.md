@@ -47,14 +47,15 @@ corner (powerdown bench, extracted core, in the sign-off run named under Results
 
 | block | file | ports | contents | drawn |
 |---|---|---|---|---|
-| lna | netlist/lna.spice | rfin rfout vdd vss en | match, coils, tank, decoupling, M1's gate and source metal from the drawn core, wire estimates between the blocks, the blocks below | no: MIM capacitors, res_high_po and lumped coils |
-| lna_core | netlist/lna_core.spice | g s d1 s2 out vcas vrep vss | M1 (128 x 3 um), its cascoded replica (8 of M1's fingers, ratio 16), M2 (128 x 6 um), the Ls-drop copy, dummies | layout/lna_core.py, 3199 um2 |
+| lna | netlist/lna.spice | rfin rfout vdd vss en to_out1..3 to_dump1..3 | match, coils, tank, decoupling, M1's gate and source metal from the drawn core, wire estimates between the blocks, the blocks below | no: MIM capacitors, res_high_po and lumped coils |
+| lna_core | netlist/lna_core.spice | g s d1 s2 out vcas vrep vss vdd gout1..3 gdump1..3 | M1 (128 x 3 um), its cascoded replica (8 of M1's fingers, ratio 16), M2 in steered groups A, B, C, D of 30, 18, 8 and 8 fingers of 12 um at L = 0.18 um with twins of A, B and C into vdd, the Ls-drop copy, dummies | layout/lna_core.py, 4558 um2 |
+| lna_steer | netlist/lna_steer.spice | pmos_gate vcas to_out1..3 to_dump1..3 gout1..3 gdump1..3 vdd vss en | M2's six gate lines: each from its own copy of the cascode bias, a transmission gate, a pull-down and 5.2 pF a unit of M2; settled copies joined to vcas | no: schematic |
 | lna_bias | netlist/lna_bias.spice | iref vrep vcas vbuf vdd vss en | mirrors for the replica (14 times iref, 281 uA at 20 uA), the cascode gate and the buffer sink; power-down switches and a wake clamp from vrep to vcas | layout/lna_bias.py, 2773 um2 |
 | cgm_ref | netlist/cgm_ref.spice | iref vdd vss en | constant-gm reference, 19.9 uA out at tt, with its start-up circuit, the start-up's hold capacitor and power-down switches | layout/cgm_ref.py, 4820 um2 |
 | sf_buffer | netlist/sf_buffer.spice | in out vbuf vdd vss | lvt source follower and its 2.2 mA sink, off with vbuf at vss | layout/sf_buffer.py, 661 um2 |
 | coil | netlist/coil.spice | a b | lumped coil, R = 2 pi 2.44 GHz l / 10 | no: lumped model |
 
-Every active block is drawn. The areas are lvs's figures (NAME.area_um2) in `signoff run
+Every active block but lna_steer is drawn; lna_steer is simulated as its schematic. The areas are lvs's figures (NAME.area_um2) in `signoff run
 signoff/NAME.toml` for each drawn block. `make layout` builds the four GDS files from their
 scripts into build/gds/, and `make layout-png` writes the plots doc/lna_core.png,
 doc/lna_bias.png, doc/cgm_ref.png and doc/sf_buffer.png with doc/plot_layout.py.
