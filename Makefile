@@ -9,7 +9,7 @@ WAVE_BENCHES := gain_curve sparam_curve startup_wave wake_wave
 WAVE_CORNERS := tt ss_hot ss_cold ff_cold
 SIGNOFF_RUN ?= build/signoff
 
-.PHONY: sim test tools deps signoff noise-table idle-table crossings layout layout-png datasheet-waves datasheet model-long clean $(BENCHES)
+.PHONY: sim test tools deps signoff noise-table idle-table crossings layout layout-png steer-png datasheet-waves datasheet model-long clean $(BENCHES)
 
 # the drawn blocks, from their klayout.db scripts; GDS stays in build/
 layout: $(LAYOUTS:%=build/gds/%.gds)
@@ -20,6 +20,12 @@ build/gds/%.gds: layout/%.py
 # the layout plots in doc/, committed with their generator
 layout-png: layout
 	@for cell in $(LAYOUTS); do $(PYTHON) doc/plot_layout.py build/gds/$$cell.gds doc/$$cell.png || exit 1; done
+
+# the steering transient at ss_cold, code 3 to 0, for doc/design.rst, with its generator
+STEER_WAVE := build/signoff/lna.sim.steer_wave/spec/steer_wave/ss_cold
+steer-png: tools layout
+	signoff sim $(CONFIG) steer_wave --corner ss_cold
+	$(PYTHON) doc/plot_steer.py $(STEER_WAVE)/steer_wave.txt $(STEER_WAVE)/run.log doc/steer_ss_cold.png
 
 sim: tools layout
 	@for bench in $(BENCHES); do \

@@ -37,6 +37,11 @@ MODEL_FIGURES = [
 MODEL_NAMES = [name for name, _ in MODEL_FIGURES]
 STARTUP_FIGURES = ["ibias_ma", "ibias_peak_ma", "vdd_start_v", "settle_us", "power_mw"]
 POWERDOWN_FIGURES = ["idle_ua", "wake_us", "wake2_us", "wake_peak_ma"]
+CODES = [0, 1, 2, 3]
+GAIN_STEP_FIGURES = ([f"{name}_code{code}{unit}" for code in CODES
+                      for name, unit in [("gain", "_db"), ("nf", "_db"), ("s11", "_db"), ("mu", "")]]
+                     + [f"step_code{code}_db" for code in CODES[1:]])
+STEER_FIGURES = ["ibias_dip_pct", "vcas_dip_mv", "settle_step_us", "make_break_us"]
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?nan|[-+]?inf"
 FIGURE_LINE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})(?=\s|$)", re.I)
@@ -439,6 +444,10 @@ def gather(signoff, waves, root=ROOT):
                    for corner in corners},
         "powerdown": {corner: read_figures(spec / "powerdown" / corner / "run.log", POWERDOWN_FIGURES)
                       for corner in corners},
+        "gain_step": {corner: read_figures(spec / "gain_step" / corner / "run.log", GAIN_STEP_FIGURES)
+                      for corner in corners},
+        "steer": {corner: read_figures(spec / "steer" / corner / "run.log", STEER_FIGURES)
+                  for corner in corners},
     }
 
     # the model bench is newer than some runs: absent in the run, its figures are not measured
@@ -501,6 +510,20 @@ def display_path(path, root=ROOT):
         return str(path.relative_to(Path(root).resolve()))
     except ValueError:
         return str(path)
+
+
+def gain_code_lines(gain_step, corners):
+    """One line a code and corner: gain, step under code 0, noise figure, S11 and mu."""
+    lines = []
+    for code in CODES:
+        for corner in corners:
+            figures = gain_step[corner]
+            step = "0 (reference)" if code == 0 else f"{figures[f'step_code{code}_db']:.2f}"
+            nominal = "" if code == 0 else f" ({6.02 * code:.2f})"
+            lines.append([str(code), corner, f"{figures[f'gain_code{code}_db']:.2f}", step + nominal,
+                          f"{figures[f'nf_code{code}_db']:.2f}", f"{figures[f's11_code{code}_db']:.1f}",
+                          f"{figures[f'mu_code{code}']:.2f}"])
+    return lines
 
 
 def render(data, signoff, waves, plots, root=ROOT):
@@ -675,6 +698,35 @@ def render(data, signoff, waves, plots, root=ROOT):
         "The curves come from the wake_wave bench, which holds the supply at the corner's value and "
         "raises en once with the same edge and driver.\n")
     out.append(f".. image:: {plots['wake']}\n")
+
+    # gain codes
+    out.append(heading("Gain codes"))
+    out.append(
+        "The pins to_out1 to to_out3 and to_dump1 to to_dump3 steer groups A, B and C of the cascode "
+        "device (4, 2 and 1 units of 8) into the load or into vdd; group D (1 unit) always feeds the "
+        "load. Code 0 steers none into vdd, code 1 steers A, code 2 A and B, code 3 A, B and C, which "
+        "leaves 1/2, 1/4 and 1/8 of the signal current in the load. M1, its bias and the input match "
+        "are the same in every code. The gain_step bench sets the pins in each code and runs .ac, .sp "
+        "and .noise; the step is code 0's gain at 2.44 GHz less the code's, with its nominal value in "
+        "brackets. S11 is the worst over 2.40 to 2.48 GHz, mu the least over 0.1 to 10 GHz.\n")
+    out.append(list_table(
+        "Gain codes, sign-off run",
+        ["code", "corner", "gain at 2.44 GHz (dB)", "step (dB)", "noise figure (dB)", "S11 in band (dB)",
+         "mu least"],
+        gain_code_lines(figures["gain_step"], corners)))
+    out.append(
+        "A change of code is made before it is broken: the new side of each group that moves rises, "
+        "and the old side falls the make-to-break time later. The steer bench runs every ordered pair "
+        "of codes from the operating point; the dip is the largest fall of M1's current (read at Ls) "
+        "below its settled value, vcas the largest distance from its settled value, and the settling "
+        "time runs from the last break edge until the output amplitude of a -40 dBm tone stays within "
+        "0.5 dB of its new level, for 0 to 3 and 3 to 0.\n")
+    out.append(list_table(
+        "Gain changes, sign-off run",
+        ["corner", "make-to-break time (us)", "M1 current dip (%)", "vcas excursion (mV)", "settling (us)"],
+        [[corner, f"{figures['steer'][corner]['make_break_us']:.2f}",
+          f"{figures['steer'][corner]['ibias_dip_pct']:.2f}", f"{figures['steer'][corner]['vcas_dip_mv']:.1f}",
+          f"{figures['steer'][corner]['settle_step_us']:.3f}"] for corner in corners]))
 
     # model
     out.append(heading("Model"))

@@ -237,3 +237,25 @@ def test_listed():
     assert datasheet.listed(["core"]) == "core"
     assert datasheet.listed(["core", "bias"]) == "core and bias"
     assert datasheet.listed(["core", "bias", "reference"]) == "core, bias and reference"
+
+
+def test_gain_codes():
+    figures = datasheet.read_figures(CASES / "gain_step.log", datasheet.GAIN_STEP_FIGURES)
+    lines = datasheet.gain_code_lines({"tt": figures}, ["tt"])
+    assert [line[0] for line in lines] == ["0", "1", "2", "3"]
+    assert lines[0] == ["0", "tt", "23.00", "0 (reference)", "3.20", "-13.5", "2.50"]
+    # a step is the fall under code 0, positive, with its nominal value beside it
+    assert lines[3] == ["3", "tt", "5.50", "17.50 (18.06)", "13.00", "-10.5", "2.20"]
+    assert lines[1][3] == "6.00 (6.02)"
+
+
+def test_gain_codes_corners_in_order():
+    figures = datasheet.read_figures(CASES / "gain_step.log", datasheet.GAIN_STEP_FIGURES)
+    low = dict(figures, gain_code1_db=16.0)
+    lines = datasheet.gain_code_lines({"tt": figures, "ss_hot": low}, ["ss_hot", "tt"])
+    assert [line[:3] for line in lines[2:4]] == [["1", "ss_hot", "16.00"], ["1", "tt", "17.00"]]
+
+
+def test_gain_codes_missing_figure_fails():
+    with pytest.raises(DatasheetError, match="gain_code2_db"):
+        datasheet.read_figures(CASES / "gain_step_short.log", datasheet.GAIN_STEP_FIGURES)

@@ -16,19 +16,22 @@ reference starts by its own start-up circuit and the amplifier settles within 1.
 corner (powerdown bench, extracted core, in the sign-off run named under Results).
 
 ```
-           Cin          gate  Rg     g                    d1        s2                   out
- rfin >----||------------+----/\/\---+---| M1 |-----------+---Lm---+---| M2 |-------------+----> sf_buffer --> rfout ---||--- 250 fF
- (50 ohm port)           |                    s                              gate vcas    |                                (mixer)
-                         Lg                   |                                           Ld || Ct || Rq
-                         |                    Ls                                          |
-              Cbg --- vbg                     |                                          vdd
+                                                                    +---| M2 twins of A, B, C |---> vdd      (gates gdump1..3)
+           Cin          gate  Rg     g                    d1        s2  |
+ rfin >----||------------+----/\/\---+---| M1 |-----------+---Lm---+----+---| M2 groups D, A, B, C |---+---> sf_buffer --> rfout ---||--- 250 fF
+ (50 ohm port)           |                    s                            (gates vcas, gout1..3)     |                               (mixer)
+                         Lg                   |                                                 Ld || Ct || Rq
+                         |                    Ls                                                      |
+              Cbg --- vbg                     |                                                      vdd
                          |                   vss
                          Rb
                          |
                         vrep  <-- replica (8 of M1's fingers, cascoded) <-- lna_bias <-- iref <-- cgm_ref
-                                                        lna_bias --> vcas (M2 gate), vbuf (buffer sink)
-                                                            ^                                ^
- en >-------------------------------------------------------+--------------------------------+   (high to amplify)
+                                                        lna_bias --> vcas (group D's gate), vbuf (buffer sink)
+                                                        lna_bias --> pmos_gate --> lna_steer --> gout1..3, gdump1..3
+                                                            ^                             ^            ^
+ en >-------------------------------------------------------+-----------------------------+            |   (high to amplify)
+ to_out1..3, to_dump1..3 >-----------------------------------------------------------------------------+   (the gain code)
 ```
 
 ## Pins
