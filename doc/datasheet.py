@@ -583,9 +583,11 @@ def render(data, signoff, waves, plots, root=ROOT):
     if plain == "no block":
         netlists = f"The whole amplifier runs the extracted netlists of {drawn}."
     else:
-        netlists = (f"The whole amplifier runs the extracted netlists of {drawn} and the schematics of "
-                    f"{plain}, which are not drawn. signoff's own table labels such rows schematic, "
-                    "because not every block has a layout.")
+        single = len([cell for cell in config.cells if cell not in config.drawn]) == 1
+        netlists = (f"The whole amplifier runs the extracted netlists of {drawn} and the "
+                    f"{'schematic' if single else 'schematics'} of {plain}, which "
+                    f"{'is' if single else 'are'} not drawn. signoff's own table labels such rows "
+                    "schematic, because not every block has a layout.")
     out.append(
         "Each row of the specification is judged at the corners named, and its worst figure is given "
         "with the corner or sample that gave it. Stretch rows are printed and gate nothing. \"Shown on\" "
@@ -703,9 +705,10 @@ def render(data, signoff, waves, plots, root=ROOT):
     out.append(heading("Gain codes"))
     out.append(
         "The pins to_out1 to to_out3 and to_dump1 to to_dump3 steer groups A, B and C of the cascode "
-        "device (4, 2 and 1 units of 8) into the load or into vdd; group D (1 unit) always feeds the "
-        "load. Code 0 steers none into vdd, code 1 steers A, code 2 A and B, code 3 A, B and C, which "
-        "leaves 1/2, 1/4 and 1/8 of the signal current in the load. M1, its bias and the input match "
+        "device (30, 18 and 8 of its 64 fingers, nominally 4, 2 and 1 units of 8) into the load or "
+        "into vdd; group D (8 fingers) always feeds the load. Code 0 steers none into vdd, code 1 "
+        "steers A, code 2 A and B, code 3 A, B and C, which leaves nominally 1/2, 1/4 and 1/8 of the "
+        "signal current in the load. M1, its bias and the input match "
         "are the same in every code. The gain_step bench sets the pins in each code and runs .ac, .sp "
         "and .noise; the step is code 0's gain at 2.44 GHz less the code's, with its nominal value in "
         "brackets. S11 is the worst over 2.40 to 2.48 GHz, mu the least over 0.1 to 10 GHz.\n")

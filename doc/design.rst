@@ -1,13 +1,14 @@
 LNA design
 ==========
 
-Figures here come from the extracted lna_core, lna_bias, cgm_ref and sf_buffer and the lumped
-coils, in the sign-off run ``make signoff`` at commit 0d4d1e8 (``signoff run`` on every
-configuration), unless another run is named beside them. The clean-clone ``.ci/run`` at commit
-cb9e74f, which differs from it only in the datasheet, its generator and that generator's tests,
-gave the same values. Figures marked "schematic" come from ``signoff sim signoff/lna.toml ...
---schematic`` at the commit named beside them, and those marked as exploratory runs come from
-decks that are not kept.
+Figures here come from the extracted lna_core, lna_bias, cgm_ref and sf_buffer, the schematic
+of lna_steer and the lumped coils, in the sign-off run ``make signoff`` on the circuit and
+benches of commit 4b72a79 (``signoff run`` on every configuration), unless another run is named
+beside them. The clean-clone ``.ci/run`` at commit 4b72a79 gave the same values. Both runs are
+called the sign-off run below. Sections that compare with the circuit before the gain step name
+the earlier runs, chiefly the sign-off run at commit 0d4d1e8. Figures marked "schematic" come
+from ``signoff sim signoff/lna.toml ... --schematic`` at the commit named beside them, and
+those marked as exploratory runs come from decks that are not kept.
 
 Core
 ----
@@ -17,29 +18,39 @@ is near 13. In exploratory runs with ideal bias sources on an earlier netlist, M
 290 to 580 um at the same current moved the noise figure by about 0.15 dB. The first circuit
 had 256 fingers of 1.5 um; Magic extracts one device per finger, so the fingers were doubled
 in width to halve the transient's device count (doc/design_notes.rst). The replica is 8 of
-M1's fingers, a ratio of 16, and takes 281 uA from lna_bias. M2 is 128 fingers of 6 um. Its
-width lowers its gate-source voltage, and its larger source capacitance is what the
-interstage coil tunes out. The cascode gate is a diode at twice M2's current density over a
-res_high_po offset, which leaves M1 0.40 to 0.51 V of drain voltage over the four corners
-(0.40 V at ss_cold). A row of the project's own holds it at 0.35 V or more.
+M1's fingers, a ratio of 16, and takes 281 uA from lna_bias. M2 is 64 fingers of 12 um at
+L = 0.18 um in four groups, A, B, C and D of 30, 18, 8 and 8 fingers, which steer the gain
+(section Gain step); A, B and C each have a twin of equal width whose drain is on vdd. Before
+the gain step M2 was 128 fingers of 6 um at L = 0.15 um. Its width lowers its gate-source
+voltage, and its source capacitance, with the twins', is what the interstage coil tunes out.
+The cascode gate is a diode at twice M2's current density over a res_high_po offset, which
+leaves M1 0.38 to 0.46 V of drain voltage over the four corners (0.38 V at ss_cold and
+ff_cold). A row of the project's own holds it at 0.35 V or more.
 
-The replica fingers sit in M1's row. The replica is cascoded by 8 fingers at M2's current
-density, with their gate on vcas, so its drain sits at M1's drain voltage. Its source returns
+The replica fingers sit in M1's row. The replica is cascoded by 2 fingers of 12 um at
+L = 0.18 um, twice M2's current density, with their gate on vcas, so its drain sits near M1's
+drain voltage; at M2's own density DIBL left M1 short (doc/design_notes.rst). Its source returns
 through four res_high_po in parallel, about 25 ohm, 16 times the 1.53 ohm DC resistance of Ls.
-M1's source also carries 0.75 ohm of drawn metal that the copy does not, so M1 runs at 0.99
-to 1.01 times 16 times the replica on the block alone (row m1_replica_ratio of
-signoff/lna_core.toml), and the settled cascode current is 4.39 mA at tt.
+M1's source also carries 0.75 ohm of drawn metal that the copy does not, so M1 runs at 0.996
+to 1.020 times 16 times the replica on the block alone (row m1_replica_ratio of
+signoff/lna_core.toml, exploratory runs of the four corners; 1.019 in the sign-off run), and
+the settled cascode current is 4.42 mA at tt.
 
-The gate network is Cin = 0.81 pF (20 x 20 um), Lg = 4.0 nH and Ls = 1 nH. Lg resonates the
-gate, and Cin then takes the real part to 50 ohm. The match is held a little off the noise
-optimum: Lg of 3.95 nH gives S11 1.1 dB lower at ss_hot but NF 0.02 dB higher there.
+The gate network is Cin = 0.70 pF (18.5 x 18.5 um), Lg = 4.0 nH and Ls = 1 nH. Lg resonates
+the gate, and Cin then takes the real part to 50 ohm. The match is held off the noise optimum
+by S11 in codes 1 to 3 at the slow corners (section Gain step). Before the gain step it was
+Cin = 0.81 pF (20 x 20 um) with the same coils.
 
 The load tank is Ld = 2 nH with Ct = 1.46 pF (26.85 x 26.85 um) and Rq of about 400 ohm. In
 exploratory runs the tank with Q = 10 alone gave 26 dB, which leaves less margin on mu and on
-the later linearity rows. Rq sets 22.5 dB at tt and widens the band, so the band edges lose
-at most 0.85 dB (ss_hot). Ct is set for the capacitance that the drawn core adds at out
-(about 140 fF to s2 and 55 fF to vcas) and for the drawn buffer's input, so that the slow
-corners peak below the band and ff_cold above it. The interstage coil Lm is 1.7 nH.
+the later linearity rows. Rq sets 23.7 dB at tt and widens the band, so the band edges lose
+at most 0.92 dB (ff_cold). Ct is set for the capacitance that the drawn core adds at out and
+for the drawn buffer's input, so that the slow corners peak below the band and ff_cold above
+it: 2.38 GHz at ss_hot and ss_cold, 2.49 GHz at tt and 2.61 GHz at ff_cold in the gain curves
+of ``make datasheet-waves`` on the circuit of commit 4b72a79. The core before the gain step
+put about 140 fF from out to s2 and 55 fF to vcas; the redrawn one has 37 fF to s2, and with
+Ct unchanged the gain at tt rose from 22.5 to 23.7 dB. The interstage coil Lm is 2.2 nH, raised
+from 1.7 nH for the capacitance that the twins and the groups switched off add at s2.
 
 The buffer is an nfet_01v8_lvt follower (150 um) with a 40-finger sink of 2.2 mA at tt. The
 lvt device lifts the output by about 0.09 V at ss_cold, which the sink needs for headroom.
@@ -48,16 +59,15 @@ Tank centring
 -------------
 
 The first drawn core kept the Ct of the schematic (29 x 29 um), and the capacitance of its
-wiring at out pulled the tank below the band at every corner but ff_cold (DR16). Ct of
-27 x 27 um alone centred it but took M1's drain gain past 2 at the hot fast crossings and S11
-to -11.3 dB at ff_cold, because the higher load impedance raises M2's input impedance and the
-Miller capacitance at M1's gate. Lm was therefore cut from 2 to 1.7 nH and the match retuned
-from Cin = 0.70 pF and Lg = 4.1 nH. Ct of 27 um balances the worst in-band gain of the slow
-and fast corners (in exploratory runs on the extracted core, 26.8 and 27.2 um gave 20.39 and
-20.12 dB, and 27.5 um, which puts tt's peak at 2.43 GHz, 19.93 dB), and Lm of 1.7 nH holds M1's drain gain at 1.84 at the worst
-crossing, where 1.75 nH gave 1.87 and 1.5 nH cost 0.07 dB of noise figure at ss_hot (exploratory
-runs). The
-attempts are in doc/design_notes.rst.
+wiring at out pulled the tank below the band at every corner but ff_cold (DR16). Ct of 27 x 27
+um alone centred it but took M1's drain gain past 2 at the hot fast crossings and S11 to -11.3
+dB at ff_cold, because the higher load impedance raises M2's input impedance and the Miller
+capacitance at M1's gate. Lm was therefore cut from 2 to 1.7 nH and the match retuned from Cin
+= 0.70 pF and Lg = 4.1 nH. Ct of 27 um balances the worst in-band gain of the slow and fast
+corners (in exploratory runs on the extracted core, 26.8 and 27.2 um gave 20.39 and 20.12 dB,
+and 27.5 um, which puts tt's peak at 2.43 GHz, 19.93 dB), and Lm of 1.7 nH holds M1's drain
+gain at 1.84 at the worst crossing, where 1.75 nH gave 1.87 and 1.5 nH cost 0.07 dB of noise
+figure at ss_hot (exploratory runs). The attempts are in doc/design_notes.rst.
 
 .. list-table:: Before and after centring, extracted core, ``signoff sim signoff/lna.toml gain noise sparam interstage --samples 0`` at commits b5629c5 (before) and 93666d3 (after)
    :header-rows: 1
@@ -109,7 +119,8 @@ attempts are in doc/design_notes.rst.
      - 1.86 / 1.73
 
 The peak frequencies come from the same gain decks swept from 1.8 to 3.2 GHz in 1 MHz steps
-(exploratory runs). The figures after centring equal those of the sign-off run. Three rows of
+(exploratory runs). The figures after centring equal those of the sign-off run at commit 0d4d1e8,
+before the gain step. Three rows of
 the project's own hold the result at every corner: the least gain in band at 20 dB or more
 (gain_band_centred) and S11 at -12 dB or less with both ports at 50 ohm (s11_margin) and under
 the 250 fF mixer load (s11_mixer_load, the gain bench's s11_load_max_db). Mu at ff_cold fell
@@ -123,7 +134,8 @@ Drawing the buffer added about 9 fF at out (85 fF into the follower's gate at 2.
 20.46 to 20.28 dB at ss_cold with Ct at 27 um. Ct of 26.85 um balances the corners again:
 26.7, 26.8, 26.9 and 27 um gave a worst in-band gain of 20.34, 20.44, 20.45 and 20.28 dB
 (``signoff sim signoff/lna.toml gain`` at the four corners on the drawn buffer, exploratory
-runs before commit 760fa72), and 26.85 um gives 20.50 dB at ff_cold in the sign-off run.
+runs before commit 760fa72), and 26.85 um gave 20.50 dB at ff_cold in the sign-off run at
+commit 0d4d1e8 (21.10 dB after the gain step).
 
 Layout
 ------
@@ -144,9 +156,9 @@ of lna stay schematic, with the wire estimates between the blocks.
      - extracted devices
      - wiring capacitance (fF, pex)
    * - lna_core
-     - 3199
-     - 296
-     - 603
+     - 4558
+     - 282
+     - 699
    * - lna_bias
      - 2773
      - 99
@@ -163,26 +175,39 @@ of lna stay schematic, with the wire estimates between the blocks.
 .. image:: lna_core.png
    :width: 100%
 
-lna_core (3199 um2, lvs's figure) has M1's row at the bottom in five diffusions: 32 fingers,
-4 replica fingers, 64 fingers, 4 replica fingers and 32 fingers, so that the replica's two
-groups sit at mirrored places about the row's centre. Every diffusion ends in dummy fingers
-on its own source, and the row ends in two. Gates are strapped by poly bars on both sides of
-the row, contacted at every strip position, under a met1 and met3 gate bus on both sides. M2's
-row of 128 fingers sits above M1's, with the replica cascode at its right end; the four
-res_high_po of the Ls-drop copy sit beside the replica's end, and a p+ tap ring surrounds
-the block. Source and drain buses are met2 and met3, 3.5 um wide, which carry 33.6 mA at the
-kit's average current limits (tech LEF, 90 C) against 5.9 mA settled at the worst crossing.
-The largest power-up peak before the wake clamp, 23.6 mA at ff, -40 C on a 100 ns ramp
-(DR12), was inside that too, and each strip's two vias and met2 riser carry 0.58 and 0.81 mA
-against the 0.37 mA a strip took at that peak. With the clamp the largest peak at any corner,
-crossing or ramp is 9.0 mA (9.7 mA before cgm_ref and sf_buffer were drawn).
+lna_core (4558 um2, lvs's figure; 3199 um2 before the gain step) has M1's row at the bottom in
+five diffusions: 32 fingers, 4 replica fingers, 64 fingers, 4 replica fingers and 32 fingers,
+so that the replica's two groups sit at mirrored places about the row's centre. Every diffusion
+ends in dummy fingers on its own source, and the row ends in two. Gates are strapped by poly
+bars on both sides of the row, contacted at every strip position, under a met1 and met3 gate
+bus on both sides. M2's row of 64 fingers of 12 um sits above M1's, with the replica cascode (2
+fingers) at its right end; the four res_high_po of the Ls-drop copy sit beside the replica's
+end, and a p+ tap ring surrounds the block. M2's row is built of finger pairs about their drain
+strips, the groups and twins interleaved from the row's end to its centre (pair codes
+aAbCaAdBaAcBaxbAXBaAdbaAcCaAbB in the script, lower case into out, upper case into vdd) and
+mirrored about the centre, so that every group and twin has its centroid there. Its seven gate
+lines (vcas, gout1 to gout3, gdump1 to gdump3) run on met1 on both sides of the row, vcas
+innermost, since group D and the replica cascode share it. M2's drain strips are contacted at
+four points and strapped on met2 (vdd) or met3 (out), with no li1 or met1 along them: full
+straps beside s2's put 131 fF from out to s2, which the dump side took to ground in codes 1 to
+3 and so moved the tank with the code; the drawn core has 37 fF. The 12 um fingers put
+diffusion more than 15 um from the ring, so p+ tap stripes run under the s2 and out buses
+(latch-up rule LU.2). Source and drain buses are met2 and met3, 3.5 um wide, which carry 33.6
+mA at the kit's average current limits (tech LEF, 90 C) against 5.9 mA settled at the worst
+crossing. The largest power-up peak before the wake clamp, 23.6 mA at ff, -40 C on a 100 ns
+ramp (DR12), was inside that too, and each strip's two vias and met2 riser carry 0.58 and 0.81
+mA against the 0.37 mA a strip took at that peak. With the clamp the largest peak at any
+corner, crossing or ramp is 9.0 mA (9.7 mA before cgm_ref and sf_buffer were drawn).
 
-M1's gate and source metal resistances, which the capacitance-only extraction leaves out,
-are computed in netlist/lna.spice from the drawn straps with the kit's sheet and contact
-resistances: rgate = 2.0 ohm (1.92 ohm in the block: poly fingers 0.63, poly to the bars
-0.25, licon 0.61, mcon 0.04, buses 0.35, port link 0.04; and 0.1 ohm of feed from the
-match) and rsource = 0.75 ohm (0.42 in the 67 source strips, 0.23 in the bus, 0.1 of feed).
-The hand estimate before drawing was 1.5 and 0.3 ohm.
+M1's gate and source metal resistances, which the capacitance-only extraction leaves out, are
+computed in netlist/lna.spice from the drawn straps with the kit's sheet and contact
+resistances: rgate = 2.0 ohm (1.92 ohm in the block: poly fingers 0.63, poly to the bars 0.25,
+licon 0.61, mcon 0.04, buses 0.35, port link 0.04; and 0.1 ohm of feed from the match) and
+rsource = 0.75 ohm (0.42 in the 67 source strips, 0.23 in the bus, 0.1 of feed). The hand
+estimate before drawing was 1.5 and 0.3 ohm. M2's gate poly, which the extraction leaves out as
+well, is about 268 ohm a 12 um finger contacted at both ends (distributed, 48.2 ohm/sq);
+lna.spice puts it in series with each group's line as rgate_a to rgate_c_dump and rgate_d: 8.9,
+14.9, 33.5 and 33.5 ohm for 30, 18, 8 and 8 fingers.
 
 .. image:: lna_bias.png
    :width: 100%
@@ -313,7 +338,7 @@ Drawing cgm_ref and sf_buffer moved the whole circuit less. The second table hol
 lna_bias extracted in both columns and changes only the view of the reference and the buffer,
 on the same netlists (Ct already at 26.85 um and the start-up's hold capacitor in place).
 
-.. list-table:: cgm_ref and sf_buffer, schematic against extracted, ``signoff sim`` with a copy of signoff/lna.toml without their layout keys (``--samples 0``) at commit 4294449 and the sign-off run
+.. list-table:: cgm_ref and sf_buffer, schematic against extracted, ``signoff sim`` with a copy of signoff/lna.toml without their layout keys (``--samples 0``) at commit 4294449 and the sign-off run at commit 0d4d1e8
    :header-rows: 1
 
    * - figure
@@ -385,28 +410,98 @@ start-up pull-up's gate; without the hold capacitor the drawing had taken the st
 to 1.54 V at ss_cold against the row's 1.57 V (doc/design_notes.rst). The noise figure, S11,
 the cascode current and the wake-up move by 0.01 dB, 0.3 dB, 0.02 mA and 0.06 us or less.
 
+The third table is the circuit after the gain step: every block as its schematic against the
+sign-off run, in which lna_core, lna_bias, cgm_ref and sf_buffer are extracted and lna_steer
+is a schematic in both columns.
+
+.. list-table:: After the gain step, every block schematic against the sign-off run, ``signoff sim signoff/lna.toml gain noise sparam interstage tran gain_step --schematic --samples 0`` on the circuit of commit 4b72a79
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - gain at 2.44 GHz (dB)
+     - 22.68 / 23.65
+     - 23.18 / 22.54
+     - 23.06 / 22.42
+     - 20.23 / 22.02
+   * - gain in band, least (dB)
+     - 21.59 / 23.00
+     - 22.89 / 21.73
+     - 22.79 / 21.63
+     - 19.03 / 21.10
+   * - noise figure (dB)
+     - 3.20 / 3.20
+     - 3.67 / 3.82
+     - 2.57 / 2.66
+     - 2.80 / 2.70
+   * - S11 in band, worst, ports at 50 ohm (dB)
+     - -9.4 / -14.8
+     - -10.7 / -12.8
+     - -11.1 / -12.6
+     - -7.0 / -16.5
+   * - Rollett mu, least
+     - 2.82 / 2.59
+     - 3.01 / 2.63
+     - 2.91 / 2.60
+     - 2.33 / 2.30
+   * - transient gain (dB)
+     - 22.80 / 23.71
+     - 23.16 / 22.45
+     - 23.05 / 22.34
+     - 20.37 / 22.13
+   * - M1's current in the tone bench (mA)
+     - 4.45 / 4.45
+     - 4.41 / 4.37
+     - 3.35 / 3.31
+     - 4.49 / 4.55
+   * - step error, largest over codes 1 to 3 (dB)
+     - 0.66 / 0.36
+     - 0.25 / 0.28
+     - 0.26 / 0.32
+     - 0.61 / 0.40
+   * - S11 in band, worst over the codes (dB)
+     - -8.6 / -13.8
+     - -9.5 / -10.8
+     - -9.8 / -10.6
+     - -6.6 / -16.5
+   * - M2 noise at M1's gate, Lm against a short (dB)
+     - 0.25 / 1.34
+     - 0.56 / 1.43
+     - 0.56 / 1.42
+     - -0.21 / 0.82
+
+As before, the match and Ct are set for the extracted core, so on the schematic the tank peaks
+above the band and the match is off: S11 misses -8 dB at ff_cold and tt's is -9.4 dB, and the
+rows are judged on the extracted core. The schematic's step error is larger at tt and ff_cold
+(0.66 and 0.61 dB), the corners where its gain at 2.44 GHz falls furthest under the
+extracted circuit's. lna_core's wiring at s2 is again what Lm tunes out: without it
+Lm's noise benefit falls to 0.25 to 0.56 dB and turns to a loss at ff_cold.
+
 Interstage coil
 ---------------
 
-At 2.44 GHz the cascode node shunts little by hand estimate, so Lm can do no more than about
-a dB. Lm = 1.7 nH keeps M1's drain gain at 1.33 to 1.73 in band and puts the d1 resonance
-above the band (near 7.3 GHz in an exploratory sweep). The interstage bench compares it with Lm shorted at the same
-bias. Its two figures are taken from M1's gate on, so the gate network does not enter them,
-and both are rows of the project's own with a least value of 0.1 dB. M2's noise transfer is
-taken from nets: a test current between out and s2, with Lm and with it shorted, against the
-gain from the port to the load, so the figure holds on the extracted core, whose devices are
-renumbered.
+At 2.44 GHz the cascode node shunts little by hand estimate, so Lm can do no more than about a
+dB. Lm = 2.2 nH keeps M1's drain gain at 1.32 to 1.64 in band (row d1_gain, at most 2). Before
+the gain step Lm was 1.7 nH, with the d1 resonance near 7.3 GHz in an exploratory sweep; the
+twins and the off groups add capacitance at s2, which the larger coil takes in. The interstage
+bench compares it with Lm shorted at the same bias. Its two figures are taken from M1's gate
+on, so the gate network does not enter them, and both are rows of the project's own with a
+least value of 0.1 dB. M2's noise transfer is taken from nets: a test current between out and
+s2, with Lm and with it shorted, against the gain from the port to the load, so the figure
+holds on the extracted core, whose devices are renumbered.
 
 The whole amplifier is compared too. With Lm shorted the Miller load at the gate falls and the
 gate network tuned for Lm is then off, so the bench also retunes it. The retuned arm takes
-Lg = 4.4 nH and Cin = 0.96 pF, the least noise figure at ss_hot that keeps S11 under the mixer
-load at -12 dB or less at every corner, the criterion of the design's own match. They were
-chosen from a sweep of Lg (3.6 to 5.0 nH) and Cin (0.66 to 1.16 pF) with Lm shorted on the
-extracted core at the four corners (exploratory runs at commit 9903699). Over that sweep the
-shorted circuit's noise figure at ss_hot is 3.57 dB at the least, and the pairs that give it
-leave S11 at -10.1 to -10.7 dB at ff_cold. Before this retune the arm held values chosen on the
-first schematic (4.8 nH, 0.76 pF), which gave S11 of -10.9 dB at ff_cold. No row reads the
-arm.
+Lg = 4.6 nH and Cin = 0.86 pF, the least noise figure at ss_hot that keeps S11 under the mixer
+load at -12 dB or less at every corner, the criterion of the design's own match, from a sweep
+of Lg and Cin with Lm shorted on the extracted steered core (exploratory runs before commit
+709796c). Before the gain step the arm was Lg = 4.4 nH and Cin = 0.96 pF, from a sweep of Lg
+(3.6 to 5.0 nH) and Cin (0.66 to 1.16 pF) at commit 9903699, and before that it held values
+chosen on the first schematic (4.8 nH, 0.76 pF), which gave S11 of -10.9 dB at ff_cold. No row
+reads the arm.
 
 .. list-table:: Interstage bench, extracted circuit, sign-off run
    :header-rows: 1
@@ -418,89 +513,252 @@ arm.
      - NF, with / shorted / retuned (dB)
      - S11 in band, with / shorted / retuned (dB)
    * - tt
-     - +0.60
-     - -1.05
-     - 22.46 / 21.36 / 21.39
-     - 2.79 / 2.95 / 2.71
-     - -15.0 / -22.6 / -14.6
+     - +0.81
+     - -1.34
+     - 23.65 / 21.50 / 21.80
+     - 3.20 / 3.62 / 3.13
+     - -14.4 / -12.0 / -13.5
    * - ss_hot
-     - +0.73
-     - -0.98
-     - 21.41 / 20.15 / 20.23
-     - 3.43 / 3.68 / 3.56
-     - -14.6 / -23.6 / -15.6
+     - +1.00
+     - -1.43
+     - 22.54 / 20.45 / 20.65
+     - 3.82 / 4.41 / 4.13
+     - -13.0 / -15.9 / -14.0
    * - ss_cold
-     - +0.70
-     - -0.99
-     - 21.34 / 20.11 / 20.19
-     - 2.39 / 2.57 / 2.47
-     - -14.4 / -24.6 / -15.5
+     - +0.95
+     - -1.42
+     - 22.42 / 20.40 / 20.58
+     - 2.66 / 3.09 / 2.87
+     - -12.8 / -16.4 / -13.9
    * - ff_cold
-     - +0.43
-     - -0.70
-     - 21.21 / 19.93 / 19.98
-     - 2.29 / 2.40 / 1.98
-     - -13.6 / -14.2 / -12.2
+     - +0.53
+     - -0.82
+     - 22.02 / 19.48 / 20.16
+     - 2.70 / 2.99 / 2.23
+     - -16.3 / -7.9 / -12.9
 
-Against the retuned short, Lm gives 1.07 to 1.23 dB of gain at every corner and 0.13 dB of
-noise figure at ss_hot, the binding corner, and 0.08 dB at ss_cold. At tt and ff_cold the
-retuned short has the lower noise figure (by 0.08 and 0.31 dB), because its match sits nearer
-the noise optimum there while the design's match is held for S11 across the corners. The S11
-figures of this bench are taken under the mixer load.
+Against the retuned short, Lm gives 1.84 to 1.89 dB of gain at every corner and 0.31 dB of
+noise figure at ss_hot, the binding corner, and 0.21 dB at ss_cold. At tt and ff_cold the
+retuned short has the lower noise figure (by 0.07 and 0.47 dB), because its match sits nearer
+the noise optimum there while the design's match is held for S11 across the corners and codes.
+The S11 figures of this bench are taken under the mixer load.
+
+Gain step
+---------
+
+A receiver backs the amplifier off for strong signals. Four codes set the gain: code 0 and
+6.02, 12.04 and 18.06 dB below it, by steering M2's signal current into the load or into vdd.
+M1, its bias and the input match are the same in every code. M2's 64 fingers form a unit of 8
+fingers and four groups: A (30 fingers, nominally 4 units), B (18, 2 units), C and D (8 each, 1
+unit). A, B and C each have a twin of equal width with its drain on vdd, and D always feeds the
+load. Code 1 steers A into vdd, code 2 A and B, code 3 A, B and C, which leaves 34, 16 and 8 of
+the 64 fingers in the load. Group A is two fingers short of its 4 units and B two over: with
+half of M2 into vdd the dump side holds s2 near 1/gm, and the load side's output resistance
+then loads the tank, which stepped code 1 about 1.2 dB too far at L = 0.15 um; L = 0.18 um and
+the two fingers took it back (doc/design_notes.rst). The groups are interleaved along M2's row
+in finger pairs, and the row is mirrored about its centre, so that gradients act on all alike.
+
+Pins to_out1 to to_out3 and to_dump1 to to_dump3 (1.8 V CMOS) turn group k's load side and its
+vdd side on while high. Each of the six gate lines (gout1 to gout3, gdump1 to gdump3) is an AC
+ground at 2.44 GHz while it is on, decoupled by 5.2 pF a unit of M2, the share of vcas's 5 pF
+that group D has, and never takes its charge from vcas (DR17). lna_steer gives each line:
+
+- a copy of lna_bias's cascode branch, scaled to its group (20 uA, a diode of 1.71 um and an
+  offset of 0.69 um of res_high_po, l = 45 um, a unit), fed from lna_bias's PMOS mirror gate
+  (the port pmos_gate). The copies run whether or not their line is on: cutting a copy's
+  current moved its gate charge and kicked pmos_gate, which also feeds M1's replica;
+- a transmission gate from the copy to the line (pfet 5 um and nfet 2 um a unit), driven by a
+  NAND of the line's pin and en and an inverter, and a pull-down of 2 um a unit that empties
+  the line within about 20 ns once it is off and holds it at vss;
+- two pfets that join the copy to vcas, one gated by the line's own pin and one by the other
+  side's pin. A settled copy is joined to vcas, so the copies' offsets (about 14 mV a unit)
+  leave the lines, and vcas sits at their mean in every code. A new side's copy leaves vcas
+  when its own pin rises, and the old side's at the same edge, so neither line draws on vcas
+  until the break rejoins both.
+
+A change is made before it is broken: the new side of each moving group rises, and its old
+side falls the make-to-break time later. The steer bench uses 2.0 us, which the control logic
+is to take as its count (64 clocks at 32 MHz). In exploratory runs of the schematic a new line
+needed 1.57 us at ss_cold to come within 2 mV of its settled value. While both sides of a group
+are on its signal current divides between them, so the gain during the make-to-break time lies
+between the two codes (5.8 dB under code 0 at ss_cold with A, B and C on both sides, in the
+plot below).
+
+The gain_step bench sets the pins in each code and runs .ac, .sp and .noise. Its rows hold the
+step error (each code's gain at 2.44 GHz against 6.02, 12.04 and 18.06 dB under code 0) to
+1 dB, S11 in every code to -10 dB across the band and Rollett mu in every code to 1.5 from 0.1
+to 10 GHz, at every corner.
+
+.. list-table:: Gain codes, gain_step bench, extracted core with lna_steer as schematic, sign-off run
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - gain at 2.44 GHz, codes 0 / 1 / 2 / 3 (dB)
+     - 23.65 / 17.53 / 11.25 / 5.49
+     - 22.54 / 16.68 / 10.49 / 4.75
+     - 22.42 / 16.55 / 10.39 / 4.68
+     - 22.02 / 16.00 / 9.58 / 3.71
+   * - step under code 0, codes 1 / 2 / 3 (dB)
+     - 6.12 / 12.40 / 18.17
+     - 5.86 / 12.05 / 17.78
+     - 5.87 / 12.03 / 17.74
+     - 6.02 / 12.44 / 18.31
+   * - step error, largest (dB)
+     - 0.36
+     - 0.28
+     - 0.32
+     - 0.40
+   * - noise figure, codes 0 / 1 / 2 / 3 (dB)
+     - 3.20 / 5.36 / 8.52 / 11.99
+     - 3.82 / 6.41 / 9.93 / 13.65
+     - 2.66 / 4.75 / 7.91 / 11.47
+     - 2.70 / 4.49 / 7.32 / 10.62
+   * - S11 in band, worst, codes 0 / 1 / 2 / 3 (dB)
+     - -14.8 / -14.1 / -13.8 / -13.8
+     - -12.8 / -11.3 / -10.9 / -10.8
+     - -12.6 / -11.1 / -10.7 / -10.6
+     - -16.5 / -18.8 / -19.4 / -19.7
+   * - Rollett mu, least over the codes
+     - 2.59
+     - 2.63
+     - 2.60
+     - 2.30
+
+M1's noise divides between the two sides as its signal does, so the step alone does not raise
+the noise figure; what does is the noise of the load side, the tank and the buffer, which stays
+while the signal in the load falls. Codes 1, 2 and 3 raise the noise figure by 2.2, 5.3 and 8.8
+dB at tt, against steps of 6.1, 12.4 and 18.2 dB. The dump side changes the load on s2 in codes
+1 to 3, which moves M1's input impedance through its drain: S11 rises to -10.6 dB in code 3 at
+ss_cold and falls at ff_cold. Lm was raised from 1.7 to 2.2 nH for the twins' capacitance at
+s2, and above 2.2 nH S11 in codes 1 to 3 rose past -10 dB at ss_cold (exploratory runs); the
+input match (Cin 0.70 pF) was set for the same margin. Code 0's rows of the specification hold
+as before, but with less margin: NF 3.82 dB at ss_hot against 3.43 dB before the gain step, the
+largest cost of the change. Most of it is M2's: its share of the noise factor at ss_hot rose
+from 0.127 to 0.235 (schematic, section Noise).
+
+The lines' step accuracy depends on the line voltages: a line 14 mV from vcas moves its
+group's current against group D's. In a 50-sample mismatch run of a scratch deck, not kept,
+on an earlier version of the join (a latch for each group instead of the two pfets), joining the
+settled copies to vcas cut the spread of code 3's step from a sigma of 1.08 dB to about
+0.12 dB. That run was not repeated with the final two-pfet join, and no row judges mismatch
+on the steps.
+
+The steer bench runs every ordered pair of codes from the operating point, each change made
+before it is broken, with a -40 dBm tone only in windows around the breaks of 0 to 3 and 3 to
+0 (ngspice's step is held at 10 ps there by gated 15 GHz sines on their own loads, since with
+the tone alone its step of about 75 ps read code 3's gain 1.8 dB high). M1's current is read at
+Ls, which carries M1's current alone in every code (DR19); a current read at Ld would show a
+correct change as a dip.
+
+.. list-table:: Gain changes, steer bench, extracted core with lna_steer as schematic, sign-off run
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - M1's current, settled (mA)
+     - 4.44
+     - 4.36
+     - 3.30
+     - 4.54
+   * - largest fall of M1's current during a change (%, row at most 10)
+     - 0.56
+     - 0.41
+     - 0.46
+     - 0.78
+   * - largest distance of vcas from its settled value (mV, row at most 20)
+     - 5.5
+     - 5.7
+     - 4.7
+     - 4.6
+   * - settling of the output after the last break, 0 to 3 and 3 to 0 (ns, row at most 200)
+     - 3.8
+     - 4.9
+     - 4.1
+     - 3.8
+
+.. image:: steer_ss_cold.png
+
+The plot is 3 to 0 at ss_cold from the steer_wave bench (``make steer-png``, drawn by
+doc/plot_steer.py), the steer bench's change with the same edges and make-to-break time.
+The load sides rise at 0.1 us and gout1 charges from its copy in about 1.5 us. While every
+group conducts on both sides M1's current is 2.2 % higher; vcas rises 3 mV at the make and
+settles 2 mV under its first value while the new lines charge. At the break the twins' lines
+empty, M1's current falls back with a dip of 0.4 % under its settled value, vcas moves 5 mV,
+both recover over about 0.2 us, and the output amplitude goes from the mixed level to code 0's
+within 5 ns.
+
+The gain step costs the extracted tran bench 21 % more run time than before it (119 s against
+98 s at tt, run together on one machine), against a budget of 10 % (DR23); the redrawn core
+alone costs 0.8 % and lna_steer's 78 transistors the rest. Three recorded attempts gave +34 %
+(a copy for every unit and a latch for each join), +30 % (a copy a line) and +21 % (the two-pfet
+join, built); a line needs its copy, its pass and pull-down, its NAND and inverter and its
+joins, about 60 transistors at the least, which would still leave about +16 %. The row
+tran_run_time_budget stands in signoff/pending.
 
 Noise
 -----
 
 The noise figure is taken from ``.noise`` with the port resistor noiseless, and the port's
 290 K noise is added to the input-referred density. The per-part table names devices, so it is
-a schematic run (``signoff sim signoff/lna.toml noise_parts --corner tt,ss_hot --schematic`` at
-commit 0d4d1e8, the ss_hot half of which is ``make noise-table``). The extracted noise figure at
-ss_hot is 0.08 dB above the schematic one.
+a schematic run (``signoff sim signoff/lna.toml noise_parts --corner tt,ss_hot --schematic`` on
+the circuit of commit 4b72a79, the ss_hot half of which is ``make noise-table``), beside the
+same run before the gain step (at commit 0d4d1e8). The extracted noise figure at ss_hot is
+0.14 dB above the schematic one (0.08 dB before the gain step).
 
-.. list-table:: Noise factor shares, schematic
+.. list-table:: Noise factor shares, schematic, now / before the gain step
    :header-rows: 1
 
    * - part
      - ss_hot
      - tt
    * - Lg loss
-     - 0.370
-     - 0.375
+     - 0.460 / 0.370
+     - 0.473 / 0.375
    * - M1
-     - 0.407
-     - 0.266
+     - 0.374 / 0.407
+     - 0.258 / 0.266
    * - M2
-     - 0.127
-     - 0.069
+     - 0.235 / 0.127
+     - 0.141 / 0.069
    * - buffer (follower and sink)
-     - 0.063
-     - 0.034
+     - 0.047 / 0.063
+     - 0.025 / 0.034
    * - gate and source metal
-     - 0.074
-     - 0.069
+     - 0.083 / 0.074
+     - 0.082 / 0.069
    * - tank (Ld loss and Rq)
-     - 0.074
-     - 0.056
+     - 0.065 / 0.074
+     - 0.051 / 0.056
    * - Ls loss
-     - 0.044
-     - 0.038
+     - 0.047 / 0.044
+     - 0.043 / 0.038
    * - Lm loss
-     - 0.003
-     - 0.003
-   * - rest (bias, supply)
-     - 0.003
-     - 0.003
+     - 0.004 / 0.003
+     - 0.004 / 0.003
+   * - rest (bias, supply, steering)
+     - 0.014 / 0.003
+     - 0.011 / 0.003
    * - total F - 1
-     - 1.165
-     - 0.911
+     - 1.329 / 1.165
+     - 1.090 / 0.911
    * - noise figure (dB)
-     - 3.35
-     - 2.81
+     - 3.67 / 3.35
+     - 3.20 / 2.81
 
 The shunt coil's loss and M1 are the largest terms, as the plan expected. M1's share grows at
 ss_hot with temperature. Centring the tank raised the gain at ss_hot by 3 dB, which halved the
-buffer's share there (0.115 before). The ss_hot margin to 4.0 dB on the extracted circuit is
-0.57 dB, and 0.47 dB at the crossing ss, 85 C, res low (doc/crossings.rst).
+buffer's share there (0.115 before). The gain step nearly doubled M2's share and raised Lg's
+by a quarter: M2 runs at L = 0.18 um with the twins' capacitance at s2, and the match (Cin
+0.70 pF) is held for S11 in every code rather than for noise. The ss_hot margin to 4.0 dB on
+the extracted circuit is 0.18 dB (0.57 dB before the gain step); the crossings are in
+doc/crossings.rst.
 
 Bias and start-up
 -----------------
@@ -508,18 +766,21 @@ Bias and start-up
 cgm_ref is a beta multiplier with k = 8, lvt NMOS cascodes and an lvt PMOS mirror of L = 8 um,
 giving 19.9 uA at tt. Its current follows 1/R^2, and its resistor (l = 32.2 um) is set so that
 the cascode current of the extracted circuit sits near the middle of its window over the
-corners: 3.23 mA at ss_cold and 4.52 mA at ff_cold against 3.15 to 5.85 mA. The resistor was
+corners: 3.29 mA at ss_cold and 4.51 mA at ff_cold against 3.15 to 5.85 mA. The resistor was
 32.8 um before the drawing, whose 10 um NMOS fingers lowered iref by 1.1 % at tt and 1.8 % at
 ss_cold. At the crossings the current spans 3.46 mA (ff, -40 C, 1.98 V, res high) to 5.69 mA (ff,
 85 C, 1.62 V, res low) and reaches 5.90 mA at ff, 85 C, 1.98 V, res low, 0.9 % over the
-window (doc/crossings.rst). The gain at ss_cold is
-still 21.3 dB because the reference holds gm rather than current. Over 10 mismatch samples a
-corner (``signoff sim signoff/lna.toml gain startup --corner tt,ss_hot,ss_cold,ff_cold`` at
-commit 8380930) the settled current spans 4.08 to 4.81 mA at tt and 2.96 to 3.61 mA at ss_cold.
-The window row is set on the corners alone, and the sign-off judges the gain and power rows on
-every sample at tt. Two ff_cold samples take more than 15 mW (the largest 15.48 mW), over the
-15 mW that the specification sets at the typical corner. They are recorded and not mended, like
-the 18.78 mW of the hottest fast crossing (doc/crossings.rst).
+window (doc/crossings.rst; figures of the run before the gain step, the crossings after it
+are in the same file). The gain at ss_cold is still 22.4 dB because the reference holds gm
+rather than current. Over 10 mismatch samples a corner (``signoff sim signoff/lna.toml gain
+startup --corner tt,ss_hot,ss_cold,ff_cold`` on the circuit of commit 4b72a79) the settled
+current spans 4.08 to 4.65 mA at tt and 2.95 to 3.48 mA at ss_cold (4.08 to 4.81 and 2.96 to
+3.61 mA before the gain step, at commit 8380930). The window row is set on the corners alone,
+and the sign-off judges the gain and power rows on every sample at tt. Seven of the ten
+ff_cold samples take more than 15 mW (the largest 15.57 mW; two of ten, 15.48 mW, before the
+gain step), over the 15 mW that the specification sets at the typical corner, where the
+largest sample takes 13.67 mW. They are recorded and not mended, like the hottest fast
+crossing (doc/crossings.rst).
 
 The start-up circuit is one injecting device from the PMOS gate to vss, enabled while the
 NMOS gate is low. Its weak pull-up has ncascode as its gate, and a MIM of 36 x 3.6 um (about
@@ -548,39 +809,47 @@ vdd_start, at most 1.57 V).
      - settling after the ramp (us)
      - power (mW)
    * - tt
-     - 4.39
-     - 7.27
-     - 1.30
+     - 4.42
+     - 4.43
+     - 1.35
      - 0
-     - 12.66
+     - 13.21
    * - ss_hot
-     - 4.26
-     - 6.64
-     - 1.26
+     - 4.34
+     - 4.36
+     - 1.31
      - 0
-     - 11.00
+     - 11.52
    * - ss_cold
-     - 3.23
-     - 8.31
-     - 1.38
+     - 3.29
+     - 4.53
+     - 1.42
      - 0
-     - 8.31
+     - 8.74
    * - ff_cold
+     - 4.51
      - 4.52
-     - 7.84
-     - 1.37
+     - 1.41
      - 0
-     - 14.44
+     - 14.99
 
-The tran bench starts from the operating point with the supply and en at their settled
-values. Its -40 dBm tone starts at 20 ns and the gain is read over the last 100 ns of 0.42 us,
-once the tank and the match have settled. It prints M1's current at Ls beside the gain, and a
-row of the project's own (tran_bias) holds that current to the cascode window, so an operating
-point that ngspice found in a wrong or dead state is a miss rather than a pass. The current
-(4.41, 4.29, 3.25 and 4.55 mA) lies 0.5 to 0.7 % above the startup bench's settled value,
-which is read at Ld, whose DC drop drives a small share of the cascode current through Rq. The start-up from a ramp is shown by the startup and powerdown benches, whose runs
-need no small step. The locked description of the row tran_gain_typ still names a supply ramp,
-as the bench did before (doc/design_notes.rst).
+Before the gain step the peak at power-up was 6.6 to 8.3 mA and the start voltage 1.26 to
+1.38 V (sign-off run at commit 0d4d1e8). In code 0 every line copy of lna_steer is joined to
+vcas, so vcas charges from fourteen units of copies besides its own branch while the supply
+ramps, which is the likely reason that the replica waits less for its cascode. The start
+voltage rose by 40 to 50 mV; its cause was not studied. Power at ff_cold is
+14.99 mW, against the 15 mW that the specification sets at the typical corner only.
+
+The tran bench starts from the operating point with the supply and en at their settled values.
+Its -40 dBm tone starts at 20 ns and the gain is read over the last 100 ns of 0.42 us, once the
+tank and the match have settled. It prints M1's current at Ls beside the gain, and a row of the
+project's own (tran_bias) holds that current to the cascode window, so an operating point that
+ngspice found in a wrong or dead state is a miss rather than a pass. The current (4.45, 4.37,
+3.31 and 4.55 mA) lies 0.5 to 0.7 % above the startup bench's settled value, which is read at
+Ld, whose DC drop drives a small share of the cascode current through Rq. The start-up from a
+ramp is shown by the startup and powerdown benches, whose runs need no small step. The locked
+description of the row tran_gain_typ still names a supply ramp, as the bench did before
+(doc/design_notes.rst).
 
 Power-down
 ----------
@@ -599,11 +868,14 @@ the mixer node with its drain junction.
 When en rises with the supply settled, the reference starts from its own start-up circuit as at
 power-up. At ss_cold the pull-up lifts the start node within 0.1 us and the reference is within
 1 % at about 0.64 us (schematic at commit e9204da, before the clamp). vbuf reaches half its
-value at 0.42 us and vcas at 0.53 us, and vcas is within 1 % at 1.15 us. The clamp holds M1's
-gate to 0.97 V at its peak against 0.85 V settled, so M1's current peaks at 6.2 mA at 0.71 us
-and then settles with M1's gate through Rb and Cbg, the last quantity within 1 % at 1.62 us.
-These times come from the wake_wave bench at ss_cold on the extracted circuit (``make
-datasheet-waves`` at commit 0d4d1e8), which agrees with the powerdown bench's 1.62 us. Without
+value at 0.53 us and vcas at 0.73 us; vcas now also charges the load-side lines of lna_steer
+through their copies, and is within 1 % at 1.76 us, the last of the three. The clamp holds
+M1's gate to 1.06 V at its peak against 0.86 V settled, while vcas is still low, and M1's
+current peaks at 4.2 mA at 0.94 us before it settles with M1's gate through Rb and Cbg, within
+1 % at 1.69 us. These times come from the wake_wave bench at ss_cold on the extracted circuit
+(``make datasheet-waves`` on the circuit of commit 4b72a79), which agrees with the powerdown
+bench's 1.76 us. Before the gain step vcas was within 1 % at 1.15 us, M1's current peaked at
+6.2 mA and the wake took 1.62 us (commit 0d4d1e8). Without
 the clamp vrep ran to 1.61 V and M1's gate to 1.49 V at ss_cold (schematic at commit e9204da),
 and M1's current peaked at 15 to 25 mA over the corners (extracted, ``signoff sim
 signoff/lna.toml powerdown`` at commit 0b30260).
@@ -638,40 +910,47 @@ high period. A wake whose settled current is under half the design value of 4.5 
      - peak M1 current (mA)
      - settled M1 current (mA)
    * - tt
-     - 3.2
-     - 1.39
-     - 1.38
-     - 4.87
-     - 4.41
-   * - ss_hot
-     - 9.7
-     - 1.56
-     - 1.56
-     - 5.13
-     - 4.28
-   * - ss_cold
-     - 1.4
-     - 1.62
+     - 2.9
+     - 1.66
      - 1.67
-     - 6.26
-     - 3.24
+     - 4.44
+     - 4.44
+   * - ss_hot
+     - 11.1
+     - 2.26
+     - 2.26
+     - 4.36
+     - 4.36
+   * - ss_cold
+     - 1.5
+     - 1.76
+     - 1.83
+     - 4.21
+     - 3.30
    * - ff_cold
-     - 0.91
-     - 1.17
-     - 1.17
-     - 5.48
-     - 4.55
+     - 1.6
+     - 0.98
+     - 0.98
+     - 4.54
+     - 4.54
    * - ff_cold at 85 C
-     - 84
-     - 1.17
-     - 1.18
-     - 6.13
-     - 5.93
+     - 137
+     - 1.58
+     - 1.58
+     - 6.99
+     - 5.88
+
+Before the gain step the wake-up took 1.17 to 1.67 us and M1 peaked at 4.9 to 6.3 mA while
+waking (sign-off run at commit 0d4d1e8). In code 0 the line copies of lna_steer are joined to
+vcas, and the load-side lines with their 5.2 pF a unit hang on those copies, so vcas now
+settles with about 36 pF more on it; the wake at ss_hot is 2.26 us against the row's 5 us.
+At ff, 85 C, 1.98 V M1 settles at 5.88 mA, above the 5.85 mA of the cascode window, which the
+rows judge at the locked corners only; the crossings give the same case (doc/crossings.rst).
 
 The rows hold the idle current to 1 uA at tt and to 10 uA at ff, 85 C, 1.98 V, and each wake-up
 to 5 us at every corner. The idle current by device comes from the idle_parts bench, which
-names devices and so runs on the schematic (``make idle-table`` at commit 0d4d1e8): at ff,
-85 C, 1.98 V it gives 78 nA against the extracted circuit's 84 nA.
+names devices and so runs on the schematic (``make idle-table`` on the circuit of commit
+4b72a79): at ff, 85 C, 1.98 V it gives 124 nA against the extracted circuit's 137 nA.
 
 .. list-table:: Supply current with en low by device, ff, 85 C, 1.98 V, schematic
    :header-rows: 1
@@ -680,6 +959,8 @@ names devices and so runs on the schematic (``make idle-table`` at commit 0d4d1e
      - current (nA)
    * - replica mirror (xreplicasource), into the vrep pull-down
      - 45.8
+   * - lna_steer's six line copies (their l = 4 um lvt sources)
+     - 45.0
    * - sink bias mirror (xbuffersource), into the vbuf pull-down
      - 9.0
    * - reference output device (xpout), into the fold
@@ -691,17 +972,23 @@ names devices and so runs on the schematic (``make idle-table`` at commit 0d4d1e
    * - cascode branch mirror (xcascodesource)
      - 3.3
    * - M2
-     - 1.8
+     - 2.2
    * - start-up branch, through its opened supply device (xstart_enable)
      - 1.5
    * - follower
      - 0.7
+   * - lna_steer's gates and switches
+     - 0.1
    * - the rest (inverters, diodes, junctions)
-     - 0.6
+     - 1.0
    * - total
-     - 78.2
+     - 124.0
 
-The start-up supply device is of minimum width for that reason, which took the start-up
+lna_steer's copies hang from pmos_gate, which xoff_mirror holds at vdd with en low, so they
+leak as lna_bias's own mirrors do; they take the idle current at ff, 85 C from 78 to 124 nA on
+the schematic, inside the 10 uA row. Before the gain step the table's total was 78.2 nA.
+
+The start-up supply device is of minimum width to keep its leakage low, which took the start-up
 branch down from 5.3 nA. The lvt mirror pull-up has l = 1 um, which cut its leakage into the
 diode from 38 nA to 4 nA.
 
@@ -711,14 +998,14 @@ stays at zero after en rises and both wake-up rows read 1000 us at every corner.
 Run times
 ---------
 
-The clean-clone ``.ci/run`` at commit cb9e74f (every block drawn, the tran bench from the
-operating point) took 7 min 14 s on 8 cores with an empty HOME and nothing else running: the
-tests 135 s, the layouts a few seconds, the sign-off of lna 268 s (its spec check 143 s with the
-mismatch samples, its faults check 125 s for three faults at four corners) and each drawn
-block's own sign-off 5 to 6 s. The table gives each bench's run a corner in that run, from its
-deck to the end of its log, on the extracted circuit, and its time-out.
+The clean-clone ``.ci/run`` at commit 4b72a79 (every block but lna_steer drawn) took about
+10 min 34 s on 8 cores with an empty HOME and nothing else running: the tests about 2 min, the
+layouts a few seconds, the sign-off of lna about 8 min (its spec check 367 s with the mismatch
+samples, its faults check 123 s for three faults at four corners) and each drawn block's own
+sign-off 5 to 7 s. The table gives each bench's run a corner in that run, from its deck to the
+end of its log, on the extracted circuit, and its time-out.
 
-.. list-table:: Bench run times, clean-clone CI run at commit cb9e74f
+.. list-table:: Bench run times, clean-clone CI run at commit 4b72a79
    :header-rows: 1
 
    * - bench
@@ -727,79 +1014,95 @@ deck to the end of its log, on the extracted circuit, and its time-out.
      - ss_cold (s)
      - ff_cold (s)
      - time-out (minutes)
+   * - steer
+     - 235
+     - 236
+     - 240
+     - 226
+     - 15
    * - tran
-     - 116
-     - 118
-     - 115
-     - 108
+     - 119
+     - 122
+     - 114
+     - 120
      - 10
    * - model (command)
-     - 64
-     - 62
-     - 65
-     - 62
+     - 57
+     - 56
+     - 57
+     - 57
      - 10
-   * - startup (mismatch samples up to 12.5 s)
-     - 10.5
-     - 10.2
-     - 11.2
-     - 10.9
-     - 60
-   * - powerdown (ff_cold at 85 C, 10.7 s)
-     - 11.1
-     - 10.6
-     - 10.6
-     - 9.1
+   * - gain_step
+     - 24
+     - 22
+     - 26
      - 30
+     - 30
+   * - powerdown (ff_cold at 85 C, 10.7 s)
+     - 11.4
+     - 13.8
+     - 12.1
+     - 11.2
+     - 30
+   * - startup (mismatch samples up to 9.9 s)
+     - 9.7
+     - 8.3
+     - 7.9
+     - 8.6
+     - 60
    * - sparam
-     - 4.0
-     - 3.4
+     - 2.7
+     - 2.7
+     - 2.7
      - 3.2
-     - 3.8
      - 30
    * - interstage
-     - 2.0
      - 2.9
-     - 2.3
-     - 3.7
+     - 2.8
+     - 2.4
+     - 3.6
      - 30
-   * - gain (mismatch samples up to 2.1 s)
-     - 1.9
-     - 2.1
-     - 2.1
-     - 1.9
-     - 30
-   * - noise
+   * - gain (mismatch samples up to 1.7 s)
      - 1.7
      - 1.6
-     - 1.7
-     - 1.5
+     - 1.6
+     - 1.8
+     - 30
+   * - noise
+     - 1.3
+     - 1.1
+     - 1.1
+     - 1.4
      - 30
    * - bias_points
+     - 1.4
      - 1.2
-     - 1.3
      - 1.2
-     - 1.3
+     - 1.4
      - 30
    * - cgm_ref start (block alone)
-     - 1.1
-     - 1.5
-     - 1.7
-     - 1.2
+     - 0.9
+     - 1.0
+     - 0.9
+     - 1.0
      - 30
    * - lna_core ratio, lna_bias mirror, sf_buffer gain (blocks alone)
-     - 0.7 or less
-     - 0.7 or less
-     - 1.0 or less
-     - 1.0 or less
+     - 0.6 or less
+     - 0.6 or less
+     - 0.6 or less
+     - 0.6 or less
      - 30
 
-The tran bench's longest run is a fifth of its time-out and the model bench's a ninth. Every
-other bench's is under a hundredth of its time-out.
+The steer bench's longest run is about a quarter of its time-out, the tran bench's a fifth and
+the model bench's a tenth; every other bench's is under a fiftieth of its time-out. Before
+the gain step the clean-clone run at commit cb9e74f took 7 min 14 s, with the tran bench at
+108 to 118 s a corner.
 The tran bench is the reference for the gain step (DR23). Before it started from the operating
 point it took 646 to 707 s a corner from a supply ramp with lna_core and lna_bias drawn (sign-off
 run at commit 1f4fbdb and the clean-clone CI run at commit fba3f06), and from the operating point
 on those two blocks alone about 104 to 111 s (``signoff sim signoff/lna.toml tran`` at commit
 3bfe184, tt and ss_cold). Drawing cgm_ref and sf_buffer took the extracted circuit from 395 to
-529 devices. The 1 ms supply ramps of the crossings take about 270 s a run outside CI
-(doc/crossings.rst).
+529 devices. With the gain step the extracted tran bench took 119 s at tt against 98 s
+before it, both run together on one machine, 21 % over against the budget of 10 % (section
+Gain step, DR23 and signoff/pending). The 1 ms supply ramps of the crossings take about 270 s a
+run outside CI (doc/crossings.rst).

@@ -12,7 +12,7 @@ with a Q of 10 at 2.44 GHz, and its loss resistor is noisy.
 The receiver switches the amplifier off between packets with the pin en. With en low the
 reference, the mirrors and the buffer sink carry no current and the bias nodes sit at vss, so
 the supply draws leakage alone, a few nanoamperes. When en rises with the supply settled, the
-reference starts by its own start-up circuit and the amplifier settles within 1.7 us at every
+reference starts by its own start-up circuit and the amplifier settles within 2.3 us at every
 corner (powerdown bench, extracted core, in the sign-off run named under Results).
 
 ```
@@ -70,88 +70,120 @@ doc/design_notes.rst.
 ## Results
 
 Every figure below comes from the extracted lna_core, lna_bias, cgm_ref and sf_buffer (Magic,
-capacitance only, with M1's gate and source metal in `lna` from the drawn geometry) and the
-lumped coils, in `make signoff` (signoff 1.6c, `signoff run` on every configuration) at commit
-0d4d1e8, unless a row names another run. The clean-clone CI run at commit cb9e74f, which
-differs from it only in the datasheet, its generator and that generator's tests, gave the same
-values and took 7 min 14 s on 8 cores (each bench's run time is in doc/design.rst). The
-schematic figures and the change that the extraction of each block made are in doc/design.rst,
-and the crossings of the ranges are in doc/crossings.rst.
+capacitance only, with M1's gate and source metal and M2's gate poly in `lna` from the drawn
+geometry), the schematic of lna_steer and the lumped coils, in `make signoff` (signoff 1.6c,
+`signoff run` on every configuration) on the circuit and benches of commit 4b72a79, unless a
+row names another run. signoff labels these rows "schematic", because lna_steer has no layout.
+The clean-clone CI run at commit 4b72a79 gave the same values and took about 10 min 34 s on 8
+cores (each bench's run time is in doc/design.rst). The schematic figures and the change that
+the extraction made are in doc/design.rst, and the crossings of the ranges in
+doc/crossings.rst. Code 0, the highest gain, is the code of every row but the gain step's.
 
 The sign-off judges the two mismatch rows (gain_244_mm and power_mm) at tt alone, over 10
 fixed-seed samples. Their figures at ss_hot, ss_cold and ff_cold come from `signoff sim
-signoff/lna.toml gain startup --corner tt,ss_hot,ss_cold,ff_cold` at commit 8380930, the same
-netlists and layouts, which draws 10 samples at each corner and which no row judges there. Two
-ff_cold samples take more than 15 mW (the largest 15.48 mW), over the 15 mW that the
-specification sets at the typical corner.
+signoff/lna.toml gain startup --corner tt,ss_hot,ss_cold,ff_cold` on the same circuit, which
+draws 10 samples at each corner and which no row judges there. Seven ff_cold samples take more
+than 15 mW (the largest 15.57 mW), over the 15 mW that the specification sets at the typical
+corner, and the nominal ff_cold corner takes 14.99 mW.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| gain at 2.44 GHz (dB) | at least 12 at tt | 22.46 | 21.41 | 21.34 | 21.21 |
-| gain, 2.40 to 2.48 GHz, least (dB) | at least 10 | 22.08 | 20.57 | 20.52 | 20.50 |
-| gain at 2.44 GHz, mismatch, least sample (dB) | at least 12, judged at tt | 22.34 | 21.24 | 21.10 | 21.08 |
-| noise figure at 2.44 GHz (dB) | at most 4.0 | 2.79 | 3.43 | 2.39 | 2.29 |
-| S11, 2.40 to 2.48 GHz, worst (dB) | at most -8 (stretch -10) | -15.9 | -14.2 | -14.1 | -14.0 |
-| Rollett mu, 0.1 to 10 GHz, least | above 1 | 2.59 | 2.63 | 2.59 | 2.32 |
+| gain at 2.44 GHz (dB) | at least 12 at tt | 23.65 | 22.54 | 22.42 | 22.02 |
+| gain, 2.40 to 2.48 GHz, least (dB) | at least 10 | 23.00 | 21.73 | 21.63 | 21.10 |
+| gain at 2.44 GHz, mismatch, least sample (dB) | at least 12, judged at tt | 23.46 | 22.31 | 22.06 | 21.82 |
+| noise figure at 2.44 GHz (dB) | at most 4.0 | 3.20 | 3.82 | 2.66 | 2.70 |
+| S11, 2.40 to 2.48 GHz, worst (dB) | at most -8 (stretch -10) | -14.8 | -12.8 | -12.6 | -16.5 |
+| Rollett mu, 0.1 to 10 GHz, least | above 1 | 2.59 | 2.63 | 2.60 | 2.30 |
 | bias error 5 us after a 10 us ramp (%) | at most 5 | 0.00 | 0.00 | 0.00 | 0.00 |
-| supply power (mW) | at most 15 at tt | 12.66 | 11.00 | 8.31 | 14.44 |
-| supply power, mismatch, largest sample (mW) | at most 15, judged at tt | 13.50 | 11.68 | 9.02 | 15.48 |
-| transient gain of a -40 dBm tone (dB) | at least 12 at tt, 10 at every corner | 22.49 | 21.32 | 21.25 | 21.28 |
-| M1's current during the tone (mA) | 3.15 to 5.85 (own row) | 4.41 | 4.29 | 3.25 | 4.55 |
-| M1 drain voltage (V) | at least 0.35 (own row) | 0.51 | 0.50 | 0.40 | 0.47 |
-| M1 drain gain in band, largest | at most 2 (own row) | 1.66 | 1.34 | 1.33 | 1.73 |
-| gain, 2.40 to 2.48 GHz, least, tank centred (dB) | at least 20 (own row) | 22.08 | 20.57 | 20.52 | 20.50 |
-| S11 in band, both ports at 50 ohm (dB) | at most -12 (own row) | -15.9 | -14.2 | -14.1 | -14.0 |
-| S11 in band under the 250 fF mixer load (dB) | at most -12 (own row) | -15.0 | -14.6 | -14.4 | -13.6 |
-| settled cascode current (mA) | 3.15 to 5.85 (own row) | 4.39 | 4.26 | 3.23 | 4.52 |
-| supply at half the cascode current, 10 us ramp (V) | at most 1.57 (own row) | 1.30 | 1.26 | 1.38 | 1.37 |
-| gain from M1's gate, Lm against a short (dB) | at least 0.1 (own row) | 0.60 | 0.73 | 0.70 | 0.43 |
-| M2 noise at M1's gate, Lm against a short (dB) | at least 0.1 (own row) | 1.05 | 0.98 | 0.99 | 0.70 |
+| supply power (mW) | at most 15 at tt | 13.21 | 11.52 | 8.74 | 14.99 |
+| supply power, mismatch, largest sample (mW) | at most 15, judged at tt | 13.67 | 11.89 | 9.09 | 15.57 |
+| transient gain of a -40 dBm tone (dB) | at least 12 at tt, 10 at every corner | 23.71 | 22.45 | 22.34 | 22.13 |
+| M1's current during the tone (mA) | 3.15 to 5.85 (own row) | 4.45 | 4.37 | 3.31 | 4.55 |
+| M1 drain voltage (V) | at least 0.35 (own row) | 0.44 | 0.46 | 0.38 | 0.38 |
+| M1 drain gain in band, largest | at most 2 (own row) | 1.54 | 1.33 | 1.32 | 1.64 |
+| gain, 2.40 to 2.48 GHz, least, tank centred (dB) | at least 20 (own row) | 23.00 | 21.73 | 21.63 | 21.10 |
+| S11 in band, both ports at 50 ohm (dB) | at most -12 (own row) | -14.8 | -12.8 | -12.6 | -16.5 |
+| S11 in band under the 250 fF mixer load (dB) | at most -12 (own row) | -14.4 | -13.0 | -12.8 | -16.3 |
+| settled cascode current (mA) | 3.15 to 5.85 (own row) | 4.42 | 4.34 | 3.29 | 4.51 |
+| supply at half the cascode current, 10 us ramp (V) | at most 1.57 (own row) | 1.35 | 1.31 | 1.42 | 1.41 |
+| gain from M1's gate, Lm against a short (dB) | at least 0.1 (own row) | 0.81 | 1.00 | 0.95 | 0.53 |
+| M2 noise at M1's gate, Lm against a short (dB) | at least 0.1 (own row) | 1.34 | 1.43 | 1.42 | 0.82 |
 
 The tran bench starts from the operating point, with its tone from 20 ns, and reads the gain
 over the last 100 ns of 0.42 us. The locked description of the row tran_gain_typ still names a
-supply ramp; the start-up from a ramp is shown by the startup and powerdown benches.
+supply ramp; the start-up from a ramp is shown by the startup and powerdown benches. The noise
+figure at ss_hot has 0.18 dB of margin, against 0.57 dB before the gain step (doc/design.rst,
+section Gain step).
 
 Power-down, from the powerdown bench in the same run. The idle row at ff, 85 C, 1.98 V runs
 the ff_cold corner with its temperature set to 85 C, the leakiest case that the ranges allow.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| supply current with en low (uA) | at most 1 at tt (own row) | 0.0032 | 0.0097 | 0.0014 | 0.00091 |
-| supply current with en low at ff, 85 C, 1.98 V (uA) | at most 10 (own row) | | | | 0.084 |
-| wake-up from en rising (us) | at most 5 (own row) | 1.39 | 1.56 | 1.62 | 1.17 |
-| second wake-up after en falls and rises (us) | at most 5 (own row) | 1.38 | 1.56 | 1.67 | 1.17 |
-| M1's peak current while waking (mA) | printed | 4.87 | 5.13 | 6.26 | 5.48 |
+| supply current with en low (uA) | at most 1 at tt (own row) | 0.0029 | 0.011 | 0.0015 | 0.0016 |
+| supply current with en low at ff, 85 C, 1.98 V (uA) | at most 10 (own row) | | | | 0.137 |
+| wake-up from en rising (us) | at most 5 (own row) | 1.66 | 2.26 | 1.76 | 0.98 |
+| second wake-up after en falls and rises (us) | at most 5 (own row) | 1.67 | 2.26 | 1.83 | 0.98 |
+| M1's peak current while waking (mA) | printed | 4.44 | 4.36 | 4.21 | 4.54 |
 
 The start-up figures of every corner (peak current, start voltage, settling time) and the
 wake-up waveform are in doc/design.rst.
+
+The gain codes, from the gain_step and steer benches in the same run. The pins to_out1 to
+to_out3 and to_dump1 to to_dump3 steer groups A, B and C of the cascode device into the load
+or into vdd; code k steers the first k groups (A, then B, then C) into vdd. A change is made
+before it is broken: the new side of a group rises, and its old side falls 2.0 us later.
+
+| code | pins high | gain at 2.44 GHz, tt (dB) | step under code 0, tt / ss_hot / ss_cold / ff_cold (dB) | noise figure, tt / ss_hot (dB) | S11 in band, worst corner (dB) |
+|---|---|---|---|---|---|
+| 0 | to_out1, to_out2, to_out3 | 23.65 | 0 | 3.20 / 3.82 | -12.6 (ss_cold) |
+| 1 | to_dump1, to_out2, to_out3 | 17.53 | 6.12 / 5.86 / 5.87 / 6.02 | 5.36 / 6.41 | -11.1 (ss_cold) |
+| 2 | to_dump1, to_dump2, to_out3 | 11.25 | 12.40 / 12.05 / 12.03 / 12.44 | 8.52 / 9.93 | -10.7 (ss_cold) |
+| 3 | to_dump1, to_dump2, to_dump3 | 5.49 | 18.17 / 17.78 / 17.74 / 18.31 | 11.99 / 13.65 | -10.6 (ss_cold) |
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| step error against 6.02, 12.04 and 18.06 dB, largest (dB) | at most 1 (own row) | 0.36 | 0.28 | 0.32 | 0.40 |
+| S11 in band, worst over the codes (dB) | at most -10 (own row) | -13.8 | -10.8 | -10.6 | -16.5 |
+| Rollett mu, 0.1 to 10 GHz, least over the codes | at least 1.5 (own row) | 2.59 | 2.63 | 2.60 | 2.30 |
+| M1's current, largest fall during a change (%) | at most 10 (own row) | 0.56 | 0.41 | 0.46 | 0.78 |
+| vcas, largest distance during a change (mV) | at most 20 (own row) | 5.5 | 5.7 | 4.7 | 4.6 |
+| output settling after the last break (us) | at most 0.2 (own row) | 0.004 | 0.005 | 0.004 | 0.004 |
+
+The gain step costs the extracted tran bench 21 % of run time against a budget of 10 %; it is
+listed in signoff/pending (doc/design.rst, section Gain step).
 
 The drawn blocks alone, extracted, in the same run:
 
 | block | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| lna_core | M1's current over 16 times the replica's | 0.95 to 1.05 (own row) | 0.99 | 0.99 | 0.99 | 1.01 |
+| lna_core | M1's current over 16 times the replica's | 0.95 to 1.05 (own row) | 1.01 | 1.02 | 1.01 | 1.00 |
 | lna_bias | worst mirror output error against its finger ratio (%) | at most 15 (own row) | 1.4 | 11.6 | 9.5 | 1.2 |
 | cgm_ref | iref into a copy of lna_bias's fold after a 10 us ramp (uA) | 14 to 26 (own row) | 19.90 | 19.50 | 14.80 | 20.34 |
 | sf_buffer | voltage gain from in to out at 2.44 GHz into 250 fF (dB) | at least -2.5 (own row) | -1.56 | -1.71 | -1.59 | -1.46 |
 
 The real-number model (doc/model.rst) takes its parameters at each corner from the same
-extracted netlists, in the model bench of the same run. The first four rows are the model's
-or compare it with the transistors; the follower row comes from the bench's own transient of
-the extracted circuit. Its rows:
+extracted netlists, in code 0, in the model bench of the same run. The first four rows are the
+model's or compare it with the transistors; the follower row comes from the bench's own
+transient of the extracted circuit. Its rows:
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| model gain against the transistors' transient gain, difference (dB) | at most 1 | 0.03 | 0.09 | 0.08 | 0.08 |
-| input IP3 from the model (dBm) | at least -10 (stretch) | -4.41 | -6.67 | -8.89 | -2.82 |
-| model noise figure against .noise, difference (dB) | at most 0.3 (own row) | 0.06 | 0.06 | 0.05 | 0.04 |
-| model gain at 2.44 GHz (dB) | at least 12 (own row) | 22.46 | 21.41 | 21.33 | 21.20 |
-| follower's least current at the top tone level, share of idle | at least 0.2 (own row) | 0.40 | 0.43 | 0.27 | 0.50 |
+| model gain against the transistors' transient gain, difference (dB) | at most 1 | 0.06 | 0.08 | 0.08 | 0.11 |
+| input IP3 from the model (dBm) | at least -10 (stretch) | -6.60 | -7.99 | -10.20 | -5.21 |
+| model noise figure against .noise, difference (dB) | at most 0.3 (own row) | 0.06 | 0.07 | 0.05 | 0.05 |
+| model gain at 2.44 GHz (dB) | at least 12 (own row) | 23.65 | 22.53 | 22.41 | 22.02 |
+| follower's least current at the top tone level, share of idle | at least 0.2 (own row) | 0.32 | 0.36 | 0.20 | 0.45 |
+
+The stretch row iip3_model is missed at ss_cold (-10.20 dBm against -10), where the follower's
+spare current at the top tone level is also at its least (0.201 against the row's 0.2); the
+stretch row gates nothing, and the model's compression is later work.
 
 The datasheet, doc/datasheet.rst, gives every row with its corner and its source, the pins,
 the supply current, the start-up and wake-up waveforms, the power-down figures, the gain, S11
 and noise at each corner and the layout; it is generated from the sign-off run by `make
-datasheet`. `signoff/pending` lists what is not met; it is empty.
+datasheet`. `signoff/pending` lists what is not met: the tran bench's run-time budget of the
+gain step.
 
 ## Tools
 
@@ -169,13 +201,14 @@ make sim     # draws the four blocks, runs every bench at tt on them, then the r
 make test    # installs the Python packages, then the tests of the measurements, fits and model
 ```
 
-`make gain` (and noise, sparam, startup, tran, interstage, bias_points, powerdown, model) runs one bench, at
-another corner with `CORNER=ss_hot`. `make noise-table` prints each part's share of the noise
+`make gain` (and noise, sparam, startup, tran, interstage, bias_points, powerdown, gain_step,
+steer, model) runs one bench, at another corner with `CORNER=ss_hot`. `make steer-png` draws
+the change from code 3 to code 0 at ss_cold into doc/steer_ss_cold.png (about 3 minutes). `make noise-table` prints each part's share of the noise
 factor at ss_hot, and `make idle-table` each device's share of the supply current with en low
 at ff, 85 C, 1.98 V, both on the schematic, since they name devices. `make crossings` runs the
 whole circuit at the crossings of the specification's ranges (crossings/lna.toml, outside CI;
-about 7 minutes with `JOBS=4`; results in doc/crossings.rst). `make signoff` runs every configuration in `signoff/`, as CI does in
-`.ci/run`. `make datasheet` then rebuilds doc/datasheet.rst and its plots from that run and
+about MINUTES minutes with `JOBS=4`; results in doc/crossings.rst). `make signoff` runs every
+configuration in `signoff/`, as CI does in `.ci/run`. `make datasheet` then rebuilds doc/datasheet.rst and its plots from that run and
 from curves at the four corners (`make datasheet-waves`, about two minutes, with the wake-up
 waveform of the wake_wave bench). `make model-long`
 runs the model's long two-tone sweep and noise sequence at the four corners (outside CI, about
@@ -190,7 +223,13 @@ two tees, start-up currents that settle, undershoot, overshoot, ring or never st
 dividers for the operating point, a tone amplifier with and without its bias current through
 Ls, controlled-source stand-ins for the core's ratio, the bias mirrors, the reference's start
 and the follower, behavioural wake-ups from en that settle, overshoot, wake once or never), and
-on broken netlists that must fail. `tests/test_model.py` runs the model in
+on broken netlists that must fail. `tests/test_steering.py` runs the gain_step and steer benches
+on stand-ins of known answer: groups of exact, wide and narrow widths, codes whose match or
+stability is worst at either end, current dips early or late in a change and outputs that
+settle down or up, each worst found in both orders; a stand-in whose current dips only while
+both pins of a group are low, which the bench's make-before-break order must not show; a dead
+bias, which reads as a full dip, and a dead output, which gives no settling figure; and a
+garbled netlist and one with no Ls, which must fail. `tests/test_model.py` runs the model in
 Icarus on parameter files of known answer (a band-pass, a cubic of known intercept, a known
 noise density) and on missing, garbled and out-of-range ones that must stop it.
 `tests/test_fit.py` checks the band-pass, cubic and noise fits on synthetic data and the model
