@@ -1,8 +1,8 @@
 .subckt lna rfin rfout vdd vss en to_out1 to_out2 to_out3 to_dump1 to_dump2 to_dump3
 
 * input match
-xcin rfin gate sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5 $ about 0.70 pf series arm, takes the real part to 50 ohm; held off the noise optimum by s11 at the slow corners
-xlg gate vbg coil l=4n $ shunt arm, resonates the gate with the extracted core's gate capacitance
+xcin rfin gate sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.81 pf series arm, takes the real part to 50 ohm; larger puts s11 of codes 1 to 3 past -10 db at ss_cold, smaller the noise figure past 4 db at ss, 85 c, res and cap low
+xlg gate vbg coil l=3.8n $ shunt arm, resonates the gate with the extracted core's gate capacitance
 * gate and source metal of the drawn core (layout/lna_core.py), which the extraction leaves out
 * (parasitics "c"), from the kit's magic sheet and contact resistances: poly 48.2 ohm/sq, li1 12.8,
 * met1 0.125, met3 0.047; licon on poly 152 ohm, on n+ diffusion 185 ohm; mcon 9.3, via 4.5 ohm.
@@ -28,7 +28,7 @@ xrb vrep vbg vss sky130_fd_pr__res_high_po w=0.35 l=10 $ about 10 kohm, 0.1 us w
 
 * degeneration and interstage
 xls sdeg vss coil l=1n $ real part of the gate impedance
-xlm d1 s2 coil l=2.2n $ takes in the twins' and off groups' capacitance at s2; above 2.2 nh s11 in codes 1 to 3 passes -10 db at ss_cold
+xlm d1 s2 coil l=2n $ takes in the twins' and off groups' capacitance at s2; more raises m1's drain gain and s11 in codes 1 to 3 at the slow corners
 
 * load tank
 xld out vdd coil l=2n $ small l so that rq sets the gain and ct absorbs m2 and the buffer
