@@ -4,17 +4,17 @@ Crossings
 The locked corners pair slow devices with high resistors and fast devices with low ones. The
 specification's ranges (1.62 to 1.98 V, -40 to 85 C, resistors and capacitors low or high)
 allow other pairings, and ``make crossings`` runs the whole circuit once at them: the gain,
-noise, sparam, startup, bias_points, powerdown and tran benches at six crossings, and the
+noise, sparam, startup, bias_points, powerdown, tran and steer benches at six crossings, and the
 startup bench from 100 ns and 1 ms supply ramps at ss_cold and ff_cold. Its corners live in
 crossings/lna.toml, which includes signoff/lna.toml and which CI does not run.
 
-The figures below come from ``JOBS=4 make crossings`` at commit 4294449, whose netlists and
-layouts are those of the sign-off run: the extracted lna_core, lna_bias, cgm_ref and sf_buffer
-and the lumped coils, as in sign-off. The run took 7 min 10 s on 8 cores with nothing else
-running. Each tran run took 113 to 118 s from the operating point, and each startup run from a
-1 ms ramp about 270 s.
+The figures below come from ``JOBS=4 make crossings`` at commit 1cdaf84, whose netlists and
+layouts are those of the sign-off run: the extracted lna_core, lna_bias, cgm_ref and sf_buffer,
+the schematic of lna_steer and the lumped coils. The run took 15 min 25 s on 8 cores, which
+other runs shared. Each steer run took 246 to 269 s, each tran run 120 to 128 s and each
+startup run from a 1 ms ramp about 290 s.
 
-.. list-table:: Crossings, small signal and transient, extracted circuit
+.. list-table::Crossings, small signal and transient, extracted circuit
    :header-rows: 1
 
    * - crossing
@@ -27,54 +27,54 @@ running. Each tran run took 113 to 118 s from the operating point, and each star
      - transient gain (dB)
    * - ss_cold_low
      - ss, -40 C, 1.62 V, low
-     - 21.28 / 20.55
-     - 2.49
-     - -17.4 / -16.7
+     - 21.66 / 20.71
+     - 2.81
+     - -16.2 / -16.1
      - 2.41
-     - 1.64
-     - 21.35
+     - 1.47
+     - 21.77
    * - ff_hot_low
      - ff, 85 C, 1.62 V, low
-     - 21.03 / 20.40
-     - 3.30
-     - -13.9 / -13.4
+     - 21.58 / 20.59
+     - 3.70
+     - -17.1 / -17.0
      - 2.53
-     - 1.85
-     - 21.10
+     - 1.51
+     - 21.69
    * - ff_hot_high
      - ff, 85 C, 1.62 V, high
-     - 21.53 / 20.85
-     - 3.13
-     - -14.7 / -15.0
+     - 22.90 / 22.24
+     - 3.52
+     - -11.8 / -11.9
      - 2.76
-     - 1.54
-     - 21.46
+     - 1.31
+     - 22.84
    * - ss_hot_low
      - ss, 85 C, 1.62 V, low
-     - 21.43 / 20.68
-     - 3.53
-     - -18.0 / -17.2
+     - 21.70 / 20.71
+     - 3.99
+     - -15.4 / -15.4
      - 2.48
-     - 1.64
-     - 21.51
+     - 1.46
+     - 21.81
    * - ff_cold_high
      - ff, -40 C, 1.98 V, high
-     - 22.44 / 21.85
-     - 2.11
-     - -13.3 / -13.4
-     - 2.69
-     - 1.54
-     - 22.38
+     - 23.47 / 22.92
+     - 2.36
+     - -11.2 / -11.3
+     - 2.70
+     - 1.35
+     - 23.42
    * - ff_hot_low_1v98
      - ff, 85 C, 1.98 V, low
-     - 21.21 / 20.54
-     - 3.24
-     - -13.9 / -13.5
-     - 2.48
-     - 1.84
-     - 21.28
+     - 21.60 / 20.60
+     - 3.65
+     - -16.6 / -16.5
+     - 2.46
+     - 1.52
+     - 21.72
 
-.. list-table:: Crossings, bias and start-up (10 us ramp unless named), extracted circuit
+.. list-table::Crossings, bias and start-up (10 us ramp unless named), extracted circuit
    :header-rows: 1
 
    * - crossing
@@ -85,107 +85,113 @@ running. Each tran run took 113 to 118 s from the operating point, and each star
      - power (mW)
      - M1 drain (V)
    * - ss_cold_low
-     - 4.24
-     - 9.01
-     - 1.39
+     - 4.33
+     - 4.67
+     - 1.42
      - 0.00
-     - 11.09
-     - 0.40
+     - 11.66
+     - 0.38
    * - ff_hot_low
-     - 5.69
-     - 5.77
-     - 1.19
-     - 0.00
-     - 14.77
-     - 0.54
-   * - ff_hot_high
-     - 4.38
-     - 5.02
-     - 1.18
-     - 0.00
-     - 11.20
-     - 0.55
-   * - ss_hot_low
-     - 5.57
-     - 7.07
-     - 1.26
-     - 0.00
-     - 14.55
-     - 0.48
-   * - ff_cold_high
-     - 3.46
-     - 5.54
-     - 1.36
-     - 0.00
-     - 10.89
-     - 0.46
-   * - ff_hot_low_1v98
-     - 5.90, over 5.85
-     - 5.91
+     - 5.71
+     - 5.73
      - 1.23
      - 0.00
-     - 18.78, over 15
-     - 0.62
+     - 15.32
+     - 0.43
+   * - ff_hot_high
+     - 4.38
+     - 4.57
+     - 1.23
+     - 0.00
+     - 11.60
+     - 0.45
+   * - ss_hot_low
+     - 5.69
+     - 5.69
+     - 1.31
+     - 0.00
+     - 15.24
+     - 0.45
+   * - ff_cold_high
+     - 3.46
+     - 3.49
+     - 1.41
+     - 0.00
+     - 11.29
+     - 0.37
+   * - ff_hot_low_1v98
+     - 5.85
+     - 5.87
+     - 1.28
+     - 0.00
+     - 19.42
+     - 0.50
    * - ss_cold, 100 ns ramp
-     - 3.23
-     - 6.27
-     - 1.62, see below
-     - 1.60
-     - 8.31
+     - 3.29
+     - 4.22
+     - 1.62
+     - 1.66
+     - 8.74
      - 
    * - ss_cold, 1 ms ramp
-     - 3.23
-     - 3.23
+     - 3.29
+     - 3.29
      - 1.20
      - 0.00
-     - 8.31
+     - 8.74
      - 
    * - ff_cold, 100 ns ramp
      - 4.52
-     - 5.52
-     - 1.98, see below
-     - 1.17
-     - 14.44
+     - 4.55
+     - 1.98
+     - 0.62
+     - 15.00
      - 
    * - ff_cold, 1 ms ramp
      - 4.52
      - 4.52
      - 1.16
      - 0.00
-     - 14.44
+     - 15.00
      -
 
-Every row of the specification holds at the five crossings that the review asked for, and so
-does every row of the project. The cascode current stays between 3.46 and 5.69 mA, inside its
-window of 3.15 to 5.85 mA. The least noise margin is 0.47 dB (ss, 85 C, res low, 3.53 dB), the
-largest M1 drain gain is 1.85 against 2 (ff, 85 C, 1.62 V, res low) and the least gain in band
-is 20.40 dB against the 20 dB of the centred tank's row (the same crossing). The worst S11 is
--13.3 dB at the ports and -13.4 dB under the mixer load (ff, -40 C, 1.98 V, high), against the
--12 dB of the project's rows. The latest start is at 1.39 V (ss, -40 C, res low), 180 mV under
-the 1.57 V of the row vdd_start.
+Every row of the specification holds at the five crossings that the review asked for. The
+noise figure is the closest: 3.99 dB at ss, 85 C, 1.62 V, res and cap low, against 4.0 dB. That
+crossing gave 4.10 dB with the first match of the steered core (Cin 0.70 pF, Lg 4 nH, Lm
+2.2 nH), which was retuned for it (doc/design_notes.rst); before the gain step it gave 3.53 dB.
+The cascode current stays between 3.46 and 5.73 mA, inside its window of 3.15 to 5.85 mA, the
+largest M1 drain gain is 1.51 against 2 (ff, 85 C, 1.62 V, res low) and the least gain in band
+is 20.59 dB against the 20 dB of the centred tank's row (the same crossing). The latest start
+is at 1.42 V (ss, -40 C, res low), 150 mV under the 1.57 V of the row vdd_start.
+
+Two rows of the project miss at crossings with the resistors and capacitors high. S11 is
+-11.8 dB at the ports and -11.9 dB under the mixer load at ff, 85 C, 1.62 V, and -11.2 and
+-11.3 dB at ff, -40 C, 1.98 V, against the -12 dB of the rows s11_margin and s11_mixer_load
+(-13.3 dB before the gain step). The specification's -8 dB and its stretch of -10 dB hold there.
+The first match of the steered core gave -10.8 dB at ff, -40 C, 1.98 V. The noise figure at
+the hot slow crossing and S11 in codes 1 to 3 at the slow corners bound the match from the
+other sides (doc/design.rst, section Gain step). These misses are listed here and not mended.
 
 ff_hot_low_1v98 is a sixth crossing, added as the largest current that the ranges allow. Its
-supply takes 18.78 mW at 1.98 V, over the 15 mW that the specification sets at typical
-conditions (the locked power row holds at all four corners, 14.44 mW at ff_cold). Its cascode
-current (5.90 mA) and M1's current in the tran bench (5.94 mA) lie 0.9 and 1.5 % over the
-5.85 mA top of the project's window rows ibias_window and tran_bias. The run at commit 3e8f893,
-with the schematic reference, gave 5.82 mA there. The drawn reference's finger split and the
-resistor trim that followed it (doc/design_notes.rst) raised the hot currents by about 1.3 %
-against the cold ones. Both misses are listed here and not mended. The window's ends stand
-1.86 to 1 apart and the current over the corners and crossings spans 1.83 to 1, so a resistor
-trim alone would leave under 1 % of margin either at ss_cold or at this crossing. Holding
-15 mW at 1.98 V would leave 7.6 mA for the whole circuit at this current, and lowering the
-current would take the slow corners out of the window. The gain, noise figure, S11, start-up
-and power-down rows hold there.
+supply takes 19.42 mW at 1.98 V, over the 15 mW that the specification sets at typical
+conditions (the locked power row holds at tt, 13.22 mW, and ff_cold takes 15.00 mW). Its
+cascode current (5.85 mA) and M1's current in the tran bench (5.89 mA) lie 0.1 and 0.7 % over
+the 5.85 mA top of the project's window rows ibias_window and tran_bias. The crossings ff, 85 C,
+1.62 V, res low and ss, 85 C, 1.62 V, res low also take more than 15 mW (15.32 and 15.24 mW),
+and the gain step added 0.5 to 0.7 mW there, most of it the 280 uA of lna_steer's copies. These misses are listed here and not
+mended. The window's ends stand 1.86 to 1 apart and the current over the corners and crossings
+spans 1.78 to 1, so a resistor trim alone would leave little margin either at ss_cold or at
+this crossing. The gain, noise figure, S11, start-up, power-down and gain-change rows hold there.
 
 On a 100 ns ramp the supply is at its full value before the reference starts, so the start
 voltage printed is the settled supply and the row vdd_start reads as missed there. That row
-is set on the 10 us ramp, where the start voltage is at most 1.39 V at every corner and
-crossing. The 100 ns ramps give the longest settling (1.60 us at ss_cold). The clamp from vrep
-to vcas in lna_bias keeps the power-up peak at 9.01 mA or less at every crossing and ramp,
-where it reached 23.6 mA on a 100 ns ramp at ff_cold before the clamp.
+is set on the 10 us ramp, where the start voltage is at most 1.42 V at every corner and
+crossing. The 100 ns ramps give the longest settling (1.66 us at ss_cold). The clamp from vrep
+to vcas in lna_bias and the line copies of lna_steer keep the power-up peak at 5.87 mA or less
+at every crossing and ramp (9.01 mA before the gain step), where it reached 23.6 mA on a 100 ns
+ramp at ff_cold before the clamp.
 
-.. list-table:: Crossings, power-down, extracted circuit
+.. list-table::Crossings, power-down, extracted circuit
    :header-rows: 1
 
    * - crossing
@@ -195,45 +201,88 @@ where it reached 23.6 mA on a 100 ns ramp at ff_cold before the clamp.
      - M1 peak while waking (mA)
      - settled M1 current (mA)
    * - ss_cold_low
-     - 1.4
-     - 1.24
-     - 1.29
-     - 9.28
-     - 4.27
+     - 1.5
+     - 1.61
+     - 1.67
+     - 4.87
+     - 4.35
    * - ff_hot_low
-     - 81
-     - 1.08
-     - 1.07
-     - 5.73
-     - 5.73
+     - 127.9
+     - 1.87
+     - 1.87
+     - 7.49
+     - 5.74
    * - ff_hot_high
-     - 81
-     - 1.53
-     - 1.54
-     - 4.52
-     - 4.40
+     - 127.9
+     - 2.02
+     - 2.02
+     - 6.17
+     - 4.39
    * - ss_hot_low
-     - 9.8
-     - 1.35
-     - 1.36
-     - 7.18
-     - 5.60
+     - 13.9
+     - 2.02
+     - 2.02
+     - 5.72
+     - 5.72
    * - ff_cold_high
-     - 0.91
-     - 1.41
-     - 1.42
-     - 3.86
+     - 3.0
+     - 1.52
+     - 1.50
+     - 3.62
      - 3.47
    * - ff_hot_low_1v98
-     - 84
-     - 1.17
-     - 1.18
-     - 6.13
-     - 5.93
+     - 137.0
+     - 1.57
+     - 1.57
+     - 7.00
+     - 5.89
 
-The power-down rows hold at every crossing: the idle current is 84 nA at most, at 85 C with
-fast devices, and each wake-up takes 1.54 us at most. Each crossing also ran the row
-idle_ff_hot, which sets the temperature to 85 C (at most 84 nA and 1.59 us over the six).
+The power-down rows hold at every crossing: the idle current is 137 nA at most, at 85 C with
+fast devices, and each wake-up takes 2.02 us at most. Each crossing also ran the row
+idle_ff_hot, which sets the temperature to 85 C (at most 137 nA over the six).
+
+.. list-table::Crossings, gain changes (steer bench), extracted core with lna_steer as schematic
+   :header-rows: 1
+
+   * - crossing
+     - M1's current (mA)
+     - largest fall of M1's current (%)
+     - vcas, largest distance (mV)
+     - settling after the last break (ns)
+   * - ss_cold_low
+     - 4.35
+     - 0.52
+     - 5.0
+     - 4.2
+   * - ff_hot_low
+     - 5.74
+     - 0.69
+     - 7.6
+     - 4.0
+   * - ff_hot_high
+     - 4.39
+     - 0.62
+     - 6.2
+     - 4.7
+   * - ss_hot_low
+     - 5.72
+     - 0.51
+     - 6.7
+     - 3.3
+   * - ff_cold_high
+     - 3.47
+     - 0.69
+     - 3.7
+     - 3.8
+   * - ff_hot_low_1v98
+     - 5.89
+     - 0.79
+     - 8.9
+     - 3.7
+
+The gain changes hold at every crossing: M1's current falls by 0.79 % at most (ff, 85 C,
+1.98 V, res low), vcas moves 8.9 mV at most there, and the output settles within 5 ns of the
+last break, against the rows' 10 %, 20 mV and 0.2 us.
 
 The first crossings run, on the schematic before the core was drawn (``crossings/run.sh
 --schematic`` at commit 3a87d3c), found the case of DR11 mended by the trim of cgm_ref's

@@ -3,12 +3,13 @@ LNA design
 
 Figures here come from the extracted lna_core, lna_bias, cgm_ref and sf_buffer, the schematic
 of lna_steer and the lumped coils, in the sign-off run ``make signoff`` on the circuit and
-benches of commit 4b72a79 (``signoff run`` on every configuration), unless another run is named
-beside them. The clean-clone ``.ci/run`` at commit 4b72a79 gave the same values. Both runs are
-called the sign-off run below. Sections that compare with the circuit before the gain step name
-the earlier runs, chiefly the sign-off run at commit 0d4d1e8. Figures marked "schematic" come
-from ``signoff sim signoff/lna.toml ... --schematic`` at the commit named beside them, and
-those marked as exploratory runs come from decks that are not kept.
+benches of commit 1cdaf84 (``signoff run`` on every configuration), unless another run is named
+beside them; this is called the sign-off run below. Its circuit differs from that of commit
+4b72a79, whose clean-clone ``.ci/run`` gives the run times, only in the match (Cin, Lg and Lm).
+Sections that compare with the circuit before the gain step name the earlier runs, chiefly the
+sign-off run at commit 0d4d1e8. Figures marked "schematic" come from ``signoff sim
+signoff/lna.toml ... --schematic`` at the commit named beside them, and those marked as
+exploratory runs come from decks that are not kept.
 
 Core
 ----
@@ -24,7 +25,7 @@ L = 0.18 um in four groups, A, B, C and D of 30, 18, 8 and 8 fingers, which stee
 the gain step M2 was 128 fingers of 6 um at L = 0.15 um. Its width lowers its gate-source
 voltage, and its source capacitance, with the twins', is what the interstage coil tunes out.
 The cascode gate is a diode at twice M2's current density over a res_high_po offset, which
-leaves M1 0.38 to 0.46 V of drain voltage over the four corners (0.38 V at ss_cold and
+leaves M1 0.38 to 0.47 V of drain voltage over the four corners (0.38 V at ss_cold and
 ff_cold). A row of the project's own holds it at 0.35 V or more.
 
 The replica fingers sit in M1's row. The replica is cascoded by 2 fingers of 12 um at
@@ -34,22 +35,22 @@ through four res_high_po in parallel, about 25 ohm, 16 times the 1.53 ohm DC res
 M1's source also carries 0.75 ohm of drawn metal that the copy does not, so M1 runs at 0.996
 to 1.020 times 16 times the replica on the block alone (row m1_replica_ratio of
 signoff/lna_core.toml, exploratory runs of the four corners; 1.019 in the sign-off run), and
-the settled cascode current is 4.42 mA at tt.
+the settled cascode current is 4.43 mA at tt.
 
-The gate network is Cin = 0.70 pF (18.5 x 18.5 um), Lg = 4.0 nH and Ls = 1 nH. Lg resonates
-the gate, and Cin then takes the real part to 50 ohm. The match is held off the noise optimum
-by S11 in codes 1 to 3 at the slow corners (section Gain step). Before the gain step it was
-Cin = 0.81 pF (20 x 20 um) with the same coils.
+The gate network is Cin = 0.81 pF (20 x 20 um), Lg = 3.8 nH and Ls = 1 nH. Lg resonates the
+gate, and Cin then takes the real part to 50 ohm. The match is set between the noise figure at
+the hot slow crossing and S11 in codes 1 to 3 at the slow corners (section Gain step). Before
+the gain step it was the same Cin with Lg = 4.0 nH.
 
 The load tank is Ld = 2 nH with Ct = 1.46 pF (26.85 x 26.85 um) and Rq of about 400 ohm. In
 exploratory runs the tank with Q = 10 alone gave 26 dB, which leaves less margin on mu and on
-the later linearity rows. Rq sets 23.7 dB at tt and widens the band, so the band edges lose
-at most 0.92 dB (ff_cold). Ct is set for the capacitance that the drawn core adds at out and
+the later linearity rows. Rq sets 23.3 dB at tt and widens the band, so the band edges lose
+at most 0.98 dB (ff_cold). Ct is set for the capacitance that the drawn core adds at out and
 for the drawn buffer's input, so that the slow corners peak below the band and ff_cold above
-it: 2.38 GHz at ss_hot and ss_cold, 2.49 GHz at tt and 2.61 GHz at ff_cold in the gain curves
-of ``make datasheet-waves`` on the circuit of commit 4b72a79. The core before the gain step
+it: 2.38 GHz at ss_hot and ss_cold, 2.50 GHz at tt and 2.62 GHz at ff_cold in the gain curves
+of ``make datasheet-waves`` on the circuit of commit 1cdaf84. The core before the gain step
 put about 140 fF from out to s2 and 55 fF to vcas; the redrawn one has 37 fF to s2, and with
-Ct unchanged the gain at tt rose from 22.5 to 23.7 dB. The interstage coil Lm is 2.2 nH, raised
+Ct unchanged the gain at tt rose from 22.5 to 23.3 dB. The interstage coil Lm is 2.0 nH, raised
 from 1.7 nH for the capacitance that the twins and the groups switched off add at s2.
 
 The buffer is an nfet_01v8_lvt follower (150 um) with a 40-finger sink of 2.2 mA at tt. The
@@ -125,7 +126,8 @@ the project's own hold the result at every corner: the least gain in band at 20 
 (gain_band_centred) and S11 at -12 dB or less with both ports at 50 ohm (s11_margin) and under
 the 250 fF mixer load (s11_mixer_load, the gain bench's s11_load_max_db). Mu at ff_cold fell
 from 2.40 to 2.36. It follows Ct alone (2.38 at 28 um), and the match and Lm move it by less
-than 0.002. The crossings hold the same rows (doc/crossings.rst). The model bench's tone levels
+than 0.002. The crossings held the same rows then; after the gain step S11 misses -12 dB at
+the two crossings with the resistors and capacitors high (doc/crossings.rst). The model bench's tone levels
 were lowered by 3 dB at the top, since the slow corners' higher gain left the follower short of
 spare current at -23 dBm (doc/model.rst).
 
@@ -197,7 +199,8 @@ mA at the kit's average current limits (tech LEF, 90 C) against 5.9 mA settled a
 crossing. The largest power-up peak before the wake clamp, 23.6 mA at ff, -40 C on a 100 ns
 ramp (DR12), was inside that too, and each strip's two vias and met2 riser carry 0.58 and 0.81
 mA against the 0.37 mA a strip took at that peak. With the clamp the largest peak at any
-corner, crossing or ramp is 9.0 mA (9.7 mA before cgm_ref and sf_buffer were drawn).
+corner, crossing or ramp is 5.9 mA since the gain step (9.0 mA before it, and 9.7 mA before
+cgm_ref and sf_buffer were drawn).
 
 M1's gate and source metal resistances, which the capacitance-only extraction leaves out, are
 computed in netlist/lna.spice from the drawn straps with the kit's sheet and contact
@@ -414,7 +417,7 @@ The third table is the circuit after the gain step: every block as its schematic
 sign-off run, in which lna_core, lna_bias, cgm_ref and sf_buffer are extracted and lna_steer
 is a schematic in both columns.
 
-.. list-table:: After the gain step, every block schematic against the sign-off run, ``signoff sim signoff/lna.toml gain noise sparam interstage tran gain_step --schematic --samples 0`` on the circuit of commit 4b72a79
+.. list-table:: After the gain step, every block schematic against the sign-off run, ``signoff sim signoff/lna.toml gain noise sparam interstage tran gain_step --schematic --samples 0`` on the circuit of commit 1cdaf84
    :header-rows: 1
 
    * - figure
@@ -423,68 +426,68 @@ is a schematic in both columns.
      - ss_cold
      - ff_cold
    * - gain at 2.44 GHz (dB)
-     - 22.68 / 23.65
-     - 23.18 / 22.54
-     - 23.06 / 22.42
-     - 20.23 / 22.02
+     - 22.17 / 23.30
+     - 22.64 / 22.14
+     - 22.54 / 22.04
+     - 19.80 / 21.63
    * - gain in band, least (dB)
-     - 21.59 / 23.00
-     - 22.89 / 21.73
-     - 22.79 / 21.63
-     - 19.03 / 21.10
+     - 21.11 / 22.59
+     - 22.35 / 21.35
+     - 22.26 / 21.28
+     - 18.65 / 20.65
    * - noise figure (dB)
-     - 3.20 / 3.20
-     - 3.67 / 3.82
-     - 2.57 / 2.66
-     - 2.80 / 2.70
+     - 3.15 / 3.15
+     - 3.73 / 3.88
+     - 2.60 / 2.69
+     - 2.66 / 2.56
    * - S11 in band, worst, ports at 50 ohm (dB)
-     - -9.4 / -14.8
-     - -10.7 / -12.8
-     - -11.1 / -12.6
-     - -7.0 / -16.5
+     - -8.3 / -15.4
+     - -8.9 / -12.1
+     - -9.1 / -12.2
+     - -6.8 / -16.8
    * - Rollett mu, least
      - 2.82 / 2.59
      - 3.01 / 2.63
      - 2.91 / 2.60
      - 2.33 / 2.30
    * - transient gain (dB)
-     - 22.80 / 23.71
-     - 23.16 / 22.45
-     - 23.05 / 22.34
-     - 20.37 / 22.13
+     - 22.29 / 23.36
+     - 22.63 / 22.06
+     - 22.52 / 21.96
+     - 19.93 / 21.75
    * - M1's current in the tone bench (mA)
      - 4.45 / 4.45
      - 4.41 / 4.37
      - 3.35 / 3.31
-     - 4.49 / 4.55
+     - 4.50 / 4.55
    * - step error, largest over codes 1 to 3 (dB)
-     - 0.66 / 0.36
-     - 0.25 / 0.28
-     - 0.26 / 0.32
-     - 0.61 / 0.40
+     - 0.68 / 0.48
+     - 0.30 / 0.20
+     - 0.31 / 0.24
+     - 0.59 / 0.47
    * - S11 in band, worst over the codes (dB)
-     - -8.6 / -13.8
-     - -9.5 / -10.8
-     - -9.8 / -10.6
-     - -6.6 / -16.5
+     - -7.7 / -13.1
+     - -8.0 / -10.4
+     - -8.2 / -10.4
+     - -6.5 / -14.5
    * - M2 noise at M1's gate, Lm against a short (dB)
-     - 0.25 / 1.34
-     - 0.56 / 1.43
-     - 0.56 / 1.42
-     - -0.21 / 0.82
+     - 0.26 / 1.04
+     - 0.50 / 1.15
+     - 0.50 / 1.14
+     - -0.10 / 0.61
 
 As before, the match and Ct are set for the extracted core, so on the schematic the tank peaks
-above the band and the match is off: S11 misses -8 dB at ff_cold and tt's is -9.4 dB, and the
-rows are judged on the extracted core. The schematic's step error is larger at tt and ff_cold
-(0.66 and 0.61 dB), the corners where its gain at 2.44 GHz falls furthest under the
-extracted circuit's. lna_core's wiring at s2 is again what Lm tunes out: without it
-Lm's noise benefit falls to 0.25 to 0.56 dB and turns to a loss at ff_cold.
+above the band and the match is off: S11 misses -8 dB at ff_cold and reaches -8.3 dB at tt,
+and the rows are judged on the extracted core. The schematic's step error is larger at tt and
+ff_cold (0.68 and 0.59 dB), the corners where its gain at 2.44 GHz falls furthest under the
+extracted circuit's. lna_core's wiring at s2 is again what Lm tunes out: without it Lm's noise
+benefit falls to 0.26 to 0.50 dB and turns to a loss at ff_cold.
 
 Interstage coil
 ---------------
 
 At 2.44 GHz the cascode node shunts little by hand estimate, so Lm can do no more than about a
-dB. Lm = 2.2 nH keeps M1's drain gain at 1.32 to 1.64 in band (row d1_gain, at most 2). Before
+dB. Lm = 2.0 nH keeps M1's drain gain at 1.21 to 1.51 in band (row d1_gain, at most 2). Before
 the gain step Lm was 1.7 nH, with the d1 resonance near 7.3 GHz in an exploratory sweep; the
 twins and the off groups add capacitance at s2, which the larger coil takes in. The interstage
 bench compares it with Lm shorted at the same bias. Its two figures are taken from M1's gate
@@ -513,33 +516,33 @@ reads the arm.
      - NF, with / shorted / retuned (dB)
      - S11 in band, with / shorted / retuned (dB)
    * - tt
-     - +0.81
-     - -1.34
-     - 23.65 / 21.50 / 21.80
-     - 3.20 / 3.62 / 3.13
-     - -14.4 / -12.0 / -13.5
+     - +0.73
+     - -1.04
+     - 23.30 / 21.39 / 21.80
+     - 3.15 / 3.53 / 3.13
+     - -15.2 / -12.1 / -13.5
    * - ss_hot
-     - +1.00
-     - -1.43
-     - 22.54 / 20.45 / 20.65
-     - 3.82 / 4.41 / 4.13
-     - -13.0 / -15.9 / -14.0
+     - +0.90
+     - -1.15
+     - 22.14 / 20.28 / 20.65
+     - 3.88 / 4.42 / 4.13
+     - -12.4 / -14.1 / -14.0
    * - ss_cold
-     - +0.95
-     - -1.42
-     - 22.42 / 20.40 / 20.58
-     - 2.66 / 3.09 / 2.87
-     - -12.8 / -16.4 / -13.9
+     - +0.86
+     - -1.14
+     - 22.04 / 20.23 / 20.58
+     - 2.69 / 3.08 / 2.86
+     - -12.4 / -14.5 / -13.9
    * - ff_cold
-     - +0.53
-     - -0.82
-     - 22.02 / 19.48 / 20.16
-     - 2.70 / 2.99 / 2.23
-     - -16.3 / -7.9 / -12.9
+     - +0.49
+     - -0.61
+     - 21.63 / 19.45 / 20.16
+     - 2.56 / 2.81 / 2.23
+     - -16.6 / -8.7 / -12.9
 
-Against the retuned short, Lm gives 1.84 to 1.89 dB of gain at every corner and 0.31 dB of
-noise figure at ss_hot, the binding corner, and 0.21 dB at ss_cold. At tt and ff_cold the
-retuned short has the lower noise figure (by 0.07 and 0.47 dB), because its match sits nearer
+Against the retuned short, Lm gives 1.46 to 1.50 dB of gain at every corner and 0.25 dB of
+noise figure at ss_hot, the binding corner, and 0.17 dB at ss_cold. At tt and ff_cold the
+retuned short has the lower noise figure (by 0.02 and 0.33 dB), because its match sits nearer
 the noise optimum there while the design's match is held for S11 across the corners and codes.
 The S11 figures of this bench are taken under the mixer load.
 
@@ -576,6 +579,10 @@ that group D has, and never takes its charge from vcas (DR17). lna_steer gives e
   when its own pin rises, and the old side's at the same edge, so neither line draws on vcas
   until the break rejoins both.
 
+The copies and the decoupling follow the nominal units (4, 2 and 1), not the trimmed groups,
+so group B's line has 4.6 pF for each 8 of its 18 fingers, 12 % under the 5.2 pF of the rule,
+and group A's 5.5 pF; no row shows a cost of that.
+
 A change is made before it is broken: the new side of each moving group rises, and its old
 side falls the make-to-break time later. The steer bench uses 2.0 us, which the control logic
 is to take as its count (64 clocks at 32 MHz). In exploratory runs of the schematic a new line
@@ -598,30 +605,30 @@ to 10 GHz, at every corner.
      - ss_cold
      - ff_cold
    * - gain at 2.44 GHz, codes 0 / 1 / 2 / 3 (dB)
-     - 23.65 / 17.53 / 11.25 / 5.49
-     - 22.54 / 16.68 / 10.49 / 4.75
-     - 22.42 / 16.55 / 10.39 / 4.68
-     - 22.02 / 16.00 / 9.58 / 3.71
+     - 23.30 / 17.09 / 10.78 / 5.02
+     - 22.14 / 16.23 / 10.01 / 4.28
+     - 22.04 / 16.11 / 9.93 / 4.22
+     - 21.63 / 15.56 / 9.13 / 3.25
    * - step under code 0, codes 1 / 2 / 3 (dB)
-     - 6.12 / 12.40 / 18.17
-     - 5.86 / 12.05 / 17.78
-     - 5.87 / 12.03 / 17.74
-     - 6.02 / 12.44 / 18.31
+     - 6.21 / 12.52 / 18.28
+     - 5.91 / 12.13 / 17.86
+     - 5.93 / 12.11 / 17.82
+     - 6.07 / 12.51 / 18.39
    * - step error, largest (dB)
-     - 0.36
-     - 0.28
-     - 0.32
-     - 0.40
+     - 0.48
+     - 0.20
+     - 0.24
+     - 0.47
    * - noise figure, codes 0 / 1 / 2 / 3 (dB)
-     - 3.20 / 5.36 / 8.52 / 11.99
-     - 3.82 / 6.41 / 9.93 / 13.65
-     - 2.66 / 4.75 / 7.91 / 11.47
-     - 2.70 / 4.49 / 7.32 / 10.62
+     - 3.15 / 5.53 / 8.85 / 12.40
+     - 3.88 / 6.66 / 10.31 / 14.09
+     - 2.69 / 4.95 / 8.24 / 11.88
+     - 2.56 / 4.56 / 7.59 / 10.99
    * - S11 in band, worst, codes 0 / 1 / 2 / 3 (dB)
-     - -14.8 / -14.1 / -13.8 / -13.8
-     - -12.8 / -11.3 / -10.9 / -10.8
-     - -12.6 / -11.1 / -10.7 / -10.6
-     - -16.5 / -18.8 / -19.4 / -19.7
+     - -15.4 / -13.6 / -13.1 / -13.1
+     - -12.1 / -10.9 / -10.5 / -10.4
+     - -12.2 / -10.8 / -10.5 / -10.4
+     - -16.8 / -15.1 / -14.6 / -14.5
    * - Rollett mu, least over the codes
      - 2.59
      - 2.63
@@ -630,22 +637,27 @@ to 10 GHz, at every corner.
 
 M1's noise divides between the two sides as its signal does, so the step alone does not raise
 the noise figure; what does is the noise of the load side, the tank and the buffer, which stays
-while the signal in the load falls. Codes 1, 2 and 3 raise the noise figure by 2.2, 5.3 and 8.8
-dB at tt, against steps of 6.1, 12.4 and 18.2 dB. The dump side changes the load on s2 in codes
-1 to 3, which moves M1's input impedance through its drain: S11 rises to -10.6 dB in code 3 at
-ss_cold and falls at ff_cold. Lm was raised from 1.7 to 2.2 nH for the twins' capacitance at
-s2, and above 2.2 nH S11 in codes 1 to 3 rose past -10 dB at ss_cold (exploratory runs); the
-input match (Cin 0.70 pF) was set for the same margin. Code 0's rows of the specification hold
-as before, but with less margin: NF 3.82 dB at ss_hot against 3.43 dB before the gain step, the
-largest cost of the change. Most of it is M2's: its share of the noise factor at ss_hot rose
-from 0.127 to 0.235 (schematic, section Noise).
+while the signal in the load falls. Codes 1, 2 and 3 raise the noise figure by 2.4, 5.7 and
+9.3 dB at tt, against steps of 6.2, 12.5 and 18.3 dB. The dump side changes the load on s2 in
+codes 1 to 3, which moves M1's input impedance through its drain: S11 rises to -10.4 dB in code
+3 at the slow corners and falls at ff_cold. Lm was raised from 1.7 to 2.0 nH for the twins'
+capacitance at s2, and the match sits between two limits (doc/design_notes.rst): a larger Lg
+or Lm, or a smaller Cin, lowers the noise figure but takes S11 in codes 1 to 3 past -10 dB at
+ss_cold, and the other way the noise figure at ss, 85 C, 1.62 V with the resistors and
+capacitors low passes 4 dB (3.99 dB there, doc/crossings.rst). Code 0's rows of the
+specification hold as before, but with less margin: NF 3.88 dB at ss_hot against 3.43 dB
+before the gain step, the largest cost of the change. Most of it is M2's: its share of the
+noise factor at ss_hot rose from 0.127 to 0.258 (schematic, section Noise).
 
 The lines' step accuracy depends on the line voltages: a line 14 mV from vcas moves its
 group's current against group D's. In a 50-sample mismatch run of a scratch deck, not kept,
-on an earlier version of the join (a latch for each group instead of the two pfets), joining the
-settled copies to vcas cut the spread of code 3's step from a sigma of 1.08 dB to about
-0.12 dB. That run was not repeated with the final two-pfet join, and no row judges mismatch
-on the steps.
+on an earlier version of the join (a latch for each group instead of the two pfets), joining
+the settled copies to vcas cut the spread of code 3's step from a sigma of 1.08 dB to about
+0.12 dB. With the final join, 20 mismatch samples at tt (a copy of signoff/lna.toml whose row
+gain_step_error takes 20 samples, ``signoff sim ... gain_step --corner tt --samples 20`` on the
+circuit of commit 1cdaf84, extracted core) give steps of 6.21, 12.51 and 18.29 dB on average
+with sigmas of 0.06, 0.08 and 0.12 dB, and a largest step error of 0.63 dB. No row of the
+sign-off judges mismatch on the steps.
 
 The steer bench runs every ordered pair of codes from the operating point, each change made
 before it is broken, with a -40 dBm tone only in windows around the breaks of 0 to 3 and 3 to
@@ -708,9 +720,9 @@ Noise
 The noise figure is taken from ``.noise`` with the port resistor noiseless, and the port's
 290 K noise is added to the input-referred density. The per-part table names devices, so it is
 a schematic run (``signoff sim signoff/lna.toml noise_parts --corner tt,ss_hot --schematic`` on
-the circuit of commit 4b72a79, the ss_hot half of which is ``make noise-table``), beside the
+the circuit of commit 1cdaf84, the ss_hot half of which is ``make noise-table``), beside the
 same run before the gain step (at commit 0d4d1e8). The extracted noise figure at ss_hot is
-0.14 dB above the schematic one (0.08 dB before the gain step).
+0.15 dB above the schematic one (0.08 dB before the gain step).
 
 .. list-table:: Noise factor shares, schematic, now / before the gain step
    :header-rows: 1
@@ -719,46 +731,45 @@ same run before the gain step (at commit 0d4d1e8). The extracted noise figure at
      - ss_hot
      - tt
    * - Lg loss
-     - 0.460 / 0.370
-     - 0.473 / 0.375
+     - 0.394 / 0.370
+     - 0.400 / 0.375
    * - M1
-     - 0.374 / 0.407
-     - 0.258 / 0.266
+     - 0.428 / 0.407
+     - 0.291 / 0.266
    * - M2
-     - 0.235 / 0.127
-     - 0.141 / 0.069
+     - 0.258 / 0.127
+     - 0.149 / 0.069
    * - buffer (follower and sink)
-     - 0.047 / 0.063
-     - 0.025 / 0.034
+     - 0.053 / 0.063
+     - 0.028 / 0.034
    * - gate and source metal
-     - 0.083 / 0.074
-     - 0.082 / 0.069
+     - 0.085 / 0.074
+     - 0.080 / 0.069
    * - tank (Ld loss and Rq)
-     - 0.065 / 0.074
-     - 0.051 / 0.056
+     - 0.074 / 0.074
+     - 0.058 / 0.056
    * - Ls loss
-     - 0.047 / 0.044
-     - 0.043 / 0.038
+     - 0.051 / 0.044
+     - 0.045 / 0.038
    * - Lm loss
      - 0.004 / 0.003
-     - 0.004 / 0.003
+     - 0.003 / 0.003
    * - rest (bias, supply, steering)
-     - 0.014 / 0.003
+     - 0.015 / 0.003
      - 0.011 / 0.003
    * - total F - 1
-     - 1.329 / 1.165
-     - 1.090 / 0.911
+     - 1.361 / 1.165
+     - 1.065 / 0.911
    * - noise figure (dB)
-     - 3.67 / 3.35
-     - 3.20 / 2.81
+     - 3.73 / 3.35
+     - 3.15 / 2.81
 
 The shunt coil's loss and M1 are the largest terms, as the plan expected. M1's share grows at
 ss_hot with temperature. Centring the tank raised the gain at ss_hot by 3 dB, which halved the
-buffer's share there (0.115 before). The gain step nearly doubled M2's share and raised Lg's
-by a quarter: M2 runs at L = 0.18 um with the twins' capacitance at s2, and the match (Cin
-0.70 pF) is held for S11 in every code rather than for noise. The ss_hot margin to 4.0 dB on
-the extracted circuit is 0.18 dB (0.57 dB before the gain step); the crossings are in
-doc/crossings.rst.
+buffer's share there (0.115 before). The gain step doubled M2's share: M2 runs at L = 0.18 um
+with the twins' capacitance at s2. The ss_hot margin to 4.0 dB on the extracted circuit is
+0.12 dB (0.57 dB before the gain step), and 0.01 dB at the crossing ss, 85 C, 1.62 V, res and
+cap low (doc/crossings.rst).
 
 Bias and start-up
 -----------------
@@ -766,20 +777,19 @@ Bias and start-up
 cgm_ref is a beta multiplier with k = 8, lvt NMOS cascodes and an lvt PMOS mirror of L = 8 um,
 giving 19.9 uA at tt. Its current follows 1/R^2, and its resistor (l = 32.2 um) is set so that
 the cascode current of the extracted circuit sits near the middle of its window over the
-corners: 3.29 mA at ss_cold and 4.51 mA at ff_cold against 3.15 to 5.85 mA. The resistor was
+corners: 3.29 mA at ss_cold and 4.52 mA at ff_cold against 3.15 to 5.85 mA. The resistor was
 32.8 um before the drawing, whose 10 um NMOS fingers lowered iref by 1.1 % at tt and 1.8 % at
-ss_cold. At the crossings the current spans 3.46 mA (ff, -40 C, 1.98 V, res high) to 5.69 mA (ff,
-85 C, 1.62 V, res low) and reaches 5.90 mA at ff, 85 C, 1.98 V, res low, 0.9 % over the
-window (doc/crossings.rst; figures of the run before the gain step, the crossings after it
-are in the same file). The gain at ss_cold is still 22.4 dB because the reference holds gm
+ss_cold. At the crossings the current spans 3.46 mA (ff, -40 C, 1.98 V, res high) to 5.73 mA (ff,
+85 C, 1.62 V, res low) and reaches 5.85 mA at ff, 85 C, 1.98 V, res low, 0.1 % over the
+window (doc/crossings.rst). The gain at ss_cold is still 22.0 dB because the reference holds gm
 rather than current. Over 10 mismatch samples a corner (``signoff sim signoff/lna.toml gain
-startup --corner tt,ss_hot,ss_cold,ff_cold`` on the circuit of commit 4b72a79) the settled
-current spans 4.08 to 4.65 mA at tt and 2.95 to 3.48 mA at ss_cold (4.08 to 4.81 and 2.96 to
+startup --corner tt,ss_hot,ss_cold,ff_cold`` on the circuit of commit 1cdaf84) the settled
+current spans 4.08 to 4.65 mA at tt and 2.96 to 3.48 mA at ss_cold (4.08 to 4.81 and 2.96 to
 3.61 mA before the gain step, at commit 8380930). The window row is set on the corners alone,
 and the sign-off judges the gain and power rows on every sample at tt. Seven of the ten
-ff_cold samples take more than 15 mW (the largest 15.57 mW; two of ten, 15.48 mW, before the
+ff_cold samples take more than 15 mW (the largest 15.58 mW; two of ten, 15.48 mW, before the
 gain step), over the 15 mW that the specification sets at the typical corner, where the
-largest sample takes 13.67 mW. They are recorded and not mended, like the hottest fast
+largest sample takes 13.68 mW. They are recorded and not mended, like the hottest fast
 crossing (doc/crossings.rst).
 
 The start-up circuit is one injecting device from the PMOS gate to vss, enabled while the
@@ -796,7 +806,7 @@ runs vrep towards vdd, and M1's gate follows through Rb. Before the clamp this g
 ff_cold). Four nfets in lna_bias, diode-connected from vrep to vcas, now pass the replica's
 current into Ccas while vcas is low. Settled, vcas lies 0.37 to 0.54 V above vrep, so the
 clamp is reverse-biased and leaks under a picoampere a unit at ff, 85 C (exploratory runs).
-The start voltage stays at least 235 mV under 1.62 V at every corner and crossing (row
+The start voltage stays at least 200 mV under 1.62 V at every corner and crossing (row
 vdd_start, at most 1.57 V).
 
 .. list-table:: Start-up bench, extracted circuit, 10 us supply ramp, sign-off run
@@ -809,43 +819,43 @@ vdd_start, at most 1.57 V).
      - settling after the ramp (us)
      - power (mW)
    * - tt
-     - 4.42
      - 4.43
+     - 4.44
      - 1.35
      - 0
-     - 13.21
+     - 13.22
    * - ss_hot
-     - 4.34
+     - 4.35
      - 4.36
      - 1.31
      - 0
-     - 11.52
+     - 11.53
    * - ss_cold
      - 3.29
-     - 4.53
+     - 4.57
      - 1.42
      - 0
      - 8.74
    * - ff_cold
-     - 4.51
      - 4.52
+     - 4.53
      - 1.41
      - 0
-     - 14.99
+     - 15.00
 
 Before the gain step the peak at power-up was 6.6 to 8.3 mA and the start voltage 1.26 to
 1.38 V (sign-off run at commit 0d4d1e8). In code 0 every line copy of lna_steer is joined to
 vcas, so vcas charges from fourteen units of copies besides its own branch while the supply
 ramps, which is the likely reason that the replica waits less for its cascode. The start
 voltage rose by 40 to 50 mV; its cause was not studied. Power at ff_cold is
-14.99 mW, against the 15 mW that the specification sets at the typical corner only.
+15.00 mW, against the 15 mW that the specification sets at the typical corner only.
 
 The tran bench starts from the operating point with the supply and en at their settled values.
 Its -40 dBm tone starts at 20 ns and the gain is read over the last 100 ns of 0.42 us, once the
 tank and the match have settled. It prints M1's current at Ls beside the gain, and a row of the
 project's own (tran_bias) holds that current to the cascode window, so an operating point that
 ngspice found in a wrong or dead state is a miss rather than a pass. The current (4.45, 4.37,
-3.31 and 4.55 mA) lies 0.5 to 0.7 % above the startup bench's settled value, which is read at
+3.31 and 4.55 mA) lies 0.4 to 0.7 % above the startup bench's settled value, which is read at
 Ld, whose DC drop drives a small share of the cascode current through Rq. The start-up from a
 ramp is shown by the startup and powerdown benches, whose runs need no small step. The locked
 description of the row tran_gain_typ still names a supply ramp, as the bench did before
@@ -870,10 +880,10 @@ power-up. At ss_cold the pull-up lifts the start node within 0.1 us and the refe
 1 % at about 0.64 us (schematic at commit e9204da, before the clamp). vbuf reaches half its
 value at 0.53 us and vcas at 0.73 us; vcas now also charges the load-side lines of lna_steer
 through their copies, and is within 1 % at 1.76 us, the last of the three. The clamp holds
-M1's gate to 1.06 V at its peak against 0.86 V settled, while vcas is still low, and M1's
+M1's gate to 1.05 V at its peak against 0.86 V settled, while vcas is still low, and M1's
 current peaks at 4.2 mA at 0.94 us before it settles with M1's gate through Rb and Cbg, within
-1 % at 1.69 us. These times come from the wake_wave bench at ss_cold on the extracted circuit
-(``make datasheet-waves`` on the circuit of commit 4b72a79), which agrees with the powerdown
+1 % at 1.71 us. These times come from the wake_wave bench at ss_cold on the extracted circuit
+(``make datasheet-waves`` on the circuit of commit 1cdaf84), which agrees with the powerdown
 bench's 1.76 us. Before the gain step vcas was within 1 % at 1.15 us, M1's current peaked at
 6.2 mA and the wake took 1.62 us (commit 0d4d1e8). Without
 the clamp vrep ran to 1.61 V and M1's gate to 1.49 V at ss_cold (schematic at commit e9204da),
@@ -911,46 +921,46 @@ high period. A wake whose settled current is under half the design value of 4.5 
      - settled M1 current (mA)
    * - tt
      - 2.9
-     - 1.66
      - 1.67
-     - 4.44
-     - 4.44
+     - 1.67
+     - 4.45
+     - 4.45
    * - ss_hot
-     - 11.1
-     - 2.26
-     - 2.26
-     - 4.36
-     - 4.36
+     - 13.7
+     - 2.27
+     - 2.27
+     - 4.37
+     - 4.37
    * - ss_cold
-     - 1.5
+     - 2.3
      - 1.76
-     - 1.83
-     - 4.21
-     - 3.30
+     - 1.82
+     - 4.23
+     - 3.31
    * - ff_cold
      - 1.6
-     - 0.98
-     - 0.98
-     - 4.54
-     - 4.54
+     - 0.97
+     - 0.97
+     - 4.55
+     - 4.55
    * - ff_cold at 85 C
      - 137
      - 1.58
-     - 1.58
-     - 6.99
-     - 5.88
+     - 1.57
+     - 7.00
+     - 5.89
 
 Before the gain step the wake-up took 1.17 to 1.67 us and M1 peaked at 4.9 to 6.3 mA while
 waking (sign-off run at commit 0d4d1e8). In code 0 the line copies of lna_steer are joined to
 vcas, and the load-side lines with their 5.2 pF a unit hang on those copies, so vcas now
-settles with about 36 pF more on it; the wake at ss_hot is 2.26 us against the row's 5 us.
-At ff, 85 C, 1.98 V M1 settles at 5.88 mA, above the 5.85 mA of the cascode window, which the
+settles with about 36 pF more on it; the wake at ss_hot is 2.27 us against the row's 5 us.
+At ff, 85 C, 1.98 V M1 settles at 5.89 mA, above the 5.85 mA of the cascode window, which the
 rows judge at the locked corners only; the crossings give the same case (doc/crossings.rst).
 
 The rows hold the idle current to 1 uA at tt and to 10 uA at ff, 85 C, 1.98 V, and each wake-up
 to 5 us at every corner. The idle current by device comes from the idle_parts bench, which
 names devices and so runs on the schematic (``make idle-table`` on the circuit of commit
-4b72a79): at ff, 85 C, 1.98 V it gives 124 nA against the extracted circuit's 137 nA.
+1cdaf84): at ff, 85 C, 1.98 V it gives 124 nA against the extracted circuit's 137 nA.
 
 .. list-table:: Supply current with en low by device, ff, 85 C, 1.98 V, schematic
    :header-rows: 1

@@ -210,9 +210,9 @@ the figures of the sign-off run after the gain step.
        from running M1's gate up while vcas charges, which shortened the wake at ss_cold from
        2.0 to 1.7 us and cut M1's peak while waking from 15 to 25 mA to 5 to 7 mA.
      - Rows wake and wake2 (at most 5 us, every corner) on the powerdown bench: 1.17 to 1.67 us
-       with every block drawn (sign-off run at commit 0d4d1e8), and 0.98 to 2.26 us with the
+       with every block drawn (sign-off run at commit 0d4d1e8), and 0.97 to 2.27 us with the
        gain step's lna_steer, whose line copies join vcas in code 0 (sign-off run on the
-       circuit of commit 4b72a79). The bench also runs at the crossings (doc/crossings.rst).
+       circuit of commit 1cdaf84). The bench also runs at the crossings (doc/crossings.rst).
        lna_ctrl's count is not built yet.
    * - DR19
      - In codes 1 to 3 of the gain step, Ld would carry only the load side's share of M1's
@@ -258,7 +258,7 @@ the figures of the sign-off run after the gain step.
      - The idle current is also taken at ff, 85 C, 1.98 V (ff_cold with its temperature set
        to 85 C).
      - Row idle_ff_hot (at most 10 uA): 0.137 uA, 0.084 uA before the gain step. Row idle (at
-       most 1 uA at tt): 0.0029 uA (sign-off run on the circuit of commit 4b72a79). The leakage
+       most 1 uA at tt): 0.0029 uA (sign-off run on the circuit of commit 1cdaf84). The leakage
        paths are listed in doc/design.rst.
    * - DR25
      - On a clean clone on another 8-core machine the tran bench, which stepped at 10 ps through

@@ -149,14 +149,13 @@ centre (2.36 GHz), and 0.02 to 0.08 dB over it at tt and ff_cold, where it lies 
 the model follows .ac.
 
 After the gain step the model runs in code 0. In the sign-off run on the circuit of commit
-4b72a79 (extracted core, lna_steer as schematic) its gain agrees with the transistors within
-0.11 dB and its noise figure within 0.07 dB; the intercepts are -6.60, -7.99, -10.20 and
--5.21 dBm at tt, ss_hot, ss_cold and ff_cold, so the stretch row iip3_model is missed at
-ss_cold, and the follower keeps 0.32, 0.36, 0.201 and 0.45 of its idle current at the top
-level, the ss_cold figure at the row's limit of 0.2. The gain of the slow corners rose by about
-1.1 dB with the gain step, and at ss_cold the follower's least current fell from 0.27 and the
-intercept from -8.89 dBm; the model takes no gain code yet. The bench took 56 to 57 s a corner in
-the clean-clone run at commit 4b72a79.
+1cdaf84 (extracted core, lna_steer as schematic) its gain agrees with the transistors within
+0.11 dB and its noise figure within 0.07 dB; the intercepts are -6.10, -7.53, -9.71 and
+-4.54 dBm at tt, ss_hot, ss_cold and ff_cold, and the follower keeps 0.34, 0.39, 0.23 and 0.47
+of its idle current at the top level. The gain of the slow corners rose by about 0.7 dB with
+the gain step, and at ss_cold the follower's least current fell from 0.27 and the intercept
+from -8.89 dBm. The model takes no gain code yet. The bench took 56 to 57 s a corner in the
+clean-clone run at commit 4b72a79, whose circuit differs only in the match.
 
 The intercept comes from single-tone compression. The transistors' own two-tone intercept can
 differ from it, because second-order products mix back otherwise with two tones; no two-tone

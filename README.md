@@ -72,59 +72,59 @@ doc/design_notes.rst.
 Every figure below comes from the extracted lna_core, lna_bias, cgm_ref and sf_buffer (Magic,
 capacitance only, with M1's gate and source metal and M2's gate poly in `lna` from the drawn
 geometry), the schematic of lna_steer and the lumped coils, in `make signoff` (signoff 1.6c,
-`signoff run` on every configuration) on the circuit and benches of commit 4b72a79, unless a
+`signoff run` on every configuration) on the circuit and benches of commit 1cdaf84, unless a
 row names another run. signoff labels these rows "schematic", because lna_steer has no layout.
-The clean-clone CI run at commit 4b72a79 gave the same values and took about 10 min 34 s on 8
-cores (each bench's run time is in doc/design.rst). The schematic figures and the change that
-the extraction made are in doc/design.rst, and the crossings of the ranges in
+The run times of the clean-clone CI are in doc/design.rst. The schematic figures and the change
+that the extraction made are in doc/design.rst, and the crossings of the ranges in
 doc/crossings.rst. Code 0, the highest gain, is the code of every row but the gain step's.
 
 The sign-off judges the two mismatch rows (gain_244_mm and power_mm) at tt alone, over 10
 fixed-seed samples. Their figures at ss_hot, ss_cold and ff_cold come from `signoff sim
 signoff/lna.toml gain startup --corner tt,ss_hot,ss_cold,ff_cold` on the same circuit, which
 draws 10 samples at each corner and which no row judges there. Seven ff_cold samples take more
-than 15 mW (the largest 15.57 mW), over the 15 mW that the specification sets at the typical
-corner, and the nominal ff_cold corner takes 14.99 mW.
+than 15 mW (the largest 15.58 mW), over the 15 mW that the specification sets at the typical
+corner, and the nominal ff_cold corner takes 15.00 mW.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| gain at 2.44 GHz (dB) | at least 12 at tt | 23.65 | 22.54 | 22.42 | 22.02 |
-| gain, 2.40 to 2.48 GHz, least (dB) | at least 10 | 23.00 | 21.73 | 21.63 | 21.10 |
-| gain at 2.44 GHz, mismatch, least sample (dB) | at least 12, judged at tt | 23.46 | 22.31 | 22.06 | 21.82 |
-| noise figure at 2.44 GHz (dB) | at most 4.0 | 3.20 | 3.82 | 2.66 | 2.70 |
-| S11, 2.40 to 2.48 GHz, worst (dB) | at most -8 (stretch -10) | -14.8 | -12.8 | -12.6 | -16.5 |
+| gain at 2.44 GHz (dB) | at least 12 at tt | 23.30 | 22.14 | 22.04 | 21.63 |
+| gain, 2.40 to 2.48 GHz, least (dB) | at least 10 | 22.59 | 21.35 | 21.28 | 20.65 |
+| gain at 2.44 GHz, mismatch, least sample (dB) | at least 12, judged at tt | 23.11 | 21.91 | 21.68 | 21.44 |
+| noise figure at 2.44 GHz (dB) | at most 4.0 | 3.15 | 3.88 | 2.69 | 2.56 |
+| S11, 2.40 to 2.48 GHz, worst (dB) | at most -8 (stretch -10) | -15.4 | -12.1 | -12.2 | -16.8 |
 | Rollett mu, 0.1 to 10 GHz, least | above 1 | 2.59 | 2.63 | 2.60 | 2.30 |
 | bias error 5 us after a 10 us ramp (%) | at most 5 | 0.00 | 0.00 | 0.00 | 0.00 |
-| supply power (mW) | at most 15 at tt | 13.21 | 11.52 | 8.74 | 14.99 |
-| supply power, mismatch, largest sample (mW) | at most 15, judged at tt | 13.67 | 11.89 | 9.09 | 15.57 |
-| transient gain of a -40 dBm tone (dB) | at least 12 at tt, 10 at every corner | 23.71 | 22.45 | 22.34 | 22.13 |
+| supply power (mW) | at most 15 at tt | 13.22 | 11.53 | 8.74 | 15.00 |
+| supply power, mismatch, largest sample (mW) | at most 15, judged at tt | 13.68 | 11.90 | 9.10 | 15.58 |
+| transient gain of a -40 dBm tone (dB) | at least 12 at tt, 10 at every corner | 23.36 | 22.06 | 21.96 | 21.75 |
 | M1's current during the tone (mA) | 3.15 to 5.85 (own row) | 4.45 | 4.37 | 3.31 | 4.55 |
-| M1 drain voltage (V) | at least 0.35 (own row) | 0.44 | 0.46 | 0.38 | 0.38 |
-| M1 drain gain in band, largest | at most 2 (own row) | 1.54 | 1.33 | 1.32 | 1.64 |
-| gain, 2.40 to 2.48 GHz, least, tank centred (dB) | at least 20 (own row) | 23.00 | 21.73 | 21.63 | 21.10 |
-| S11 in band, both ports at 50 ohm (dB) | at most -12 (own row) | -14.8 | -12.8 | -12.6 | -16.5 |
-| S11 in band under the 250 fF mixer load (dB) | at most -12 (own row) | -14.4 | -13.0 | -12.8 | -16.3 |
-| settled cascode current (mA) | 3.15 to 5.85 (own row) | 4.42 | 4.34 | 3.29 | 4.51 |
+| M1 drain voltage (V) | at least 0.35 (own row) | 0.44 | 0.47 | 0.38 | 0.38 |
+| M1 drain gain in band, largest | at most 2 (own row) | 1.42 | 1.22 | 1.21 | 1.51 |
+| gain, 2.40 to 2.48 GHz, least, tank centred (dB) | at least 20 (own row) | 22.59 | 21.35 | 21.28 | 20.65 |
+| S11 in band, both ports at 50 ohm (dB) | at most -12 (own row) | -15.4 | -12.1 | -12.2 | -16.8 |
+| S11 in band under the 250 fF mixer load (dB) | at most -12 (own row) | -15.2 | -12.4 | -12.4 | -16.6 |
+| settled cascode current (mA) | 3.15 to 5.85 (own row) | 4.43 | 4.35 | 3.29 | 4.52 |
 | supply at half the cascode current, 10 us ramp (V) | at most 1.57 (own row) | 1.35 | 1.31 | 1.42 | 1.41 |
-| gain from M1's gate, Lm against a short (dB) | at least 0.1 (own row) | 0.81 | 1.00 | 0.95 | 0.53 |
-| M2 noise at M1's gate, Lm against a short (dB) | at least 0.1 (own row) | 1.34 | 1.43 | 1.42 | 0.82 |
+| gain from M1's gate, Lm against a short (dB) | at least 0.1 (own row) | 0.73 | 0.90 | 0.86 | 0.49 |
+| M2 noise at M1's gate, Lm against a short (dB) | at least 0.1 (own row) | 1.04 | 1.15 | 1.14 | 0.61 |
 
 The tran bench starts from the operating point, with its tone from 20 ns, and reads the gain
 over the last 100 ns of 0.42 us. The locked description of the row tran_gain_typ still names a
 supply ramp; the start-up from a ramp is shown by the startup and powerdown benches. The noise
-figure at ss_hot has 0.18 dB of margin, against 0.57 dB before the gain step (doc/design.rst,
-section Gain step).
+figure at ss_hot has 0.12 dB of margin, against 0.57 dB before the gain step, and 0.01 dB at
+the crossing ss, 85 C, 1.62 V, res and cap low (doc/design.rst, section Gain step, and
+doc/crossings.rst).
 
 Power-down, from the powerdown bench in the same run. The idle row at ff, 85 C, 1.98 V runs
 the ff_cold corner with its temperature set to 85 C, the leakiest case that the ranges allow.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| supply current with en low (uA) | at most 1 at tt (own row) | 0.0029 | 0.011 | 0.0015 | 0.0016 |
+| supply current with en low (uA) | at most 1 at tt (own row) | 0.0029 | 0.014 | 0.0023 | 0.0016 |
 | supply current with en low at ff, 85 C, 1.98 V (uA) | at most 10 (own row) | | | | 0.137 |
-| wake-up from en rising (us) | at most 5 (own row) | 1.66 | 2.26 | 1.76 | 0.98 |
-| second wake-up after en falls and rises (us) | at most 5 (own row) | 1.67 | 2.26 | 1.83 | 0.98 |
-| M1's peak current while waking (mA) | printed | 4.44 | 4.36 | 4.21 | 4.54 |
+| wake-up from en rising (us) | at most 5 (own row) | 1.67 | 2.27 | 1.76 | 0.97 |
+| second wake-up after en falls and rises (us) | at most 5 (own row) | 1.67 | 2.27 | 1.82 | 0.97 |
+| M1's peak current while waking (mA) | printed | 4.45 | 4.37 | 4.23 | 4.55 |
 
 The start-up figures of every corner (peak current, start voltage, settling time) and the
 wake-up waveform are in doc/design.rst.
@@ -136,15 +136,15 @@ before it is broken: the new side of a group rises, and its old side falls 2.0 u
 
 | code | pins high | gain at 2.44 GHz, tt (dB) | step under code 0, tt / ss_hot / ss_cold / ff_cold (dB) | noise figure, tt / ss_hot (dB) | S11 in band, worst corner (dB) |
 |---|---|---|---|---|---|
-| 0 | to_out1, to_out2, to_out3 | 23.65 | 0 | 3.20 / 3.82 | -12.6 (ss_cold) |
-| 1 | to_dump1, to_out2, to_out3 | 17.53 | 6.12 / 5.86 / 5.87 / 6.02 | 5.36 / 6.41 | -11.1 (ss_cold) |
-| 2 | to_dump1, to_dump2, to_out3 | 11.25 | 12.40 / 12.05 / 12.03 / 12.44 | 8.52 / 9.93 | -10.7 (ss_cold) |
-| 3 | to_dump1, to_dump2, to_dump3 | 5.49 | 18.17 / 17.78 / 17.74 / 18.31 | 11.99 / 13.65 | -10.6 (ss_cold) |
+| 0 | to_out1, to_out2, to_out3 | 23.30 | 0 | 3.15 / 3.88 | -12.2 (ss_cold) |
+| 1 | to_dump1, to_out2, to_out3 | 17.09 | 6.21 / 5.91 / 5.93 / 6.07 | 5.53 / 6.66 | -10.8 (ss_cold) |
+| 2 | to_dump1, to_dump2, to_out3 | 10.78 | 12.52 / 12.13 / 12.11 / 12.51 | 8.85 / 10.31 | -10.5 (ss_cold) |
+| 3 | to_dump1, to_dump2, to_dump3 | 5.02 | 18.28 / 17.86 / 17.82 / 18.39 | 12.40 / 14.09 | -10.4 (ss_cold) |
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| step error against 6.02, 12.04 and 18.06 dB, largest (dB) | at most 1 (own row) | 0.36 | 0.28 | 0.32 | 0.40 |
-| S11 in band, worst over the codes (dB) | at most -10 (own row) | -13.8 | -10.8 | -10.6 | -16.5 |
+| step error against 6.02, 12.04 and 18.06 dB, largest (dB) | at most 1 (own row) | 0.48 | 0.20 | 0.24 | 0.47 |
+| S11 in band, worst over the codes (dB) | at most -10 (own row) | -13.1 | -10.4 | -10.4 | -14.5 |
 | Rollett mu, 0.1 to 10 GHz, least over the codes | at least 1.5 (own row) | 2.59 | 2.63 | 2.60 | 2.30 |
 | M1's current, largest fall during a change (%) | at most 10 (own row) | 0.56 | 0.41 | 0.46 | 0.78 |
 | vcas, largest distance during a change (mV) | at most 20 (own row) | 5.5 | 5.7 | 4.7 | 4.6 |
@@ -169,15 +169,11 @@ transient of the extracted circuit. Its rows:
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| model gain against the transistors' transient gain, difference (dB) | at most 1 | 0.06 | 0.08 | 0.08 | 0.11 |
-| input IP3 from the model (dBm) | at least -10 (stretch) | -6.60 | -7.99 | -10.20 | -5.21 |
+| model gain against the transistors' transient gain, difference (dB) | at most 1 | 0.07 | 0.08 | 0.07 | 0.11 |
+| input IP3 from the model (dBm) | at least -10 (stretch) | -6.10 | -7.53 | -9.71 | -4.54 |
 | model noise figure against .noise, difference (dB) | at most 0.3 (own row) | 0.06 | 0.07 | 0.05 | 0.05 |
-| model gain at 2.44 GHz (dB) | at least 12 (own row) | 23.65 | 22.53 | 22.41 | 22.02 |
-| follower's least current at the top tone level, share of idle | at least 0.2 (own row) | 0.32 | 0.36 | 0.20 | 0.45 |
-
-The stretch row iip3_model is missed at ss_cold (-10.20 dBm against -10), where the follower's
-spare current at the top tone level is also at its least (0.201 against the row's 0.2); the
-stretch row gates nothing, and the model's compression is later work.
+| model gain at 2.44 GHz (dB) | at least 12 (own row) | 23.30 | 22.14 | 22.03 | 21.63 |
+| follower's least current at the top tone level, share of idle | at least 0.2 (own row) | 0.34 | 0.39 | 0.23 | 0.47 |
 
 The datasheet, doc/datasheet.rst, gives every row with its corner and its source, the pins,
 the supply current, the start-up and wake-up waveforms, the power-down figures, the gain, S11
@@ -207,7 +203,7 @@ the change from code 3 to code 0 at ss_cold into doc/steer_ss_cold.png (about 3 
 factor at ss_hot, and `make idle-table` each device's share of the supply current with en low
 at ff, 85 C, 1.98 V, both on the schematic, since they name devices. `make crossings` runs the
 whole circuit at the crossings of the specification's ranges (crossings/lna.toml, outside CI;
-about MINUTES minutes with `JOBS=4`; results in doc/crossings.rst). `make signoff` runs every
+about 15 minutes with `JOBS=4`; results in doc/crossings.rst). `make signoff` runs every
 configuration in `signoff/`, as CI does in `.ci/run`. `make datasheet` then rebuilds doc/datasheet.rst and its plots from that run and
 from curves at the four corners (`make datasheet-waves`, about two minutes, with the wake-up
 waveform of the wake_wave bench). `make model-long`
