@@ -588,7 +588,7 @@ side falls the make-to-break time later. The steer bench uses 2.0 us, which the 
 is to take as its count (64 clocks at 32 MHz). In exploratory runs of the schematic a new line
 needed 1.57 us at ss_cold to come within 2 mV of its settled value. While both sides of a group
 are on its signal current divides between them, so the gain during the make-to-break time lies
-between the two codes (5.8 dB under code 0 at ss_cold with A, B and C on both sides, in the
+between the two codes (5.9 dB under code 0 at ss_cold with A, B and C on both sides, in the
 plot below).
 
 The gain_step bench sets the pins in each code and runs .ac, .sp and .noise. Its rows hold the
