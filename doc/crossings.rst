@@ -4,8 +4,8 @@ Crossings
 The locked corners pair slow devices with high resistors and fast devices with low ones. The
 specification's ranges (1.62 to 1.98 V, -40 to 85 C, resistors and capacitors low or high)
 allow other pairings, and ``make crossings`` runs the whole circuit once at them: the gain,
-noise, sparam, startup, bias_points, powerdown, tran and steer benches at six crossings, and the
-startup bench from 100 ns and 1 ms supply ramps at ss_cold and ff_cold. Its corners live in
+noise, sparam, startup, bias_points, powerdown, tran and steer benches at six crossings, and
+the startup bench from 100 ns and 1 ms supply ramps at ss_cold and ff_cold. Its corners live in
 crossings/lna.toml, which includes signoff/lna.toml and which CI does not run.
 
 The figures below come from ``JOBS=4 make crossings`` at commit 1cdaf84, whose netlists and
@@ -170,18 +170,20 @@ Two rows of the project miss at crossings with the resistors and capacitors high
 (-13.3 dB before the gain step). The specification's -8 dB and its stretch of -10 dB hold there.
 The first match of the steered core gave -10.8 dB at ff, -40 C, 1.98 V. The noise figure at
 the hot slow crossing and S11 in codes 1 to 3 at the slow corners bound the match from the
-other sides (doc/design.rst, section Gain step). These misses are listed here and not mended.
+other sides (doc/design.rst, section Gain step). These misses are listed here and in signoff/pending
+(crossings_s11), and not mended.
 
 ff_hot_low_1v98 is a sixth crossing, added as the largest current that the ranges allow. Its
 supply takes 19.42 mW at 1.98 V, over the 15 mW that the specification sets at typical
 conditions (the locked power row holds at tt, 13.22 mW, and ff_cold takes 15.00 mW). Its
 cascode current (5.85 mA) and M1's current in the tran bench (5.89 mA) lie 0.1 and 0.7 % over
-the 5.85 mA top of the project's window rows ibias_window and tran_bias. The crossings ff, 85 C,
-1.62 V, res low and ss, 85 C, 1.62 V, res low also take more than 15 mW (15.32 and 15.24 mW),
-and the gain step added 0.5 to 0.7 mW there, most of it the 280 uA of lna_steer's copies. These misses are listed here and not
-mended. The window's ends stand 1.86 to 1 apart and the current over the corners and crossings
-spans 1.78 to 1, so a resistor trim alone would leave little margin either at ss_cold or at
-this crossing. The gain, noise figure, S11, start-up, power-down and gain-change rows hold there.
+the 5.85 mA top of the project's window rows ibias_window and tran_bias. The crossings ff, 85
+C, 1.62 V, res low and ss, 85 C, 1.62 V, res low also take more than 15 mW (15.32 and 15.24
+mW), and the gain step added 0.5 to 0.7 mW there, most of it the 280 uA of lna_steer's copies.
+These misses are listed here and in signoff/pending (crossings_bias_window) and not mended. The
+window's ends stand 1.86 to 1 apart and the current over the corners and crossings spans 1.78
+to 1, so a resistor trim alone would leave little margin either at ss_cold or at this crossing.
+The gain, noise figure, S11, start-up, power-down and gain-change rows hold there.
 
 On a 100 ns ramp the supply is at its full value before the reference starts, so the start
 voltage printed is the settled supply and the row vdd_start reads as missed there. That row

@@ -389,19 +389,25 @@ Tone bench read the code 3 gain 1.8 dB high
    step at 10 ps inside its tone windows only, with gated sines at 15 GHz on their own loads.
 
 Load-coil fault patch stopped applying again
-   Cause: its context held the Lm line, which the retune changed. Fix: regenerated against the
-   retuned netlist; its context now holds only the tank's lines and Lm's.
+   Cause: its context held the Lm line, which each retune of the match changed. Fix:
+   regenerated against the retuned netlist with one line of context, the tank's own lines.
 
 Noise figure past 4 dB at a hot slow crossing
    Cause: the match of the steered core (Cin 0.70 pF, Lg 4 nH, Lm 2.2 nH) was set for S11 in
    codes 1 to 3 at ss_cold. With the capacitors low Lg's share of the noise factor rose from
    0.46 (ss_hot) to 0.71 (schematic), and ``make crossings`` gave 4.10 dB at ss, 85 C, 1.62 V,
-   res and cap low (3.53 dB before the gain step). Attempts, each a copy of the project with
-   the noise bench at that crossing and the gain_step bench at the four corners: Cin and Lg
+   res and cap low (3.53 dB before the gain step). Attempts, each an exploratory copy of the
+   circuit of commit 4b72a79 with the noise bench at that crossing and the gain_step bench at
+   the four corners, decks not kept: Cin and Lg
    alone (18.5 to 20 um, 3.8 to 4.2 nH) gave no pair under 4.0 dB with S11 in every code at
    -10 dB or less at ss_cold; Lm of 2.4 nH lowered the noise figure but took S11 in the codes
    past -10 dB; Lm of 2.0 nH with Cin 20 um and Lg 3.8 nH gave 3.99 dB there with S11 in the
    codes at -10.4 dB. Fix: the last, which costs 0.06 dB of noise figure at ss_hot.
+
+Steering plot bench wrote no data
+   Cause: wrdata with one scale refused the period averages, which are shorter than the
+   transient's time vector. Fix: steer_wave copies them into a plot of its own whose scale is
+   the window centres.
 
 Stale pending rows failed the sign-off
    Cause: the rows for the step error and S11 in codes 1 to 3 stayed in signoff/pending after

@@ -2,7 +2,7 @@
 
 * input match
 xcin rfin gate sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.81 pf series arm, takes the real part to 50 ohm; larger puts s11 of codes 1 to 3 past -10 db at ss_cold, smaller the noise figure past 4 db at ss, 85 c, res and cap low
-xlg gate vbg coil l=3.8n $ shunt arm, resonates the gate with the extracted core's gate capacitance
+xlg gate vbg coil l=3.8n $ shunt arm, resonates the gate with the extracted core's gate capacitance; 3.8 nh with cin at 20 um holds both the noise figure at the hot slow crossing and s11 of every code at ss_cold
 * gate and source metal of the drawn core (layout/lna_core.py), which the extraction leaves out
 * (parasitics "c"), from the kit's magic sheet and contact resistances: poly 48.2 ohm/sq, li1 12.8,
 * met1 0.125, met3 0.047; licon on poly 152 ohm, on n+ diffusion 185 ohm; mcon 9.3, via 4.5 ohm.
@@ -33,7 +33,7 @@ xlm d1 s2 coil l=2n $ takes in the twins' and off groups' capacitance at s2; mor
 * load tank
 xld out vdd coil l=2n $ small l so that rq sets the gain and ct absorbs m2 and the buffer
 xct out vdd sky130_fd_pr__cap_mim_m3_1 w=26.85 l=26.85 $ 1.46 pf, 16 ff under 27 x 27 um for the drawn buffer's input at out; the slow corners peak below the band and the fast above
-xrq out vdd vss sky130_fd_pr__res_high_po w=1.41 l=1.5 $ about 400 ohm, sets 22 db of gain and widens the band
+xrq out vdd vss sky130_fd_pr__res_high_po w=1.41 l=1.5 $ about 400 ohm, sets about 23 db of gain and widens the band
 
 * bias decoupling
 xccas vcas vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pf at the cascode gate

@@ -179,7 +179,8 @@ The datasheet, doc/datasheet.rst, gives every row with its corner and its source
 the supply current, the start-up and wake-up waveforms, the power-down figures, the gain, S11
 and noise at each corner and the layout; it is generated from the sign-off run by `make
 datasheet`. `signoff/pending` lists what is not met: the tran bench's run-time budget of the
-gain step.
+gain step, and S11 and the cascode current window at the crossings named there
+(doc/crossings.rst).
 
 ## Tools
 
