@@ -1029,7 +1029,7 @@ end of its log, on the extracted circuit, and its time-out.
      - 236
      - 240
      - 226
-     - 15
+     - 20
    * - tran
      - 119
      - 122
@@ -1103,8 +1103,10 @@ end of its log, on the extracted circuit, and its time-out.
      - 0.6 or less
      - 30
 
-The steer bench's longest run is about a quarter of its time-out, the tran bench's a fifth and
-the model bench's a tenth; every other bench's is under a fiftieth of its time-out. Before
+The tran bench's longest run is a fifth of its time-out and the model bench's a tenth; every
+other bench's but the steer bench's is under a fiftieth of its time-out. The steer bench took
+up to 315 s a corner (tran up to 159 s, model up to 76 s) in the clean-clone run at commit
+87893f4, over a third of the 15 minutes it then had, so its time-out is now 20 minutes. Before
 the gain step the clean-clone run at commit cb9e74f took 7 min 14 s, with the tran bench at
 108 to 118 s a corner.
 The tran bench is the reference for the gain step (DR23). Before it started from the operating
