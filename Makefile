@@ -1,5 +1,5 @@
 CONFIG := signoff/lna.toml
-BENCHES := gain noise sparam startup tran interstage bias_points powerdown gain_step steer model
+BENCHES := gain noise sparam startup tran interstage bias_points powerdown gain_step steer_a steer_b steer_c model
 CORNER ?= tt
 PYTHON ?= python3
 

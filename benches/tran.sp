@@ -14,6 +14,16 @@ ren en_drive en 1k
 vport src 0 dc 0 sin(0 6.325m 2.44g 20n)
 rport src rfin 50
 
+* read over 60 tone periods from 30 ns. the output is within 0.02 db of its final amplitude
+* by 25 ns and m1's current within 0.1 % of its final value by 21 ns at ss_cold and ss_hot,
+* the slowest corners, and this window reads the gain within 0.004 db of 0.32 to 0.42 us
+.param read_start=30n
+.param read_end={read_start + 60 / 2.44g}
+.param stop_time={read_end + 0.5n}
+.csparam read_start={read_start}
+.csparam read_end={read_end}
+.csparam stop_time={stop_time}
+
 * gain code 0, every group into the load: the steering pins from drivers of 1 kohm on the supply
 rto_out1 vdd to_out1 1k
 rto_out2 vdd to_out2 1k
@@ -27,20 +37,19 @@ cmixer rfout 0 250f
 .control
 set num_threads=1
 save v(src) v(rfout) l.xdut.xls.lcoil#branch
-tran 10p 0.42u 0 10p
+tran 10p $&stop_time 0 10p
 
-* the tank and the match settle within a few ns, so the last 100 ns carry the tone alone
-meas tran out_max max v(rfout) from=0.32u to=0.42u
-meas tran out_min min v(rfout) from=0.32u to=0.42u
-meas tran emf_max max v(src) from=0.32u to=0.42u
-meas tran emf_min min v(src) from=0.32u to=0.42u
+meas tran out_max max v(rfout) from=$&read_start to=$&read_end
+meas tran out_min min v(rfout) from=$&read_start to=$&read_end
+meas tran emf_max max v(src) from=$&read_start to=$&read_end
+meas tran emf_min min v(src) from=$&read_start to=$&read_end
 let incident = (emf_max - emf_min) / 4
 let output = (out_max - out_min) / 2
 let gain_tran_db = 20 * log10(output / incident)
 
 * m1's current at ls, which carries nothing else: a failed operating point, which ngspice
 * turns into a transient one without a word, shows here rather than as a pass
-meas tran ibias_mean avg l.xdut.xls.lcoil#branch from=0.32u to=0.42u
+meas tran ibias_mean avg l.xdut.xls.lcoil#branch from=$&read_start to=$&read_end
 let ibias_ma = ibias_mean * 1e3
 print gain_tran_db ibias_ma
 .endc

@@ -4,17 +4,20 @@ Crossings
 The locked corners pair slow devices with high resistors and fast devices with low ones. The
 specification's ranges (1.62 to 1.98 V, -40 to 85 C, resistors and capacitors low or high)
 allow other pairings, and ``make crossings`` runs the whole circuit once at them: the gain,
-noise, sparam, startup, bias_points, powerdown, tran and steer benches at six crossings, and
-the startup bench from 100 ns and 1 ms supply ramps at ss_cold and ff_cold. Its corners live in
-crossings/lna.toml, which includes signoff/lna.toml and which CI does not run.
+noise, sparam, startup, bias_points, powerdown, tran, steer_a, steer_b and steer_c benches at
+six crossings, the startup bench from 100 ns and 1 ms supply ramps at ss_cold and ff_cold, and
+the noise bench with 30 fixed-seed mismatch samples at ss, 85 C, 1.62 V, res and cap low, the
+crossing of the highest noise figure. Its corners live in crossings/lna.toml, which includes
+signoff/lna.toml and which CI does not run.
 
-The figures below come from ``JOBS=4 make crossings`` at commit 1cdaf84, whose netlists and
-layouts are those of the sign-off run: the extracted lna_core, lna_bias, cgm_ref and sf_buffer,
-the schematic of lna_steer and the lumped coils. The run took 15 min 25 s on 8 cores, which
-other runs shared. Each steer run took 246 to 269 s, each tran run 120 to 128 s and each
-startup run from a 1 ms ramp about 290 s.
+The figures below come from ``JOBS=6 make crossings`` on the circuit of the commit that carries
+this text, whose netlists and layouts are those of the sign-off run: the extracted lna_core,
+lna_bias, cgm_ref and sf_buffer, the schematic of lna_steer and the lumped coils. The run took
+7 min 15 s on 8 cores, which two other runs shared. Each steer_b and steer_c run took 74 to
+98 s, each steer_a run 13 to 20 s, each tran run 23 to 28 s, the noise run with its samples
+48 s and each startup run from a 1 ms ramp 319 to 332 s.
 
-.. list-table::Crossings, small signal and transient, extracted circuit
+.. list-table:: Crossings, small signal and transient, extracted circuit
    :header-rows: 1
 
    * - crossing
@@ -27,54 +30,54 @@ startup run from a 1 ms ramp about 290 s.
      - transient gain (dB)
    * - ss_cold_low
      - ss, -40 C, 1.62 V, low
-     - 21.66 / 20.71
-     - 2.81
-     - -16.2 / -16.1
+     - 22.02 / 21.07
+     - 2.67
+     - -17.8 / -17.6
      - 2.41
-     - 1.47
-     - 21.77
+     - 1.56
+     - 22.13
    * - ff_hot_low
      - ff, 85 C, 1.62 V, low
-     - 21.58 / 20.59
-     - 3.70
-     - -17.1 / -17.0
+     - 21.82 / 20.84
+     - 3.58
+     - -18.2 / -17.8
      - 2.53
-     - 1.51
-     - 21.69
+     - 1.57
+     - 21.93
    * - ff_hot_high
      - ff, 85 C, 1.62 V, high
-     - 22.90 / 22.24
-     - 3.52
-     - -11.8 / -11.9
+     - 23.27 / 22.64
+     - 3.36
+     - -11.4 / -11.5
      - 2.76
-     - 1.31
-     - 22.84
+     - 1.40
+     - 23.21
    * - ss_hot_low
      - ss, 85 C, 1.62 V, low
-     - 21.70 / 20.71
-     - 3.99
-     - -15.4 / -15.4
+     - 22.10 / 21.11
+     - 3.78
+     - -16.9 / -16.8
      - 2.48
-     - 1.46
-     - 21.81
+     - 1.56
+     - 22.21
    * - ff_cold_high
      - ff, -40 C, 1.98 V, high
-     - 23.47 / 22.92
-     - 2.36
-     - -11.2 / -11.3
+     - 23.77 / 23.25
+     - 2.26
+     - -10.8 / -10.9
      - 2.70
-     - 1.35
-     - 23.42
+     - 1.42
+     - 23.73
    * - ff_hot_low_1v98
      - ff, 85 C, 1.98 V, low
-     - 21.60 / 20.60
-     - 3.65
-     - -16.6 / -16.5
+     - 21.84 / 20.85
+     - 3.54
+     - -17.6 / -17.4
      - 2.46
-     - 1.52
-     - 21.72
+     - 1.58
+     - 21.95
 
-.. list-table::Crossings, bias and start-up (10 us ramp unless named), extracted circuit
+.. list-table:: Crossings, bias and start-up (10 us ramp unless named), extracted circuit
    :header-rows: 1
 
    * - crossing
@@ -128,9 +131,9 @@ startup run from a 1 ms ramp about 290 s.
      - 0.50
    * - ss_cold, 100 ns ramp
      - 3.29
-     - 4.22
+     - 4.21
      - 1.62
-     - 1.66
+     - 1.67
      - 8.74
      - 
    * - ss_cold, 1 ms ramp
@@ -142,9 +145,9 @@ startup run from a 1 ms ramp about 290 s.
      - 
    * - ff_cold, 100 ns ramp
      - 4.52
-     - 4.55
+     - 4.53
      - 1.98
-     - 0.62
+     - 0.63
      - 15.00
      - 
    * - ff_cold, 1 ms ramp
@@ -153,25 +156,28 @@ startup run from a 1 ms ramp about 290 s.
      - 1.16
      - 0.00
      - 15.00
-     -
+     - 
 
 Every row of the specification holds at the five crossings that the review asked for. The
-noise figure is the closest: 3.99 dB at ss, 85 C, 1.62 V, res and cap low, against 4.0 dB. That
-crossing gave 4.10 dB with the first match of the steered core (Cin 0.70 pF, Lg 4 nH, Lm
-2.2 nH), which was retuned for it (doc/design_notes.rst); before the gain step it gave 3.53 dB.
-The cascode current stays between 3.46 and 5.73 mA, inside its window of 3.15 to 5.85 mA, the
-largest M1 drain gain is 1.51 against 2 (ff, 85 C, 1.62 V, res low) and the least gain in band
-is 20.59 dB against the 20 dB of the centred tank's row (the same crossing). The latest start
-is at 1.42 V (ss, -40 C, res low), 150 mV under the 1.57 V of the row vdd_start.
+noise figure is the closest: 3.78 dB at ss, 85 C, 1.62 V, res and cap low, against 4.0 dB, and
+its 30 fixed-seed mismatch samples lie at 3.74 to 3.82 dB (sigma 0.023 dB), under the 3.85 dB
+that DR27 sets there. Before the core's dummies were redrawn that crossing gave 3.99 dB, with
+samples up to 4.05 dB (doc/design.rst, section Noise); it gave 4.10 dB with the first match of
+the steered core (Cin 0.70 pF, Lg 4 nH, Lm 2.2 nH), which was retuned for it
+(doc/design_notes.rst), and 3.53 dB before the gain step. The cascode current stays between
+3.46 and 5.71 mA, inside its window of 3.15 to 5.85 mA, the largest M1 drain gain is 1.58
+against 2 (ff, 85 C, 1.98 V, res low) and the least gain in band is 20.84 dB against the 20 dB
+of the centred tank's row (ff, 85 C, 1.62 V, res low). The latest start is at 1.42 V (ss,
+-40 C, res low), 150 mV under the 1.57 V of the row vdd_start.
 
 Two rows of the project miss at crossings with the resistors and capacitors high. S11 is
--11.8 dB at the ports and -11.9 dB under the mixer load at ff, 85 C, 1.62 V, and -11.2 and
--11.3 dB at ff, -40 C, 1.98 V, against the -12 dB of the rows s11_margin and s11_mixer_load
-(-13.3 dB before the gain step). The specification's -8 dB and its stretch of -10 dB hold there.
-The first match of the steered core gave -10.8 dB at ff, -40 C, 1.98 V. The noise figure at
+-11.4 dB at the ports and -11.5 dB under the mixer load at ff, 85 C, 1.62 V, and -10.8 and
+-10.9 dB at ff, -40 C, 1.98 V, against the -12 dB of the rows s11_margin and s11_mixer_load
+(-11.8 and -11.2 dB at the ports before the dummies were redrawn, -13.3 dB before the gain
+step). The specification's -8 dB and its stretch of -10 dB hold there. The noise figure at
 the hot slow crossing and S11 in codes 1 to 3 at the slow corners bound the match from the
-other sides (doc/design.rst, section Gain step). These misses are listed here and in signoff/pending
-(crossings_s11), and not mended.
+other sides (doc/design.rst, section Gain step, and the match trials in doc/design_notes.rst).
+These misses are listed here and in signoff/pending (crossings_s11), and not mended.
 
 ff_hot_low_1v98 is a sixth crossing, added as the largest current that the ranges allow. Its
 supply takes 19.42 mW at 1.98 V, over the 15 mW that the specification sets at typical
@@ -188,12 +194,12 @@ The gain, noise figure, S11, start-up, power-down and gain-change rows hold ther
 On a 100 ns ramp the supply is at its full value before the reference starts, so the start
 voltage printed is the settled supply and the row vdd_start reads as missed there. That row
 is set on the 10 us ramp, where the start voltage is at most 1.42 V at every corner and
-crossing. The 100 ns ramps give the longest settling (1.66 us at ss_cold). The clamp from vrep
+crossing. The 100 ns ramps give the longest settling (1.67 us at ss_cold). The clamp from vrep
 to vcas in lna_bias and the line copies of lna_steer keep the power-up peak at 5.87 mA or less
 at every crossing and ramp (9.01 mA before the gain step), where it reached 23.6 mA on a 100 ns
 ramp at ff_cold before the clamp.
 
-.. list-table::Crossings, power-down, extracted circuit
+.. list-table:: Crossings, power-down, extracted circuit
    :header-rows: 1
 
    * - crossing
@@ -209,82 +215,82 @@ ramp at ff_cold before the clamp.
      - 4.87
      - 4.35
    * - ff_hot_low
-     - 127.9
-     - 1.87
+     - 126.7
+     - 1.86
      - 1.87
      - 7.49
      - 5.74
    * - ff_hot_high
-     - 127.9
+     - 126.7
      - 2.02
      - 2.02
      - 6.17
      - 4.39
    * - ss_hot_low
-     - 13.9
-     - 2.02
+     - 10.7
+     - 2.01
      - 2.02
      - 5.72
      - 5.72
    * - ff_cold_high
-     - 3.0
+     - 1.5
      - 1.52
      - 1.50
      - 3.62
      - 3.47
    * - ff_hot_low_1v98
-     - 137.0
-     - 1.57
-     - 1.57
+     - 135.6
+     - 1.59
+     - 1.58
      - 7.00
      - 5.89
 
-The power-down rows hold at every crossing: the idle current is 137 nA at most, at 85 C with
+The power-down rows hold at every crossing: the idle current is 136 nA at most, at 85 C with
 fast devices, and each wake-up takes 2.02 us at most. Each crossing also ran the row
-idle_ff_hot, which sets the temperature to 85 C (at most 137 nA over the six).
+idle_ff_hot, which sets the temperature to 85 C (at most 136 nA over the six).
 
-.. list-table::Crossings, gain changes (steer bench), extracted core with lna_steer as schematic
+.. list-table:: Crossings, gain changes (steer_a, steer_b and steer_c benches), extracted core with lna_steer as schematic
    :header-rows: 1
 
    * - crossing
      - M1's current (mA)
-     - largest fall of M1's current (%)
-     - vcas, largest distance (mV)
-     - settling after the last break (ns)
+     - largest fall of M1's current, steer_a / steer_b / steer_c (%)
+     - vcas, largest distance, steer_a / steer_b / steer_c (mV)
+     - settling after the break, 0 to 3 / 3 to 0 (ns)
    * - ss_cold_low
      - 4.35
-     - 0.52
-     - 5.0
-     - 4.2
+     - 0.53 / 0.49 / 0.53
+     - 2.8 / 5.0 / 5.0
+     - 4.0 / 2.3
    * - ff_hot_low
      - 5.74
-     - 0.69
-     - 7.6
-     - 4.0
+     - 0.59 / 0.68 / 0.71
+     - 4.6 / 7.6 / 7.6
+     - 4.0 / 2.3
    * - ff_hot_high
      - 4.39
-     - 0.62
-     - 6.2
-     - 4.7
+     - 0.53 / 0.61 / 0.64
+     - 3.8 / 6.2 / 6.2
+     - 4.5 / 3.4
    * - ss_hot_low
      - 5.72
-     - 0.51
-     - 6.7
-     - 3.3
+     - 0.48 / 0.49 / 0.53
+     - 4.1 / 6.7 / 6.7
+     - 3.3 / 2.8
    * - ff_cold_high
      - 3.47
-     - 0.69
-     - 3.7
-     - 3.8
+     - 0.53 / 0.69 / 0.71
+     - 3.3 / 3.7 / 3.4
+     - 3.7 / 2.6
    * - ff_hot_low_1v98
      - 5.89
-     - 0.79
-     - 8.9
-     - 3.7
+     - 0.66 / 0.78 / 0.81
+     - 5.4 / 8.9 / 8.9
+     - 3.8 / 1.9
 
-The gain changes hold at every crossing: M1's current falls by 0.79 % at most (ff, 85 C,
+The gain changes hold at every crossing: M1's current falls by 0.81 % at most (ff, 85 C,
 1.98 V, res low), vcas moves 8.9 mV at most there, and the output settles within 5 ns of the
-last break, against the rows' 10 %, 20 mV and 0.2 us.
+break, against the rows' 10 %, 20 mV and 0.2 us.
 
 The first crossings run, on the schematic before the core was drawn (``crossings/run.sh
 --schematic`` at commit 3a87d3c), found the case of DR11 mended by the trim of cgm_ref's

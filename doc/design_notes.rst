@@ -412,3 +412,51 @@ Steering plot bench wrote no data
 Stale pending rows failed the sign-off
    Cause: the rows for the step error and S11 in codes 1 to 3 stayed in signoff/pending after
    both were met, and signoff fails a pending row under which nothing fails. Fix: both removed.
+
+Run time and noise margin
+-------------------------
+
+Extracted noise figure 0.15 dB over the schematic at ss_hot
+   Cause: the dummies were drawn with gate, drain and source on their group's end strip, and
+   Magic gives a device whose terminals share one net that net's whole junction area again:
+   s2 took 226.2 um^2 more than drawn (s 65.3, repd 24.4 and vrs 8.7 um^2 more). With 30
+   fixed-seed mismatch samples the extracted noise figure was 3.88 dB at ss_hot (samples 3.76
+   to 3.99 dB) and reached 4.05 dB at ss, 85 C, 1.62 V, res and cap low. Fix: every dummy on a
+   diffusion of its own with every terminal on vss (LVS drops them); s2 extracts 212.3 um^2,
+   as drawn, and the extracted noise figure at ss_hot is 3.62 dB (samples 3.55 to 3.68 dB),
+   3.78 dB at that crossing (samples 3.74 to 3.82 dB). In the schematic M2's share of F - 1
+   at ss_hot fell from 0.258 to 0.243.
+
+Match trials after the redraw
+   Cause: with s2 smaller the match of the crossing fix (Lm 2.0 nH, Cin 20 um, Lg 3.8 nH) might
+   no longer be the best. Attempts on exploratory copies of the redrawn core, extracted, with the
+   noise bench at ss_hot and at ss, 85 C, 1.62 V, res and cap low and the gain_step and sparam
+   benches, decks not kept: Lm 1.8 nH gave 3.65 and 3.82 dB with S11 in the codes at -10.8 dB;
+   Lm 1.9 nH gave 3.64 and 3.80 dB (samples up to 3.84 dB); Cin 21 um gave 3.60 dB at the
+   crossing but S11 in the codes at -8.7 dB at ss_cold; Cin 21 um with Lg 3.6 or 3.7 nH took
+   s11_mixer_load to -11.6 and -11.1 dB; Lg 3.9 nH gave S11 in the codes at -9.4 dB. Fix: the
+   match is kept, which gives the lowest noise figure of the trials with every row met.
+
+Tone benches near their time-outs on a slower machine
+   Cause: the tran bench read the last 100 ns of 0.42 us and the steer bench ran twelve changes
+   of 2.5 us with two tone windows in one run: up to 159 and 315 s a corner in the clean-clone
+   run at commit 87893f4, and 508 to 910 s on a machine three times slower at commit 84b8df3. Fix: tran reads 60 periods from 30 ns (its
+   output within 0.02 dB of its final amplitude by 25 ns at ss_cold and ss_hot), 24 to 26 s a
+   corner; the changes are split over steer_a, steer_b and steer_c, each from the operating
+   point of its first code, with a hold of 0.3 us after each break (M1's current and vcas back
+   within 0.06 % and 0.22 mV by then at ss_cold) and the tone benches' step held at 20 ps in
+   place of 10 ps, 13 to 19 s and 70 to 73 s a corner; the model bench draws no noise when it
+   is quiet, draws 2^19 noise samples and measures each level over 26 periods, 38 s at ss_hot.
+
+Steer bench test read no first level of a dc pin
+   Cause: the test's pattern ended in a word boundary, which never follows ``{vdd}`` and never
+   ends a line, so steer_a's dc pins had no first level. Fix: the pattern ends at a space, a
+   bracket or the line's end.
+
+Follower short of spare current again after the redraw
+   Cause: with s2 as drawn the gain at ss_cold rose from 22.0 to 22.6 dB, and at the model
+   bench's top level of -26 dBm the follower kept 0.19 of its idle current against its row of
+   0.2 (sign-off run of this change). Fix: the top level is -27 dBm, where it keeps 0.26 at
+   ss_cold; the input IP3 fitted at ss_cold is -10.1 dBm, under the stretch row's -10 dBm.
+   The model bench's test on a band-pass stand-in of known cubic then read c3 2 % low (the
+   stand-in compresses 0.13 dB at -27 dBm), and its tolerance is 3 %.

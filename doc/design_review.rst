@@ -1,12 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation. DR1 to DR8 come
-from the first review, DR9 and DR10 from a second one, DR11 to DR15 from the review of the
-first circuit, DR16 from the review of the drawn core, DR17 to DR24 from the review of the
-modes plan (power-down, the gain step and their logic) and DR25 and DR26 from the review of the
-power-down landing. Each entry gives the failing case, its
-severity, the fix taken and the test or run that covers it. Figures for DR1 to DR15 are from
+The plan was reviewed before design work by reading and hand calculation. DR1 to DR8 come from
+the first review, DR9 and DR10 from a second one, DR11 to DR15 from the review of the first
+circuit, DR16 from the review of the drawn core, DR17 to DR24 from the review of the modes plan
+(power-down, the gain step and their logic), DR25 and DR26 from the review of the power-down
+landing and DR27 and DR28 from the review of the gain step's margins. Each entry gives the
+failing case, its severity, the fix taken and the test or run that covers it. Figures for DR1 to DR15 are from
 the extracted lna_core and lna_bias in ``signoff sim signoff/lna.toml ... --corner
 tt,ss_hot,ss_cold,ff_cold`` at commit a16072a, and those for DR16 onwards from the sign-off
 run at commit 0d4d1e8, before the gain step, unless another run is named; doc/design.rst gives
@@ -280,6 +280,38 @@ the figures of the sign-off run after the gain step.
      - minor
      - Not built yet: the model's saturation comes with the control logic's model work.
      - None yet.
+   * - DR27
+     - With 30 fixed-seed mismatch samples the extracted noise figure at ss_hot was 3.88 dB
+       (samples 3.76 to 3.99 dB), and at ss, 85 C, 1.62 V, res and cap low 3.99 dB with samples
+       up to 4.05 dB, past 4.0 dB; the locked rows judge mismatch at tt only. The gain step had
+       doubled M2's share of F - 1 at ss_hot (0.127 to 0.258, schematic).
+     - serious
+     - On the schematic M2's share comes from the twins' and off groups' capacitance at s2 (3.53
+       dB with the twins left out against 3.73 dB); the extracted excess over the schematic was
+       the dummies on s2's end strip, which Magic gave s2's whole junction area again. Every
+       dummy now stands on a diffusion of its own on vss, and s2 extracts as drawn; the match
+       is kept after trials of Lm, Cin and Lg (doc/design_notes.rst). The project's row
+       nf_244_mismatch holds each of 30 samples at ss_hot to 4.0 dB, and ``make crossings``
+       runs the noise bench with 30 samples at ss, 85 C, 1.62 V, res and cap low.
+     - Sign-off run of this change: 3.62 dB at ss_hot, samples 3.55 to 3.68 dB (row
+       nf_244_mismatch); step errors at most 0.46 dB, S11 in every code at most -10.1 dB at
+       ss_cold. ``JOBS=6 make crossings`` on the same circuit: 3.78 dB at ss, 85 C, 1.62 V,
+       res and cap low, samples 3.74 to 3.82 dB (doc/crossings.rst). Noise shares before and
+       after in doc/design.rst, section Noise.
+   * - DR28
+     - A clean clone of 84b8df3 on a machine three times slower took 34 min 32 s; the tran
+       bench ran 508 to 600 s against its 10-minute time-out and the steer bench 861 to 910 s
+       against 20 minutes.
+     - serious
+     - The tran bench reads 60 periods from 30 ns, once its output has settled; the steer
+       bench's twelve changes are split over steer_a, steer_b and steer_c, each from the
+       operating point of its first code, with a hold of 0.3 us and a 20 ps step in the tone
+       windows; the model bench draws 2^19 noise samples and measures each level over 26
+       periods. Every time-out is at least six times the bench's longest clean-clone run, and
+       every fault reruns a bench of under a minute a corner.
+     - The clean-clone CI run of this change: CI_TOTAL on 8 cores, the longest bench CI_LONGEST
+       a corner; each bench's longest run beside its time-out in doc/design.rst, section Run
+       times.
    * - layout fault
      - A replica finger group drawn with M1's gate: its gate strap joins M1's gate bus and
        not the replica's vrep line, a slip a designer could make in the script's group list.

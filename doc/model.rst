@@ -73,9 +73,11 @@ netlist/lna.spice and coil model, with the kit's ngspice init, in three runs
   circuits of the gain and noise benches. A cascode current under half its 4.5 mA design value
   stops the bench.
 * one transient from the operating point at a constant supply, with a 2.44 GHz tone at -40,
-  -33, -30, -28 and -26 dBm. Each level lasts 36 periods (14.75 ns), starts on a whole period
-  and is measured over its last 20 periods by a least-squares fit of the tone. The run is
-  73.8 ns at a 10 ps step, so no tone sits behind a supply ramp.
+  -33, -30, -28 and -27 dBm. Each level lasts 26 periods (10.66 ns), starts on a whole period
+  and is measured over its last 10 periods by a least-squares fit of the tone: at ss_hot, the
+  slowest corner, the output is within 0.01 dB of its settled amplitude after 16 periods and
+  within 0.001 dB after 20. The run is 53.3 ns at a 10 ps step, so no tone sits behind a
+  supply ramp.
 
 model/fit.py then fits the band-pass (damped Gauss-Newton on the dB error), c3 from the gain
 at the five levels (g1 (1 + 0.75 c3 A^2) by least squares) and the noise density, and
@@ -83,7 +85,9 @@ model/bench.py writes the parameter file. model/icarus.py compiles the model wit
 ``iverilog -g2012`` and runs it in vvp three times: a -40 dBm tone at 2.44 GHz (2^14
 samples), two tones one bin either side of 2.44 GHz (9.5 MHz apart) at 25 dB under the
 intercept that c3 implies, with the noise density set to 0, and the source's own noise
-sequence (k 290 K 50 ohm) through the model with and without its noise (2^20 samples each).
+sequence (k 290 K 50 ohm) through the model with and without its noise (2^19 samples each; with seed 1 the first 2^19
+samples read within 0.015 dB of all 2^20 at every corner). A model with its noise density at 0
+draws no noise samples.
 The noise figure is the ratio of the two output powers. model/measure.py holds the
 measurements. The bench prints:
 
@@ -107,7 +111,7 @@ measurements. The bench prints:
      - the model's gain at 2.44 GHz
      - gain_model (own), at least 12 dB
    * - follower_spare
-     - the follower's least drain current during the -26 dBm level over its idle current
+     - the follower's least drain current during the -27 dBm level over its idle current
      - follower_spare (own), at least 0.2
    * - gain_ac_db, gain_tran_low_db, nf_noise_db, nf_model_db, centre_ghz, band_q,
        band_misfit_db, c3_per_v2, iip3_fit_dbm, top_level_dbm, follower_idle_ma,
@@ -124,7 +128,10 @@ follower then kept only 0.15 of its idle current at ss_cold, so every level abov
 lowered and the top level is now -26 dBm. There the follower kept 0.35 (ss_cold) to 0.55
 (ff_cold) of its idle current with the schematic buffer (sign-off run at commit 1f4fbdb), and
 keeps 0.27 to 0.50 on the drawn buffer, whose wiring adds capacitance at out (sign-off run at
-commit 0d4d1e8). The extracted buffer comes back as 30 renumbered follower fingers, so the bench
+commit 0d4d1e8). Redrawing the core's dummies raised the gain at ss_cold by 0.6 dB and the
+follower's share at -26 dBm fell to 0.19 there, so the top level is now -27 dBm, where it keeps
+0.26 at ss_cold and 0.52 at ff_cold (``signoff sim signoff/lna.toml model --corner
+ss_cold`` and ``--corner ff_cold`` on the circuit of this change). The extracted buffer comes back as 30 renumbered follower fingers, so the bench
 finds them by their nets (an lvt nfet between vdd and out) and sums their currents. The
 intercept fitted to the five levels lies within 0.04 dB of the model's two-tone figure at every
 corner.

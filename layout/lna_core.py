@@ -87,10 +87,35 @@ def island(x0, nl, n, nr, src, drn, gate, l=L, gates=None):
     drains = drn if isinstance(drn, list) else [drn] * (n // 2 + 1)
     gates = gates or [gate] * n
     strips = [(x0 + SD / 2 + i * pitch, src if i <= nl or i >= nl + n or (i - nl) % 2 == 0 else drains[(i - nl) // 2],
-               nl <= i <= nl + n) for i in range(count + 1)]
+               n > 0 and nl <= i <= nl + n) for i in range(count + 1)]
     fingers = [(x0 + SD + l / 2 + j * pitch, gates[j - nl] if nl <= j < nl + n else src) for j in range(count)]
     return dict(x0=x0, x1=x0 + count * pitch + SD, nl=nl, n=n, nr=nr, src=src, drn=drn, gate=gate, l=l,
                 strips=strips, fingers=fingers)
+
+
+def dummies(x0, count, l=L):
+    """Dummy fingers on a diffusion of their own, every terminal on vss.
+
+    Magic gives a device whose gate, drain and source share one net the whole net's junction
+    area again, so dummies tied to a signal net's end strip doubled s2's extracted area.
+    """
+    return island(x0, count, 0, 0, "vss", "vss", "vss", l)
+
+
+def spaced(x0, parts, l=L):
+    """Islands from x0 rightwards, each part (nl, n, nr, src, drn, gate[, gates]) with its dummies
+    on islands of their own; neighbouring dummies share one island."""
+    islands, pending = [], 0
+    for nl, n, nr, src, drn, gate, *gates in parts:
+        if pending + nl:
+            islands.append(dummies(x0, pending + nl, l))
+            x0 = islands[-1]["x1"] + GAP
+        islands.append(island(x0, 0, n, 0, src, drn, gate, l, *gates))
+        x0 = islands[-1]["x1"] + GAP
+        pending = nr
+    if pending:
+        islands.append(dummies(x0, pending, l))
+    return islands
 
 
 def diffusion(isl, yb, yt, riser, bare=()):
@@ -196,7 +221,7 @@ def row(yb, w, islands, gate, lines, link):
         rect("npc", first["x0"], band(0.13, 0.50, side)[0], last["x1"], band(0.13, 0.50, side)[1])
         rect("m1", link, band(0.65, DG, side)[0], last["fingers"][-1][0] + 0.3, band(0.65, DG, side)[1])
         if bus:
-            rect("m3", link, band(0.85, DG, side)[0], bus[-1]["x1"], band(0.85, DG, side)[1])
+            rect("m3", link, band(0.85, DG, side)[0], bus[-1]["x1"] + 0.2, band(0.85, DG, side)[1])
             rect("m2", link, band(DB, DB + WB, side)[0], bus[-1]["x1"], band(DB, DB + WB, side)[1])
             rect("m3", link, band(DB, DB + WB, side)[0], bus[-1]["x1"], band(DB, DB + WB, side)[1])
             cuts("via2", link + 0.1, band(DB + 0.1, DB + WB - 0.1, side)[0], bus[-1]["x1"] - 0.1,
@@ -208,7 +233,7 @@ def row(yb, w, islands, gate, lines, link):
     return yb, yt
 
 
-def steered_row(yb, islands, lines, left):
+def steered_row(yb, main, end, spares, lines, left):
     """M2's row: each finger's bar down li1 to its own gate line on both sides, sources down to
     the s2 bus, drains up to the out bus or under it to the vdd bus.
 
@@ -216,7 +241,8 @@ def steered_row(yb, islands, lines, left):
     """
     yt = yb + W2
     band = bands(yb, yt)
-    main, end = islands[0], islands[-1]
+    islands = [main, end] + spares
+    xa, xb = min(isl["x0"] for isl in islands), max(isl["x1"] for isl in islands)
     edge = G0 + len(LINES) * GP
     s2_bus, out_bus = (edge + 0.3, edge + 0.3 + WB), (edge + 0.3, edge + 4.3)
     vdd_bus = (out_bus[1] + 0.6, out_bus[1] + 0.6 + WB)
@@ -249,7 +275,7 @@ def steered_row(yb, islands, lines, left):
             else:
                 rect("m2", x - 0.145, yb + (0.5 * W2 / PADS) - 0.2, x + 0.145, band(*vdd_bus, 1)[1])
 
-    rect("nsdm", main["x0"] - 0.125, yb - 0.125, end["x1"] + 0.125, yt + 0.125)
+    rect("nsdm", xa - 0.125, yb - 0.125, xb + 0.125, yt + 0.125)
     for isl in islands:
         diffusion(isl, yb, yt, riser, bare=("out", "vdd"))
         for side in (1, -1):
@@ -262,10 +288,16 @@ def steered_row(yb, islands, lines, left):
 
             bars(isl, band, side, contact)
     for side in (1, -1):
-        rect("npc", main["x0"], band(0.13, 0.50, side)[0], end["x1"], band(0.13, 0.50, side)[1])
+        rect("npc", xa, band(0.13, 0.50, side)[0], xb, band(0.13, 0.50, side)[1])
         for net in LINES:
             y1, y2 = line(net, side)
             rect("m1", left, y1, (end if net == "vcas" else main)["x1"], y2)
+
+    # dummies down and up li1 to the tap stripes, under the gate lines
+    for isl in spares:
+        x = isl["strips"][len(isl["strips"]) // 2][0]
+        for side in (1, -1):
+            rect("li", x - 0.085, band(0.15, edge + 1.0, side)[0], x + 0.085, band(0.15, edge + 1.0, side)[1])
 
     # each line's two sides meet in a met2 link at the row's left end, which carries its port
     for k, net in enumerate(LINES):
@@ -331,13 +363,10 @@ def label(layer, text, x, y):
 
 
 def build(path):
-    x = 1.9
-    m1_row = []
-    for nl, n, nr, src, drn, gate in [(2, 32, 1, "s", "d1", "g"), (1, 4, 1, "vrs", "repd", "vrep"),
-                                      (1, 64, 1, "s", "d1", "g"), (1, 4, 1, "vrs", "repd", "vrep"),
-                                      (1, 32, 2, "s", "d1", "g")]:
-        m1_row.append(island(x, nl, n, nr, src, drn, gate))
-        x = m1_row[-1]["x1"] + GAP
+    m1_row = spaced(1.9, [(2, 32, 1, "s", "d1", "g"), (1, 4, 1, "vrs", "repd", "vrep"),
+                          (1, 64, 1, "s", "d1", "g"), (1, 4, 1, "vrs", "repd", "vrep"),
+                          (1, 32, 2, "s", "d1", "g")])
+    replica = next(isl for isl in m1_row if isl["src"] == "vrs")
     lines1 = dict(vrs=(0.25, 0.85), repd=(1.2, 1.8), vrep=(2.15, 2.75))
     row(0, 3, m1_row, "g", lines1, 0)
     end = m1_row[-1]["x1"]
@@ -346,17 +375,18 @@ def build(path):
     gates = [net for pair in HALF for net in PAIRS[pair]]
     gates += [net for pair in reversed(HALF) for net in reversed(PAIRS[pair])]
     drains = ["out" if pair.islower() else "vdd" for pair in HALF + HALF[::-1]]
-    m2_main = island(4.3, 2, len(gates), 2, "s2", drains, None, L2, gates)
-    repcas = island(xr2 + 1.6, 2, 2, 2, "repd", "vrep", "vcas", L2)
+    m2_spares, m2_main, m2_right = spaced(4.3, [(2, len(gates), 2, "s2", drains, None, gates)], L2)
+    repcas_left, repcas, repcas_right = spaced(xr2 + 1.6, [(2, 2, 2, "repd", "vrep", "vcas")], L2)
+    spares = [m2_spares, m2_right, repcas_left, repcas_right]
     lines2 = dict(repd=(yb2 + 2.0, yb2 + 2.6), vrep=(yb2 + 3.4, yb2 + 4.0))
-    taps = steered_row(yb2, [m2_main, repcas], lines2, 0.2)
+    taps = steered_row(yb2, m2_main, repcas, spares, lines2, 0.2)
     # replica lines along M1's row, risers to the replica cascode beside the row's end
-    rect("m3", m1_row[1]["x0"], 1.2, xr2 + 0.6, 1.8)
-    rect("m3", m1_row[1]["x0"], 2.15, xr1 + 0.6, 2.75)
+    rect("m3", replica["x0"] - 0.2, 1.2, xr2 + 0.6, 1.8)
+    rect("m3", replica["x0"] - 0.2, 2.15, xr1 + 0.6, 2.75)
     rect("m3", xr1, 2.15, xr1 + 0.6, yb2 + 4.0)
     rect("m3", xr2, 1.2, xr2 + 0.6, yb2 + 2.6)
-    rect("m3", xr1, yb2 + 3.4, repcas["x1"], yb2 + 4.0)
-    rect("m3", xr2, yb2 + 2.0, repcas["x1"], yb2 + 2.6)
+    rect("m3", xr1, yb2 + 3.4, repcas["x1"] + 0.2, yb2 + 4.0)
+    rect("m3", xr2, yb2 + 2.0, repcas["x1"] + 0.2, yb2 + 2.6)
     # the ls-drop copy beside the replica's end: vrs heads meet on the vrs line, vss heads go to the ring
     rx = [xr2 + 1.6, xr2 + 1.6 + 5.73 + 0.8]
     for px in rx:
@@ -366,14 +396,19 @@ def build(path):
     rect("psdm", rx[0] - 0.2, 0.25 - 4.68 - 0.2, rx[1] + 5.93, 0.85 + 4.88)
     rect("m1", rx[0] + 0.02, 0.19, rx[1] + 5.71, 0.91)
     stack(rx[0] + 0.1, 0.25, rx[1] + 5.63, 0.85)
-    rect("m3", m1_row[1]["x0"], 0.25, rx[1] + 5.73, 0.85)
+    rect("m3", replica["x0"] - 0.2, 0.25, rx[1] + 5.73, 0.85)
     box = top.dbbox()
     x1, y1, x2, y2 = box.left - 1, box.bottom - 1, box.right + 1, box.top + 1
     ring(x1, y1, x2, y2)
     # m2's row is 12 um tall inside 4 um of gate lines: stripes along both sides keep all of its
     # diffusion within 15 um of a tap (LU.2)
     for ya, yb in taps:
-        stripe(x1, ya, repcas["x1"], yb)
+        stripe(x1, ya, repcas_right["x1"], yb)
+    # m1's dummies down li1 to the ring, under the source bus
+    for isl in m1_row:
+        if isl["src"] == "vss":
+            x = isl["strips"][len(isl["strips"]) // 2][0]
+            rect("li", x - 0.085, y1 - 0.25, x + 0.085, -0.15)
     rect("m1", rx[0] + 0.02, y1, rx[1] + 5.71, 0.25 - 4.68 + 0.2)
     rect("m1", rx[0] + 0.02, 0.85 + 2.575, x2, 0.85 + 4.62)
     label("m1", "vss", x1 - 0.25, 0)

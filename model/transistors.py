@@ -17,8 +17,14 @@ SWEEP_START_HZ = 2.36e9
 SWEEP_STOP_HZ = 2.52e9
 SWEEP_POINTS = 33
 
-LEVELS_DBM = (-40.0, -33.0, -30.0, -28.0, -26.0)
-LEVEL_PERIODS = 36
+# the top level leaves the follower a fifth of its idle current at ss_cold (row follower_spare):
+# the drawn core gives 0.19 there at -26 dbm and 0.26 at -27 dbm
+LEVELS_DBM = (-40.0, -33.0, -30.0, -28.0, -27.0)
+
+# at ss_hot, the slowest corner, the output of the tone started from zero is within 0.01 dB of
+# its settled amplitude after 16 periods and within 0.001 dB after 20, and each later step is
+# smaller. the level is then measured over its last 10 periods
+LEVEL_PERIODS = 26
 SETTLE_PERIODS = 16
 
 IBIAS_DESIGN_MA = 4.5

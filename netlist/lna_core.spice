@@ -18,11 +18,12 @@ xrs2 vrs vss vss sky130_fd_pr__res_high_po w=5.73 l=0.52 $ same as xrs1
 xrs3 vrs vss vss sky130_fd_pr__res_high_po w=5.73 l=0.52 $ same as xrs1
 xrs4 vrs vss vss sky130_fd_pr__res_high_po w=5.73 l=0.52 $ same as xrs1
 
-* dummies, drawn with gate, drain and source on the group's end strip (lvs drops them)
-xdum1 s s s vss sky130_fd_pr__nfet_01v8 l=0.15 w=24 nf=8 ad=3.48 as=3.48 pd=26.32 ps=26.32 $ m1's row: two at each row end, one at each side of a replica group
-xdum2 vrs vrs vrs vss sky130_fd_pr__nfet_01v8 l=0.15 w=12 nf=4 ad=1.74 as=1.74 pd=13.16 ps=13.16 $ one at each side of each replica group
-xdum3 s2 s2 s2 vss sky130_fd_pr__nfet_01v8 l=0.18 w=48 nf=4 ad=6.96 as=6.96 pd=49.16 ps=49.16 $ two at each end of m2's row
-xdum4 repd repd repd vss sky130_fd_pr__nfet_01v8 l=0.18 w=48 nf=4 ad=6.96 as=6.96 pd=49.16 ps=49.16 $ two at each end of the replica cascode
+* dummies on diffusions of their own, every terminal on vss (lvs drops them). magic gives a
+* dummy whose terminals share one net that net's whole junction area again, so none is tied to a
+* group's end strip
+xdum1 vss vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=36 nf=12 ad=5.22 as=10.44 pd=39.48 ps=78.96 $ m1's row: two at each row end and between each s and replica group
+xdum3 vss vss vss vss sky130_fd_pr__nfet_01v8 l=0.18 w=48 nf=4 ad=6.96 as=13.92 pd=49.16 ps=98.32 $ two at each end of m2's row
+xdum4 vss vss vss vss sky130_fd_pr__nfet_01v8 l=0.18 w=48 nf=4 ad=6.96 as=13.92 pd=49.16 ps=98.32 $ two at each end of the replica cascode
 
 * common-gate device, steered in groups for the gain step
 * m2 is 64 fingers of 12 um in groups a, b, c and d, nominally 4, 2, 1 and 1 units of 8 fingers;

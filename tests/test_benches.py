@@ -19,6 +19,9 @@ def run_bench(tmp_path, bench, case, temp=27.0, vdd=1.8, params=None, netlist="l
     title, body = deck.split("\n", 1)
     body = body.replace(f".include ../netlist/{netlist}", f".include {CASES / case}")
     body = body.replace(".include ../netlist/coil.spice", f".include {ROOT / 'netlist' / 'coil.spice'}")
+    # measurement blocks that the deck shares with other benches, beside it in benches/
+    body = re.sub(r"^\.include (\w+\.inc)$", lambda line: f".include {ROOT / 'benches' / line.group(1)}",
+                  body, flags=re.M)
     assert str(CASES / case) in body
 
     # corner parameters follow the deck, as signoff appends them, so they override its defaults

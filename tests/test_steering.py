@@ -10,14 +10,27 @@ CODES = range(4)
 STEP_DB = 20 * math.log10(2)
 TONE_HZ = 2.44e9
 INCIDENT_V = 6.325e-3 / 2
-STEER = (ROOT / "benches" / "steer.sp").read_text()
-CHANGES = re.search(r"^foreach change ((?:\d_to_\d ?)+)$", STEER, re.M).group(1).split()
+STEER_BENCHES = ["steer_a", "steer_b", "steer_c"]
+TONE_BENCHES = ["steer_b", "steer_c"]
+DECKS = {bench: (ROOT / "benches" / f"{bench}.sp").read_text() for bench in STEER_BENCHES}
 
 
-def steer_param(name):
+def changes(bench):
+    line = re.search(r'^set changes = \(((?: "\d_to_\d")+) \)$', DECKS[bench], re.M)
+    assert line, bench
+    return re.findall(r"\d_to_\d", line.group(1))
+
+
+def tone_change(bench):
+    line = re.search(r'^set tone_change = "(\d_to_\d)"$', DECKS[bench], re.M)
+    assert line, bench
+    return line.group(1)
+
+
+def steer_param(bench, name):
     suffixes = {"n": 1e-9, "u": 1e-6, "m": 1e-3}
-    value = re.search(rf"^\.param {name}=([0-9.]+)([num]?)$", STEER, re.M)
-    assert value, name
+    value = re.search(rf"^\.param {name}=([0-9.]+)([num]?)$", DECKS[bench], re.M)
+    assert value, (bench, name)
     return float(value.group(1)) * suffixes.get(value.group(2), 1)
 
 
@@ -111,7 +124,7 @@ def test_gain_step_broken_netlist_fails(tmp_path, case):
     assert failed
 
 
-# steer bench
+# steer benches
 
 def ramp_response(time, time_constant, ramp):
     early = (time - time_constant * (1 - np.exp(-time / time_constant))) / ramp
@@ -119,10 +132,10 @@ def ramp_response(time, time_constant, ramp):
     return np.where(time < ramp, early, late)
 
 
-def bump_peak():
+def bump_peak(bench):
     # the stand-ins' bump: a 2 ns copy of the pin less a 50 ns copy, after the bench's edge
     time = np.linspace(0, 100e-9, 200001)
-    edge = steer_param("edge")
+    edge = steer_param(bench, "edge")
     return max(ramp_response(time, 2e-9, edge) - ramp_response(time, 50e-9, edge))
 
 
@@ -138,36 +151,62 @@ def rising_pins(change):
     return {f"out{group}" for group in range(after + 1, before + 1)}
 
 
-def test_steer_sequence_has_every_ordered_pair_once():
-    assert len(set(CHANGES)) == 12
-    assert {codes_of(change) for change in CHANGES} == {(a, b) for a in CODES for b in CODES if a != b}
-    assert all(codes_of(first)[1] == codes_of(second)[0] for first, second in zip(CHANGES, CHANGES[1:]))
+def pins_at_start(bench):
+    # a pin's first level: its pwl's value at 0, or its dc value
+    levels = {}
+    for pin, value in re.findall(r"^vto_(\w+) \w+ 0 (?:pwl\(0 )?(\{vdd\}|0)(?=[ )]|$)", DECKS[bench], re.M):
+        levels[pin] = value == "{vdd}"
+    return levels
 
 
+def test_steer_benches_make_every_ordered_pair_once():
+    every = [change for bench in STEER_BENCHES for change in changes(bench)]
+    assert len(every) == len(set(every)) == 12
+    assert {codes_of(change) for change in every} == {(a, b) for a in CODES for b in CODES if a != b}
+    for bench in STEER_BENCHES:
+        sequence = changes(bench)
+        assert all(codes_of(first)[1] == codes_of(second)[0] for first, second in zip(sequence, sequence[1:]))
+        # the operating point is taken in the first code, which the pins' first levels set
+        first = codes_of(sequence[0])[0]
+        expected = {f"out{group}": group > first for group in (1, 2, 3)}
+        expected |= {f"dump{group}": group <= first for group in (1, 2, 3)}
+        assert pins_at_start(bench) == expected, bench
+    assert {tone_change(bench) for bench in TONE_BENCHES} == {"0_to_3", "3_to_0"}
+    assert all(tone_change(bench) in changes(bench) for bench in TONE_BENCHES)
+
+
+@pytest.mark.parametrize("bench", STEER_BENCHES)
 @pytest.mark.parametrize("case, dump1_pct, out3_pct, dump2_mv, out2_mv", [
     ("steer_dip_early.spice", 6, 3, 15, 8),
     ("steer_dip_late.spice", 2, 8, 5, 12),
 ])
-def test_steer_dips_worst_in_both_orders(tmp_path, case, dump1_pct, out3_pct, dump2_mv, out2_mv):
-    figures, failed = run_bench(tmp_path, "steer", case)
+def test_steer_dips_worst_in_both_orders(tmp_path, bench, case, dump1_pct, out3_pct, dump2_mv, out2_mv):
+    figures, failed = run_bench(tmp_path, bench, case)
     assert not failed
-    peak = bump_peak()
+    peak = bump_peak(bench)
     assert figures["ibias_ma"] == pytest.approx(4.0, rel=1e-3)
-    for change in CHANGES:
+    dips, moves = {}, {}
+    for change in changes(bench):
         rising = rising_pins(change)
-        dip = dump1_pct if "dump1" in rising else out3_pct if "out3" in rising else 0
-        assert figures[f"ibias_dip_{change}_pct"] == pytest.approx(dip * peak, rel=0.02, abs=0.2)
+        dips[change] = dump1_pct if "dump1" in rising else out3_pct if "out3" in rising else 0
+        assert figures[f"ibias_dip_{change}_pct"] == pytest.approx(dips[change] * peak, rel=0.02, abs=0.2)
         # group b's pins move in a change that steers it, one at make and the other at break
         before, after = codes_of(change)
-        vcas = max(dump2_mv, out2_mv) if min(before, after) < 2 <= max(before, after) else 0
-        assert figures[f"vcas_dip_{change}_mv"] == pytest.approx(vcas * peak, rel=0.02, abs=0.3)
-    assert figures["ibias_dip_pct"] == pytest.approx(max(dump1_pct, out3_pct) * peak, rel=0.02)
-    assert figures["vcas_dip_mv"] == pytest.approx(max(dump2_mv, out2_mv) * peak, rel=0.02)
+        moves[change] = max(dump2_mv, out2_mv) if min(before, after) < 2 <= max(before, after) else 0
+        assert figures[f"vcas_dip_{change}_mv"] == pytest.approx(moves[change] * peak, rel=0.02, abs=0.3)
+    assert figures["ibias_dip_pct"] == pytest.approx(max(dips.values()) * peak, rel=0.02, abs=0.2)
+    assert figures["vcas_dip_mv"] == pytest.approx(max(moves.values()) * peak, rel=0.02, abs=0.3)
 
 
-def settle_after_break(made_share, final_share, time_constant):
+def test_steer_dip_orders_differ_in_a_bench():
+    # steer_b has both a rising to_dump1 (0 to 3) and a rising to_out3 (3 to 1), so the two dip
+    # cases above pick different changes there
+    rising = [rising_pins(change) for change in changes("steer_b")]
+    assert any("dump1" in pins for pins in rising) and any("out3" in pins for pins in rising)
+
+
+def settle_after_break(read, made_share, final_share, time_constant):
     # the gain's lag after the break, against its level over the window's last 10 ns
-    read = steer_param("tone_read")
     time = np.linspace(0, read, 250001)
     share = final_share + (made_share - final_share) * np.exp(-time / time_constant)
     level = share[time >= read - 10e-9].mean()
@@ -176,54 +215,70 @@ def settle_after_break(made_share, final_share, time_constant):
     return 1e6 * time[outside].max(), level
 
 
-@pytest.mark.parametrize("case, fall_tau, rise_tau, worst", [
+@pytest.mark.parametrize("bench", TONE_BENCHES)
+@pytest.mark.parametrize("case, fall_tau, rise_tau, slower", [
     ("steer_settle_down.spice", 40e-9, 10e-9, "0_to_3"),
     ("steer_settle_up.spice", 10e-9, 60e-9, "3_to_0"),
 ])
-def test_steer_settling_worst_in_both_orders(tmp_path, case, fall_tau, rise_tau, worst):
+def test_steer_settling_in_both_orders(tmp_path, bench, case, fall_tau, rise_tau, slower):
     # groups a, b and c conduct on both sides before each break: a share of 4.5 / 8
     made = load_share(0) - 3.5 / 8
-    expected = {"0_to_3": settle_after_break(made, load_share(3), fall_tau),
-                "3_to_0": settle_after_break(made, load_share(0), rise_tau)}
-    assert max(expected, key=lambda change: expected[change][0]) == worst
-    figures, failed = run_bench(tmp_path, "steer", case)
+    read = steer_param(bench, "tone_read")
+    expected = {"0_to_3": settle_after_break(read, made, load_share(3), fall_tau),
+                "3_to_0": settle_after_break(read, made, load_share(0), rise_tau)}
+    assert max(expected, key=lambda change: expected[change][0]) == slower
+    change = tone_change(bench)
+    settle, level = expected[change]
+    figures, failed = run_bench(tmp_path, bench, case)
     assert not failed
-    for change, (settle, level) in expected.items():
-        assert figures[f"settle_{change}_us"] == pytest.approx(settle, abs=0.002)
-        # a gain of 4 times the load share on the matched input
-        assert figures[f"level_{change}_mv"] == pytest.approx(1e3 * 4 * level * INCIDENT_V, rel=0.006)
-    assert figures["settle_step_us"] == pytest.approx(expected[worst][0], abs=0.002)
+    assert figures[f"settle_{change}_us"] == pytest.approx(settle, abs=0.002)
+    assert figures["settle_step_us"] == pytest.approx(settle, abs=0.002)
+    # a gain of 4 times the load share on the matched input; the tone benches' 20 ps step reads
+    # the stand-ins' level 0.7 % low
+    assert figures[f"level_{change}_mv"] == pytest.approx(1e3 * 4 * level * INCIDENT_V, rel=0.012)
     assert figures["ibias_dip_pct"] == pytest.approx(0, abs=0.01)
     assert figures["vcas_dip_mv"] == pytest.approx(0, abs=0.01)
 
 
-def test_steer_prints_its_make_to_break_time(tmp_path):
-    figures, failed = run_bench(tmp_path, "steer", "steer_settle_down.spice")
+def test_steer_settling_reads_past_its_limit():
+    # the row's limit is 0.2 us, and the level is taken over the window's last 10 ns
+    for bench in TONE_BENCHES:
+        assert steer_param(bench, "tone_read") - 10e-9 >= 0.22e-6
+
+
+@pytest.mark.parametrize("bench", STEER_BENCHES)
+def test_steer_prints_its_make_to_break_time(tmp_path, bench):
+    figures, failed = run_bench(tmp_path, bench, "steer_settle_down.spice")
     assert not failed
-    assert figures["make_break_us"] == pytest.approx(1e6 * steer_param("make_break"), rel=1e-6)
+    assert steer_param(bench, "make_break") == pytest.approx(2.0e-6)
+    assert figures["make_break_us"] == pytest.approx(1e6 * steer_param(bench, "make_break"), rel=1e-6)
 
 
-def test_steer_makes_before_it_breaks(tmp_path):
-    figures, failed = run_bench(tmp_path, "steer", "steer_both_low.spice")
+@pytest.mark.parametrize("bench", STEER_BENCHES)
+def test_steer_makes_before_it_breaks(tmp_path, bench):
+    figures, failed = run_bench(tmp_path, bench, "steer_both_low.spice")
     assert not failed
     assert figures["ibias_dip_pct"] == pytest.approx(0, abs=0.01)
 
 
-def test_steer_dead_bias_is_a_full_dip(tmp_path):
-    figures, failed = run_bench(tmp_path, "steer", "steer_dead_bias.spice")
+@pytest.mark.parametrize("bench", STEER_BENCHES)
+def test_steer_dead_bias_is_a_full_dip(tmp_path, bench):
+    figures, failed = run_bench(tmp_path, bench, "steer_dead_bias.spice")
     assert not failed
     assert figures["ibias_ma"] == pytest.approx(1.0, rel=1e-3)
     assert figures["ibias_dip_pct"] == 100
 
 
-def test_steer_no_tone_at_the_output_gives_no_settling(tmp_path):
-    figures, failed = run_bench(tmp_path, "steer", "steer_dead_output.spice")
+@pytest.mark.parametrize("bench", TONE_BENCHES)
+def test_steer_no_tone_at_the_output_gives_no_settling(tmp_path, bench):
+    figures, failed = run_bench(tmp_path, bench, "steer_dead_output.spice")
     assert not failed
     assert "settle_step_us" not in figures
-    assert "settle_0_to_3_us" not in figures
+    assert f"settle_{tone_change(bench)}_us" not in figures
 
 
+@pytest.mark.parametrize("bench", STEER_BENCHES)
 @pytest.mark.parametrize("case", ["amp_garbled.spice", "steer_no_ls.spice"])
-def test_steer_broken_netlist_fails(tmp_path, case):
-    figures, failed = run_bench(tmp_path, "steer", case)
+def test_steer_broken_netlist_fails(tmp_path, bench, case):
+    figures, failed = run_bench(tmp_path, bench, case)
     assert failed

@@ -51,7 +51,7 @@ corner (powerdown bench, extracted core, in the sign-off run named under Results
 | block | file | ports | contents | drawn |
 |---|---|---|---|---|
 | lna | netlist/lna.spice | rfin rfout vdd vss en to_out1..3 to_dump1..3 | match, coils, tank, decoupling, M1's gate and source metal from the drawn core, wire estimates between the blocks, the blocks below | no: MIM capacitors, res_high_po and lumped coils |
-| lna_core | netlist/lna_core.spice | g s d1 s2 out vcas vrep vss vdd gout1..3 gdump1..3 | M1 (128 x 3 um), its cascoded replica (8 of M1's fingers, ratio 16), M2 in steered groups A, B, C, D of 30, 18, 8 and 8 fingers of 12 um at L = 0.18 um with twins of A, B and C into vdd, the Ls-drop copy, dummies | layout/lna_core.py, 4558 um2 |
+| lna_core | netlist/lna_core.spice | g s d1 s2 out vcas vrep vss vdd gout1..3 gdump1..3 | M1 (128 x 3 um), its cascoded replica (8 of M1's fingers, ratio 16), M2 in steered groups A, B, C, D of 30, 18, 8 and 8 fingers of 12 um at L = 0.18 um with twins of A, B and C into vdd, the Ls-drop copy, dummies | layout/lna_core.py, 4826 um2 |
 | lna_steer | netlist/lna_steer.spice | pmos_gate vcas to_out1..3 to_dump1..3 gout1..3 gdump1..3 vdd vss en | M2's six gate lines: each from its own copy of the cascode bias, a transmission gate, a pull-down and 5.2 pF a unit of M2; settled copies joined to vcas | no: schematic |
 | lna_bias | netlist/lna_bias.spice | iref vrep vcas vbuf vdd vss en | mirrors for the replica (14 times iref, 281 uA at 20 uA), the cascode gate and the buffer sink; power-down switches and a wake clamp from vrep to vcas | layout/lna_bias.py, 2773 um2 |
 | cgm_ref | netlist/cgm_ref.spice | iref vdd vss en | constant-gm reference, 19.9 uA out at tt, with its start-up circuit, the start-up's hold capacitor and power-down switches | layout/cgm_ref.py, 4820 um2 |
@@ -72,7 +72,7 @@ doc/design_notes.rst.
 Every figure below comes from the extracted lna_core, lna_bias, cgm_ref and sf_buffer (Magic,
 capacitance only, with M1's gate and source metal and M2's gate poly in `lna` from the drawn
 geometry), the schematic of lna_steer and the lumped coils, in `make signoff` (signoff 1.6c,
-`signoff run` on every configuration) on the circuit and benches of commit 1cdaf84, unless a
+`signoff run` on every configuration) on the circuit and benches of the commit that carries this text, unless a
 row names another run. signoff labels these rows "schematic", because lna_steer has no layout.
 The run times of the clean-clone CI are in doc/design.rst. The schematic figures and the change
 that the extraction made are in doc/design.rst, and the crossings of the ranges in
@@ -82,48 +82,50 @@ The sign-off judges the two mismatch rows (gain_244_mm and power_mm) at tt alone
 fixed-seed samples. Their figures at ss_hot, ss_cold and ff_cold come from `signoff sim
 signoff/lna.toml gain startup --corner tt,ss_hot,ss_cold,ff_cold` on the same circuit, which
 draws 10 samples at each corner and which no row judges there. Seven ff_cold samples take more
-than 15 mW (the largest 15.58 mW), over the 15 mW that the specification sets at the typical
+than 15 mW (the largest 15.86 mW), over the 15 mW that the specification sets at the typical
 corner, and the nominal ff_cold corner takes 15.00 mW.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| gain at 2.44 GHz (dB) | at least 12 at tt | 23.30 | 22.14 | 22.04 | 21.63 |
-| gain, 2.40 to 2.48 GHz, least (dB) | at least 10 | 22.59 | 21.35 | 21.28 | 20.65 |
-| gain at 2.44 GHz, mismatch, least sample (dB) | at least 12, judged at tt | 23.11 | 21.91 | 21.68 | 21.44 |
-| noise figure at 2.44 GHz (dB) | at most 4.0 | 3.15 | 3.88 | 2.69 | 2.56 |
-| S11, 2.40 to 2.48 GHz, worst (dB) | at most -8 (stretch -10) | -15.4 | -12.1 | -12.2 | -16.8 |
+| gain at 2.44 GHz (dB) | at least 12 at tt | 23.65 | 22.75 | 22.61 | 21.84 |
+| gain, 2.40 to 2.48 GHz, least (dB) | at least 10 | 22.92 | 21.97 | 21.87 | 20.86 |
+| gain at 2.44 GHz, mismatch, least sample (dB) | at least 12, judged at tt | 23.50 | 22.58 | 22.39 | 21.69 |
+| noise figure at 2.44 GHz (dB) | at most 4.0 | 3.00 | 3.62 | 2.51 | 2.49 |
+| noise figure at 2.44 GHz, 30 mismatch samples, largest (dB) | at most 4.0, at ss_hot (own row) | | 3.68 | | |
+| S11, 2.40 to 2.48 GHz, worst (dB) | at most -8 (stretch -10) | -14.5 | -12.1 | -12.0 | -17.0 |
 | Rollett mu, 0.1 to 10 GHz, least | above 1 | 2.59 | 2.63 | 2.60 | 2.30 |
 | bias error 5 us after a 10 us ramp (%) | at most 5 | 0.00 | 0.00 | 0.00 | 0.00 |
 | supply power (mW) | at most 15 at tt | 13.22 | 11.53 | 8.74 | 15.00 |
-| supply power, mismatch, largest sample (mW) | at most 15, judged at tt | 13.68 | 11.90 | 9.10 | 15.58 |
-| transient gain of a -40 dBm tone (dB) | at least 12 at tt, 10 at every corner | 23.36 | 22.06 | 21.96 | 21.75 |
+| supply power, mismatch, largest sample (mW) | at most 15, judged at tt | 13.88 | 12.04 | 9.25 | 15.86 |
+| transient gain of a -40 dBm tone (dB) | at least 12 at tt, 10 at every corner | 23.71 | 22.67 | 22.54 | 21.95 |
 | M1's current during the tone (mA) | 3.15 to 5.85 (own row) | 4.45 | 4.37 | 3.31 | 4.55 |
 | M1 drain voltage (V) | at least 0.35 (own row) | 0.44 | 0.47 | 0.38 | 0.38 |
-| M1 drain gain in band, largest | at most 2 (own row) | 1.42 | 1.22 | 1.21 | 1.51 |
-| gain, 2.40 to 2.48 GHz, least, tank centred (dB) | at least 20 (own row) | 22.59 | 21.35 | 21.28 | 20.65 |
-| S11 in band, both ports at 50 ohm (dB) | at most -12 (own row) | -15.4 | -12.1 | -12.2 | -16.8 |
-| S11 in band under the 250 fF mixer load (dB) | at most -12 (own row) | -15.2 | -12.4 | -12.4 | -16.6 |
+| M1 drain gain in band, largest | at most 2 (own row) | 1.50 | 1.33 | 1.32 | 1.56 |
+| gain, 2.40 to 2.48 GHz, least, tank centred (dB) | at least 20 (own row) | 22.92 | 21.97 | 21.87 | 20.86 |
+| S11 in band, both ports at 50 ohm (dB) | at most -12 (own row) | -14.5 | -12.1 | -12.0 | -17.0 |
+| S11 in band under the 250 fF mixer load (dB) | at most -12 (own row) | -14.2 | -12.2 | -12.2 | -16.7 |
 | settled cascode current (mA) | 3.15 to 5.85 (own row) | 4.43 | 4.35 | 3.29 | 4.52 |
 | supply at half the cascode current, 10 us ramp (V) | at most 1.57 (own row) | 1.35 | 1.31 | 1.42 | 1.41 |
-| gain from M1's gate, Lm against a short (dB) | at least 0.1 (own row) | 0.73 | 0.90 | 0.86 | 0.49 |
-| M2 noise at M1's gate, Lm against a short (dB) | at least 0.1 (own row) | 1.04 | 1.15 | 1.14 | 0.61 |
+| gain from M1's gate, Lm against a short (dB) | at least 0.1 (own row) | 0.73 | 0.90 | 0.86 | 0.48 |
+| M2 noise at M1's gate, Lm against a short (dB) | at least 0.1 (own row) | 1.00 | 1.14 | 1.14 | 0.53 |
 
 The tran bench starts from the operating point, with its tone from 20 ns, and reads the gain
-over the last 100 ns of 0.42 us. The locked description of the row tran_gain_typ still names a
-supply ramp; the start-up from a ramp is shown by the startup and powerdown benches. The noise
-figure at ss_hot has 0.12 dB of margin, against 0.57 dB before the gain step, and 0.01 dB at
-the crossing ss, 85 C, 1.62 V, res and cap low (doc/design.rst, section Gain step, and
-doc/crossings.rst).
+over 60 periods from 30 ns; the start-up from a ramp is shown by the startup and powerdown
+benches. The noise figure at ss_hot has 0.38 dB of margin, and its 30 fixed-seed mismatch
+samples (the project's row nf_244_mismatch) lie at 3.55 to 3.68 dB; at the crossing ss, 85 C,
+1.62 V, res and cap low it is 3.78 dB with samples up to 3.82 dB (doc/design.rst, section
+Noise, and doc/crossings.rst). The stretch row for the model's input IP3 is missed at ss_cold,
+-10.13 dBm against -10 dBm: the redrawn core has 0.6 dB more gain there.
 
 Power-down, from the powerdown bench in the same run. The idle row at ff, 85 C, 1.98 V runs
 the ff_cold corner with its temperature set to 85 C, the leakiest case that the ranges allow.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| supply current with en low (uA) | at most 1 at tt (own row) | 0.0029 | 0.014 | 0.0023 | 0.0016 |
-| supply current with en low at ff, 85 C, 1.98 V (uA) | at most 10 (own row) | | | | 0.137 |
-| wake-up from en rising (us) | at most 5 (own row) | 1.67 | 2.27 | 1.76 | 0.97 |
-| second wake-up after en falls and rises (us) | at most 5 (own row) | 1.67 | 2.27 | 1.82 | 0.97 |
+| supply current with en low (uA) | at most 1 at tt (own row) | 0.0032 | 0.011 | 0.0015 | 0.0016 |
+| supply current with en low at ff, 85 C, 1.98 V (uA) | at most 10 (own row) | | | | 0.136 |
+| wake-up from en rising (us) | at most 5 (own row) | 1.66 | 2.27 | 1.76 | 0.95 |
+| second wake-up after en falls and rises (us) | at most 5 (own row) | 1.67 | 2.27 | 1.83 | 0.98 |
 | M1's peak current while waking (mA) | printed | 4.45 | 4.37 | 4.23 | 4.55 |
 
 The start-up figures of every corner (peak current, start voltage, settling time) and the
@@ -136,22 +138,23 @@ before it is broken: the new side of a group rises, and its old side falls 2.0 u
 
 | code | pins high | gain at 2.44 GHz, tt (dB) | step under code 0, tt / ss_hot / ss_cold / ff_cold (dB) | noise figure, tt / ss_hot (dB) | S11 in band, worst corner (dB) |
 |---|---|---|---|---|---|
-| 0 | to_out1, to_out2, to_out3 | 23.30 | 0 | 3.15 / 3.88 | -12.2 (ss_cold) |
-| 1 | to_dump1, to_out2, to_out3 | 17.09 | 6.21 / 5.91 / 5.93 / 6.07 | 5.53 / 6.66 | -10.8 (ss_cold) |
-| 2 | to_dump1, to_dump2, to_out3 | 10.78 | 12.52 / 12.13 / 12.11 / 12.51 | 8.85 / 10.31 | -10.5 (ss_cold) |
-| 3 | to_dump1, to_dump2, to_dump3 | 5.02 | 18.28 / 17.86 / 17.82 / 18.39 | 12.40 / 14.09 | -10.4 (ss_cold) |
+| 0 | to_out1, to_out2, to_out3 | 23.65 | 0 | 3.00 / 3.62 | -12.0 (ss_cold) |
+| 1 | to_dump1, to_out2, to_out3 | 17.45 | 6.20 / 6.02 / 6.04 / 6.02 | 5.29 / 6.31 | -10.6 (ss_cold) |
+| 2 | to_dump1, to_dump2, to_out3 | 11.15 | 12.50 / 12.26 / 12.24 / 12.44 | 8.54 / 9.89 | -10.2 (ss_cold) |
+| 3 | to_dump1, to_dump2, to_dump3 | 5.38 | 18.27 / 18.00 / 17.95 / 18.31 | 12.06 / 13.64 | -10.1 (ss_cold) |
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| step error against 6.02, 12.04 and 18.06 dB, largest (dB) | at most 1 (own row) | 0.48 | 0.20 | 0.24 | 0.47 |
-| S11 in band, worst over the codes (dB) | at most -10 (own row) | -13.1 | -10.4 | -10.4 | -14.5 |
+| step error against 6.02, 12.04 and 18.06 dB, largest (dB) | at most 1 (own row) | 0.46 | 0.22 | 0.20 | 0.40 |
+| S11 in band, worst over the codes (dB) | at most -10 (own row) | -12.7 | -10.2 | -10.1 | -15.3 |
 | Rollett mu, 0.1 to 10 GHz, least over the codes | at least 1.5 (own row) | 2.59 | 2.63 | 2.60 | 2.30 |
-| M1's current, largest fall during a change (%) | at most 10 (own row) | 0.56 | 0.41 | 0.46 | 0.78 |
-| vcas, largest distance during a change (mV) | at most 20 (own row) | 5.5 | 5.7 | 4.7 | 4.6 |
-| output settling after the last break (us) | at most 0.2 (own row) | 0.004 | 0.005 | 0.004 | 0.004 |
+| M1's current, largest fall during a change, steer_a / steer_b / steer_c (%) | at most 10 (own rows) | 0.51 / 0.55 / 0.58 | 0.41 / 0.40 / 0.43 | 0.46 / 0.37 / 0.40 | 0.62 / 0.78 / 0.81 |
+| vcas, largest distance during a change, steer_a / steer_b / steer_c (mV) | at most 20 (own rows) | 3.5 / 5.5 / 5.5 | 3.4 / 5.7 / 5.7 | 2.5 / 4.7 / 4.7 | 4.0 / 4.6 / 4.6 |
+| output settling after the break, 0 to 3 (steer_b) / 3 to 0 (steer_c) (us) | at most 0.2 (own rows) | 0.004 / 0.003 | 0.005 / 0.004 | 0.004 / 0.003 | 0.004 / 0.002 |
 
-The gain step costs the extracted tran bench 21 % of run time against a budget of 10 %; it is
-listed in signoff/pending (doc/design.rst, section Gain step).
+The gain step's change of codes is run by three benches side by side: steer_a (codes 0 1 0 2
+0), steer_b (0 3 1 2 1, with a tone around the break of 0 to 3) and steer_c (1 3 2 3 0, with a
+tone around the break of 3 to 0), each from the operating point of its first code.
 
 The drawn blocks alone, extracted, in the same run:
 
@@ -169,18 +172,17 @@ transient of the extracted circuit. Its rows:
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| model gain against the transistors' transient gain, difference (dB) | at most 1 | 0.07 | 0.08 | 0.07 | 0.11 |
-| input IP3 from the model (dBm) | at least -10 (stretch) | -6.10 | -7.53 | -9.71 | -4.54 |
-| model noise figure against .noise, difference (dB) | at most 0.3 (own row) | 0.06 | 0.07 | 0.05 | 0.05 |
-| model gain at 2.44 GHz (dB) | at least 12 (own row) | 23.30 | 22.14 | 22.03 | 21.63 |
-| follower's least current at the top tone level, share of idle | at least 0.2 (own row) | 0.34 | 0.39 | 0.23 | 0.47 |
+| model gain against the transistors' transient gain, difference (dB) | at most 1 | 0.07 | 0.07 | 0.07 | 0.11 |
+| input IP3 from the model (dBm) | at least -10 (stretch) | -6.33 | -8.04 | -10.13 | -4.32 |
+| model noise figure against .noise, difference (dB) | at most 0.3 (own row) | 0.07 | 0.08 | 0.05 | 0.06 |
+| model gain at 2.44 GHz (dB) | at least 12 (own row) | 23.64 | 22.74 | 22.61 | 21.83 |
+| follower's least current at the top tone level, share of idle | at least 0.2 (own row) | 0.38 | 0.41 | 0.26 | 0.52 |
 
 The datasheet, doc/datasheet.rst, gives every row with its corner and its source, the pins,
 the supply current, the start-up and wake-up waveforms, the power-down figures, the gain, S11
 and noise at each corner and the layout; it is generated from the sign-off run by `make
-datasheet`. `signoff/pending` lists what is not met: the tran bench's run-time budget of the
-gain step, and S11 and the cascode current window at the crossings named there
-(doc/crossings.rst).
+datasheet`. `signoff/pending` lists what is not met: S11 and the cascode current window at the crossings
+named there (doc/crossings.rst).
 
 ## Tools
 
@@ -199,12 +201,13 @@ make test    # installs the Python packages, then the tests of the measurements,
 ```
 
 `make gain` (and noise, sparam, startup, tran, interstage, bias_points, powerdown, gain_step,
-steer, model) runs one bench, at another corner with `CORNER=ss_hot`. `make steer-png` draws
+steer_a, steer_b, steer_c, model) runs one bench, at another corner with `CORNER=ss_hot`. `make steer-png` draws
 the change from code 3 to code 0 at ss_cold into doc/steer_ss_cold.png (about 3 minutes). `make noise-table` prints each part's share of the noise
 factor at ss_hot, and `make idle-table` each device's share of the supply current with en low
 at ff, 85 C, 1.98 V, both on the schematic, since they name devices. `make crossings` runs the
-whole circuit at the crossings of the specification's ranges (crossings/lna.toml, outside CI;
-about 15 minutes with `JOBS=4`; results in doc/crossings.rst). `make signoff` runs every
+whole circuit at the crossings of the specification's ranges, and the noise bench with 30
+mismatch samples at the crossing of its highest figure (crossings/lna.toml, outside CI; about 7
+minutes with `JOBS=6`; results in doc/crossings.rst). `make signoff` runs every
 configuration in `signoff/`, as CI does in `.ci/run`. `make datasheet` then rebuilds doc/datasheet.rst and its plots from that run and
 from curves at the four corners (`make datasheet-waves`, about two minutes, with the wake-up
 waveform of the wake_wave bench). `make model-long`
@@ -220,7 +223,7 @@ two tees, start-up currents that settle, undershoot, overshoot, ring or never st
 dividers for the operating point, a tone amplifier with and without its bias current through
 Ls, controlled-source stand-ins for the core's ratio, the bias mirrors, the reference's start
 and the follower, behavioural wake-ups from en that settle, overshoot, wake once or never), and
-on broken netlists that must fail. `tests/test_steering.py` runs the gain_step and steer benches
+on broken netlists that must fail. `tests/test_steering.py` runs the gain_step, steer_a, steer_b and steer_c benches
 on stand-ins of known answer: groups of exact, wide and narrow widths, codes whose match or
 stability is worst at either end, current dips early or late in a change and outputs that
 settle down or up, each worst found in both orders; a stand-in whose current dips only while
