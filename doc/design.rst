@@ -1042,14 +1042,17 @@ stays at zero after en rises and both wake-up rows read 1000 us at every corner.
 Run times
 ---------
 
-The clean-clone ``.ci/run`` at commit 4b72a79 (every block but lna_steer drawn) took about
-10 min 34 s on 8 cores with an empty HOME and nothing else running: the tests about 2 min, the
-layouts a few seconds, the sign-off of lna about 8 min (its spec check 367 s with the mismatch
-samples, its faults check 123 s for three faults at four corners) and each drawn block's own
-sign-off 5 to 7 s. The table gives each bench's run a corner in that run, from its deck to the
-end of its log, on the extracted circuit, and its time-out.
+The clean-clone ``.ci/run`` at commit d7c42f4 took 6 min 28 s on 8 cores with an empty HOME and
+nothing else running: the tests 99 s, the layouts a few seconds, the sign-off of lna about 4.5
+minutes (its spec check 192 s with the mismatch samples, its faults check 72 s for three faults
+at four corners) and each drawn block's own sign-off 5 to 7 s. The table gives each bench's run
+at each corner in that run, from its deck to the end of its log, on the extracted circuit, and
+its time-out. Every time-out is at least six times the bench's longest run there: the tone
+benches steer_b and steer_c, at 77 s, have 15 minutes (11.7 times), and the model bench, at 49
+s, 10 minutes (12 times). The faults rerun the model, startup and powerdown benches, each under
+a minute a corner.
 
-.. list-table:: Bench run times, clean-clone CI run at commit 4b72a79
+.. list-table:: Bench run times, clean-clone CI run at commit d7c42f4
    :header-rows: 1
 
    * - bench
@@ -1058,76 +1061,88 @@ end of its log, on the extracted circuit, and its time-out.
      - ss_cold (s)
      - ff_cold (s)
      - time-out (minutes)
-   * - steer
-     - 235
-     - 236
-     - 240
-     - 226
-     - 20
-   * - tran
-     - 119
-     - 122
-     - 114
-     - 120
-     - 10
+   * - steer_c
+     - 77.0
+     - 76.3
+     - 77.0
+     - 67.9
+     - 15
+   * - steer_b
+     - 76.0
+     - 76.6
+     - 76.2
+     - 75.0
+     - 15
    * - model (command)
-     - 57
-     - 56
-     - 57
-     - 57
+     - 48.9
+     - 49.1
+     - 43.8
+     - 48.8
      - 10
    * - gain_step
-     - 24
-     - 22
-     - 26
+     - 29.5
+     - 29.9
+     - 27.9
+     - 36.3
      - 30
-     - 30
-   * - powerdown (ff_cold at 85 C, 10.7 s)
-     - 11.4
-     - 13.8
-     - 12.1
-     - 11.2
-     - 30
-   * - startup (mismatch samples up to 9.9 s)
-     - 9.7
-     - 8.3
-     - 7.9
-     - 8.6
+   * - tran
+     - 32.4
+     - 26.9
+     - 21.3
+     - 27.4
+     - 10
+   * - startup (mismatch samples up to 19.0 s)
+     - 12.2
+     - 14.9
+     - 12.2
+     - 13.2
      - 60
+   * - powerdown (ff_cold at 85 C, 13.3 s)
+     - 12.7
+     - 15.2
+     - 15.3
+     - 15.1
+     - 30
+   * - steer_a
+     - 13.5
+     - 12.5
+     - 13.7
+     - 15.2
+     - 5
    * - sparam
-     - 2.7
-     - 2.7
-     - 2.7
-     - 3.2
+     - 4.3
+     - 4.2
+     - 3.4
+     - 5.0
      - 30
    * - interstage
      - 2.9
-     - 2.8
-     - 2.4
-     - 3.6
+     - 2.7
+     - 2.5
+     - 4.4
      - 30
-   * - gain (mismatch samples up to 1.7 s)
-     - 1.7
+   * - gain (mismatch samples up to 1.9 s)
      - 1.6
+     - 2.0
      - 1.6
+     - 1.9
+     - 30
+   * - noise (30 samples at ss_hot, up to 2.2 s each)
+     - 1.5
+     - 1.5
      - 1.8
-     - 30
-   * - noise
-     - 1.3
-     - 1.1
-     - 1.1
-     - 1.4
+     - 1.5
      - 30
    * - bias_points
      - 1.4
-     - 1.2
-     - 1.2
      - 1.4
+     - 1.3
+     - 1.3
      - 30
    * - cgm_ref start (block alone)
-     - 0.9
+     - 1.1
      - 1.0
-     - 0.9
+     - 1.0
      - 1.0
      - 30
    * - lna_core ratio, lna_bias mirror, sf_buffer gain (blocks alone)
@@ -1137,18 +1152,17 @@ end of its log, on the extracted circuit, and its time-out.
      - 0.6 or less
      - 30
 
-The tran bench's longest run is a fifth of its time-out and the model bench's a tenth; every
-other bench's but the steer bench's is under a fiftieth of its time-out. The steer bench took
-up to 315 s a corner (tran up to 159 s, model up to 76 s) in the clean-clone run at commit
-87893f4, over a third of the 15 minutes it then had, so its time-out is now 20 minutes. Before
-the gain step the clean-clone run at commit cb9e74f took 7 min 14 s, with the tran bench at
-108 to 118 s a corner.
+A clean clone of 84b8df3 took 13 min 23 s on this machine and 34 min 32 s on one about three
+times slower, where the tran bench ran 508 to 600 s against its 10-minute time-out and the
+single steer bench 861 to 910 s against 20 minutes (DR28). The tran bench read the last 100 ns
+of 0.42 us. It now reads 60 periods from 30 ns: its output is within 0.02 dB of its final
+amplitude by 25 ns and M1's current within 0.1 % of its final value by 21 ns at ss_cold and
+ss_hot, the slowest corners, and the new window reads the gain within 0.004 dB of the old one.
+The steer bench's twelve changes run in three benches side by side (section Gain step), and the
+model bench draws 2^19 noise samples in place of 2^20 and measures each tone level over 26
+periods in place of 36 (doc/model.rst). Before the gain step the clean-clone run at commit
+cb9e74f took 7 min 14 s, with the tran bench at 108 to 118 s a corner.
 The tran bench is the reference for the gain step (DR23). Before it started from the operating
-point it took 646 to 707 s a corner from a supply ramp with lna_core and lna_bias drawn (sign-off
-run at commit 1f4fbdb and the clean-clone CI run at commit fba3f06), and from the operating point
-on those two blocks alone about 104 to 111 s (``signoff sim signoff/lna.toml tran`` at commit
-3bfe184, tt and ss_cold). Drawing cgm_ref and sf_buffer took the extracted circuit from 395 to
-529 devices. With the gain step the extracted tran bench took 119 s at tt against 98 s
-before it, both run together on one machine, 21 % over against the budget of 10 % (section
-Gain step, DR23 and signoff/pending). The 1 ms supply ramps of the crossings take about 270 s a
-run outside CI (doc/crossings.rst).
+point it took 646 to 707 s a corner from a supply ramp with lna_core and lna_bias drawn
+(sign-off run at commit 1f4fbdb and the clean-clone CI run at commit fba3f06). The 1 ms supply
+ramps of the crossings take about 320 s a run outside CI (doc/crossings.rst).
