@@ -33,6 +33,17 @@ MODEL_FIGURES = [
     ("iip3_dbm", "model IIP3, two tones (dBm)"),
     ("top_level_dbm", "top tone level (dBm)"),
     ("follower_spare", "follower's least over idle current at the top level"),
+    ("gain_model_code1_db", "model gain, code 1 (dB)"),
+    ("gain_model_code2_db", "model gain, code 2 (dB)"),
+    ("gain_model_code3_db", "model gain, code 3 (dB)"),
+    ("gain_code_error_db", "gain error against .ac, worst code (dB)"),
+    ("out_limit_v", "output limit (V)"),
+    ("p1db_tran_dbm", "transistor input P1dB, code 0 (dBm)"),
+    ("p1db_model_code0_dbm", "model input P1dB, code 0 (dBm)"),
+    ("p1db_model_code1_dbm", "model input P1dB, code 1 (dBm)"),
+    ("p1db_model_code2_dbm", "model input P1dB, code 2 (dBm)"),
+    ("p1db_model_code3_dbm", "model input P1dB, code 3 (dBm)"),
+    ("p1db_error_db", "P1dB error, code 0 (dB)"),
 ]
 MODEL_NAMES = [name for name, _ in MODEL_FIGURES]
 STARTUP_FIGURES = ["ibias_ma", "ibias_peak_ma", "vdd_start_v", "settle_us", "power_mw"]
@@ -745,11 +756,12 @@ def render(data, signoff, waves, plots, root=ROOT):
     out.append(heading("Model"))
     if "model" in figures:
         out.append(
-            "The real-number model takes its gain and noise figure at each corner from the extracted "
-            "small-signal benches and its third-order term from a single-tone power sweep at 2.44 GHz. "
-            "The errors compare the model with the extracted transistors at the same corner, and IIP3 "
-            "is the model's alone (stretch row iip3_model). doc/model.rst describes the model, its "
-            "bench and its long runs outside CI.\n")
+            "The real-number model takes its gain and noise figure in each gain code at each corner "
+            "from the extracted small-signal benches, its third-order term from a single-tone power "
+            "sweep at 2.44 GHz and its output limit from a second sweep into compression. The errors "
+            "compare the model with the extracted transistors at the same corner, and IIP3 is the "
+            "model's alone (stretch row iip3_model). doc/model.rst describes the model, its bench and "
+            "its long runs outside CI.\n")
         # a dozen figures read better down the page than across it
         out.append(list_table(
             "Model figures, sign-off run",

@@ -278,8 +278,16 @@ the figures of the sign-off run after the gain step.
      - A cubic with the model's IIP3 puts the input P1dB near -13.4 dBm at tt, where a
        transistor sweep compresses 1 dB near -18.3 dBm.
      - minor
-     - Not built yet: the model's saturation comes with the control logic's model work.
-     - None yet.
+     - The cause was found by a tone sweep of the extracted circuit at tt: the tank node out
+       stays within 0.06 dB of its small-signal gain up to -18 dBm, while the follower's
+       current reaches zero in each period from -20 dBm on and rfout stops near 0.56 V. The
+       model gains an output limiter of order 5 whose limit is fitted at each corner to a
+       transistor sweep from -25 to -13 dBm, and reports its input P1dB in every code.
+     - Row p1db_model_agree (own, at most 1 dB): the model's P1dB in code 0 against the
+       transistors' sweep, 0.09 dB at tt (-19.85 against -19.75 dBm, ``signoff sim
+       signoff/lna.toml model --corner tt``); doc/model.rst. Known-answer tests of the limit
+       fit, the compression point and the model's P1dB in tests/test_fit.py and
+       tests/test_model.py.
    * - DR27
      - With 30 fixed-seed mismatch samples the extracted noise figure at ss_hot was 3.88 dB
        (samples 3.76 to 3.99 dB), and at ss, 85 C, 1.62 V, res and cap low 3.99 dB with samples

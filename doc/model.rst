@@ -3,18 +3,32 @@ LNA model
 
 The real-number model (model/lna.sv, module ``lna_model``) stands for the whole amplifier from
 the incident wave of the 50 ohm port to the voltage across the 250 fF mixer load. It runs on a
-fixed time step of 1/(32 x 2.44 GHz), 12.81 ps, and every step computes
+fixed time step of 1/(32 x 2.44 GHz), 12.81 ps, and every step computes, in gain code c,
 
 .. code-block:: text
 
-   x[k] = a[k] + s g[k]                 a: incident wave, g: seeded N(0, 1) sequence
+   x[k] = a[k] + s_c g[k]               a: incident wave, g: seeded N(0, 1) sequence
    u[k] = x[k] + c3 x[k]^3
    v    = H(u)                          H: second-order band-pass
+   w    = G_c v                         G_c: the code's gain against code 0
+   y    = w / (1 + |w / L|^5)^(1/5)     L: output limit
 
-with s = sqrt(S_n / (2 dt)), so that the added noise has the one-sided density S_n. H is the
-band-pass (w0/q) s / (s^2 + (w0/q) s + w0^2) through the bilinear transform, prewarped at its
-centre and scaled so that its gain at 2.44 GHz is the transistors' gain there. The noise is
-added before the cubic and the filter, so it is referred to the input as the noise figure is.
+with s_c = sqrt(S_c / (2 dt)), so that the added noise has the code's one-sided density S_c. H
+is the band-pass (w0/q) s / (s^2 + (w0/q) s + w0^2) through the bilinear transform, prewarped at
+its centre and scaled so that its gain at 2.44 GHz is the transistors' gain in code 0 there. The
+noise is added before the cubic and the filter, so it is referred to the input as the noise
+figure is. The ports are clk, en, gain_code[1:0], incident and rfout. With en low, or en or
+gain_code unknown, the input is taken as 0 and the output is 0. A change of gain_code takes
+effect at the next step: the model does not show the make-before-break transient, which the
+steer benches cover on the transistors.
+
+The limit y stands for the source follower. A tone sweep of the extracted circuit at tt (an
+exploratory copy of the model bench's transient, levels -40 to -14 dBm) showed the tank node
+out within 0.06 dB of its small-signal gain up to -18 dBm while rfout lost 0.37, 0.86 and 1.76 dB
+at -22, -20 and -18 dBm. The follower's drain current reached zero in each period from -20 dBm
+on: the sink (2.2 mA at tt) cannot pull 250 fF down as fast as the output swings, so the
+compression is the buffer's and not the core's, and rfout's amplitude stops near 0.56 V. The
+limiter of order 5 follows that sweep within 0.05 dB from -26 to -14 dBm with L = 0.47 V.
 The Gaussian sequence is a combined linear congruential generator with Box-Muller, run in
 reals, because Icarus' ``$dist_normal`` returns integers whose variance came out 6 % low over
 half a million draws in an exploratory run.
@@ -55,10 +69,19 @@ reads and writes the same format with the same checks.
    * - seed
      - seed of the model's Gaussian sequence
      - fixed, 1
+   * - gain_db_code1 to gain_db_code3
+     - gain at gain_freq_hz in codes 1 to 3
+     - .ac at the corner with the code's steering pins
+   * - noise_v2_per_hz_code1 to noise_v2_per_hz_code3
+     - input-referred noise density in codes 1 to 3
+     - .noise at 2.44 GHz with the code's steering pins
+   * - out_limit_v
+     - output limit L (V)
+     - fit to a second tone sweep, -40 and -25 to -13 dBm in 2 dB steps
 
 The ranges are: a positive time step, gain_freq_hz and centre_hz between 0 and half the sample
-rate, q above 0, a noise density of 0 or more, and a seed that is a whole number from 0 to
-2^31 - 1.
+rate, q above 0, every noise density 0 or more, an output limit above 0, and a seed that is a
+whole number from 0 to 2^31 - 1.
 
 Model bench
 -----------
@@ -66,8 +89,7 @@ Model bench
 The bench ``model`` of signoff/lna.toml is the command ``python3 model/bench.py``. At each
 corner it simulates the configured netlists (the extracted lna_core, lna_bias, cgm_ref and
 sf_buffer) through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` with the project's
-netlist/lna.spice and coil model, with the kit's ngspice init, in three runs
-(model/transistors.py):
+netlist/lna.spice and coil model, with the kit's ngspice init (model/transistors.py):
 
 * the operating point, .ac from 2.36 to 2.52 GHz in 33 points, and .noise at 2.44 GHz, with the
   circuits of the gain and noise benches. A cascode current under half its 4.5 mA design value
@@ -78,17 +100,27 @@ netlist/lna.spice and coil model, with the kit's ngspice init, in three runs
   slowest corner, the output is within 0.01 dB of its settled amplitude after 16 periods and
   within 0.001 dB after 20. The run is 53.3 ns at a 10 ps step, so no tone sits behind a
   supply ramp.
+* .ac and .noise once more in each of codes 1 to 3, with the code's steering pins.
+* a second transient in code 0 with the tone at -40 dBm and from -25 to -13 dBm in 2 dB steps,
+  which brackets 1 dB of compression at every corner. Its gains give the transistors' input
+  P1dB (linear interpolation of the loss against the -40 dBm gain) and the output limit L,
+  fitted by golden-section search so that the model's tone amplitudes through the cubic and
+  the limiter match the sweep's in the least-squares sense.
 
 model/fit.py then fits the band-pass (damped Gauss-Newton on the dB error), c3 from the gain
 at the five levels (g1 (1 + 0.75 c3 A^2) by least squares) and the noise density, and
 model/bench.py writes the parameter file. model/icarus.py compiles the model with
-``iverilog -g2012`` and runs it in vvp three times: a -40 dBm tone at 2.44 GHz (2^14
-samples), two tones one bin either side of 2.44 GHz (9.5 MHz apart) at 25 dB under the
-intercept that c3 implies, with the noise density set to 0, and the source's own noise
+``iverilog -g2012`` and runs it in vvp: a -40 dBm tone at 2.44 GHz (2^14
+samples), two tones one bin either side of 2.44 GHz (9.5 MHz apart) at 35 dB under the
+intercept that c3 implies, with the noise densities set to 0 (at 25 dB the limiter's
+higher-order products moved the result by 0.38 dB at ss_cold, at 35 dB by 0.01 dB), the
+source's own noise
 sequence (k 290 K 50 ohm) through the model with and without its noise (2^19 samples each; with seed 1 the first 2^19
 samples read within 0.015 dB of all 2^20 at every corner). A model with its noise density at 0
-draws no noise samples.
-The noise figure is the ratio of the two output powers. model/measure.py holds the
+draws no noise samples. The noise figure is the ratio of the two output powers. In each code
+the model then runs a -40 dBm tone for its gain and tones in 1 dB steps on 2^12 samples, from 8
+dB under the level at which the limiter or the cubic alone would compress, until the gain has
+fallen 1 dB; the input P1dB is interpolated between the last two levels. model/measure.py holds the
 measurements. The bench prints:
 
 .. list-table::
@@ -113,9 +145,17 @@ measurements. The bench prints:
    * - follower_spare
      - the follower's least drain current during the -27 dBm level over its idle current
      - follower_spare (own), at least 0.2
+   * - gain_code_error_db
+     - largest magnitude over codes 0 to 3 of the model's gain less the transistors' .ac gain
+     - gain_model_codes (own), at most 1 dB
+   * - p1db_error_db
+     - magnitude of the model's input P1dB in code 0 less the transistors'
+     - p1db_model_agree (own), at most 1 dB
    * - gain_ac_db, gain_tran_low_db, nf_noise_db, nf_model_db, centre_ghz, band_q,
        band_misfit_db, c3_per_v2, iip3_fit_dbm, top_level_dbm, follower_idle_ma,
-       follower_min_ma, ibias_ma
+       follower_min_ma, ibias_ma, gain_ac_code0_db to gain_ac_code3_db, gain_model_code0_db to
+       gain_model_code3_db, p1db_model_code0_dbm to p1db_model_code3_dbm, p1db_tran_dbm,
+       p1db_model_dbm, out_limit_v
      - the figures behind the rows
      -
 
@@ -132,9 +172,16 @@ commit 0d4d1e8). Redrawing the core's dummies raised the gain at ss_cold by 0.6 
 follower's share at -26 dBm fell to 0.19 there, so the top level is now -27 dBm, where it keeps
 0.26 at ss_cold and 0.52 at ff_cold (``signoff sim signoff/lna.toml model --corner
 ss_cold`` and ``--corner ff_cold`` on the circuit of this change). The extracted buffer comes back as 30 renumbered follower fingers, so the bench
-finds them by their nets (an lvt nfet between vdd and out) and sums their currents. The
-intercept fitted to the five levels lies within 0.04 dB of the model's two-tone figure at every
-corner.
+finds them by their nets (an lvt nfet between vdd and out) and sums their currents. At 35 dB
+under the intercept the model's two-tone figure lies within 0.01 dB of the intercept fitted to
+the five levels at ss_cold (``signoff sim signoff/lna.toml model --corner ss_cold`` and a run of
+model/icarus.py on its parameter file).
+
+In codes 2 and 3 the input P1dB stays near that of code 1 (at ss_cold -21.5, -19.8, -19.7 and
+-19.7 dBm in codes 0 to 3), because the output is small enough there that the cubic on the input
+compresses first. The cubic stands for the whole chain's low-level compression, which the
+transistors show at -40 to -27 dBm; whether M1 alone compresses at -20 dBm in code 3 was not
+simulated.
 
 The fault ``tests/faults/load_coil_ten_times.patch`` enters Ld as 20 nH. The model bench then
 fits a gain of 6.0 dB at ss_cold and at most 9.8 dB at any corner, and ``signoff run`` sees

@@ -40,6 +40,16 @@ def characterise_corner():
     # the model in icarus
     model = icarus.characterise(parameter_file, folder / "icarus")
 
+    # every code, and compression into the mixer load
+    code_errors = [abs(model[f"gain_model_code{code}_db"] - figures["gain_ac_code_db"][code])
+                   for code in range(4)]
+    p1db_tran = fit.p1db_dbm(figures["compression_level_dbm"], figures["compression_gain_db"])
+    coded = {}
+    for code in range(4):
+        coded[f"gain_ac_code{code}_db"] = figures["gain_ac_code_db"][code]
+        coded[f"gain_model_code{code}_db"] = model[f"gain_model_code{code}_db"]
+        coded[f"p1db_model_code{code}_dbm"] = model[f"p1db_model_code{code}_dbm"]
+
     return {
         "ibias_ma": figures["ibias_ma"],
         "gain_ac_db": figures["gain_ac_db"],
@@ -59,6 +69,12 @@ def characterise_corner():
         "follower_idle_ma": figures["follower_idle_ma"],
         "follower_min_ma": figures["follower_min_ma"],
         "follower_spare": figures["follower_min_ma"] / figures["follower_idle_ma"],
+        **coded,
+        "gain_code_error_db": max(code_errors),
+        "out_limit_v": values["out_limit_v"],
+        "p1db_tran_dbm": p1db_tran,
+        "p1db_model_dbm": model["p1db_model_code0_dbm"],
+        "p1db_error_db": abs(model["p1db_model_code0_dbm"] - p1db_tran),
     }
 
 

@@ -6,6 +6,9 @@ BOLTZMANN = 1.380649e-23
 REFERENCE_KELVIN = 290.0
 PORT_OHMS = 50.0
 GAIN_FREQ_HZ = 2.44e9
+# order of lna_model's output limiter, y = w / (1 + |w / limit|^order)^(1 / order)
+KNEE_ORDER = 5.0
+LIMIT_RANGE_V = (0.01, 10.0)
 
 
 def _real_array(name, values):
@@ -192,6 +195,67 @@ def noise_density(nf_db):
     return (10 ** (nf_db / 10) - 1) * BOLTZMANN * REFERENCE_KELVIN * PORT_OHMS
 
 
+def limited_fundamental(amplitude, limit_v, order=KNEE_ORDER, points=1024):
+    """Fundamental amplitude of a sine of this amplitude through lna_model's output limiter."""
+    phase = 2 * np.pi * (np.arange(points) + 0.5) / points
+    wave = amplitude * np.cos(phase)
+    limited = wave / (1 + np.abs(wave / limit_v) ** order) ** (1 / order)
+    return 2 * float(np.mean(limited * np.cos(phase)))
+
+
+def fit_out_limit(incident_amplitudes, output_amplitudes, c3_per_v2):
+    """Output limit (V) that takes the model's compression onto a tone sweep's.
+
+    The first level must be small: the sweep's gain there is taken as the linear gain.
+    """
+    incident, output = _paired("incident_amplitudes", incident_amplitudes, "output_amplitudes",
+                               output_amplitudes, 3, "an output limit fit")
+    c3 = _finite("c3_per_v2", c3_per_v2)
+    if np.any(incident <= 0) or np.any(output <= 0):
+        raise ValueError("an output limit fit needs positive amplitudes")
+    order = np.argsort(incident)
+    incident, output = incident[order], output[order]
+    linear = output[0] / (incident[0] * (1 + 0.75 * c3 * incident[0] ** 2))
+    core = linear * incident * (1 + 0.75 * c3 * incident ** 2)
+    if np.all(output >= core * 10 ** (-0.1 / 20)):
+        raise ValueError("the sweep never compresses by 0.1 dB, so it sets no output limit")
+
+    def misfit(limit_v):
+        model = np.array([limited_fundamental(amplitude, limit_v) for amplitude in core])
+        return float(np.sum((20 * np.log10(model / output)) ** 2))
+
+    # golden section on the logarithm of the limit
+    low, high = (math.log(value) for value in LIMIT_RANGE_V)
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(80):
+        first, second = high - ratio * (high - low), low + ratio * (high - low)
+        if misfit(math.exp(first)) < misfit(math.exp(second)):
+            high = second
+        else:
+            low = first
+    limit_v = math.exp((low + high) / 2)
+    if not LIMIT_RANGE_V[0] * 1.01 < limit_v < LIMIT_RANGE_V[1] / 1.01:
+        raise ValueError(f"the output limit fit ran to the edge of its range ({limit_v:.3g} V)")
+    return limit_v
+
+
+def p1db_dbm(levels_dbm, gains_db):
+    """Input level at which the gain has fallen 1 dB from the gain at the lowest level."""
+    levels, gains = _paired("levels_dbm", levels_dbm, "gains_db", gains_db, 2, "a compression point")
+    order = np.argsort(levels)
+    levels, gains = levels[order], gains[order]
+    if np.any(np.diff(levels) == 0):
+        raise ValueError("a compression point needs distinct levels")
+    loss = gains[0] - gains
+    for index in range(1, levels.size):
+        if loss[index] >= 1.0:
+            if loss[index - 1] >= 1.0:
+                raise ValueError("the gain had fallen 1 dB before the second level")
+            fraction = (1.0 - loss[index - 1]) / (loss[index] - loss[index - 1])
+            return float(levels[index - 1] + fraction * (levels[index] - levels[index - 1]))
+    raise ValueError(f"the gain falls {loss.max():.2f} dB at most, short of 1 dB")
+
+
 def model_parameters(figures, time_step_s, seed, band=(2.40e9, 2.48e9)):
     """Parameters of the model in the order of its parameter file, from the transistor runs."""
     time_step_s = _finite("time_step_s", time_step_s)
@@ -206,17 +270,31 @@ def model_parameters(figures, time_step_s, seed, band=(2.40e9, 2.48e9)):
         incident = figures["incident_v"]
         output = figures["output_v"]
         nf_db = figures["nf_db"]
+        code_gains = _real_array("gain_ac_code_db", figures["gain_ac_code_db"])
+        code_noise = _real_array("nf_code_db", figures["nf_code_db"])
+        swept_incident = figures["compression_incident_v"]
+        swept_output = figures["compression_output_v"]
     except KeyError as missing:
         raise ValueError(f"the transistor figures lack {missing}") from missing
+    if code_gains.size != 4 or code_noise.size != 4:
+        raise ValueError("the transistor figures need the gain and noise figure of codes 0 to 3")
 
     centre_hz, q, _ = fit_band_pass(sweep_hz, sweep_gain_db, anchor_hz=GAIN_FREQ_HZ, band=band)
+    c3_per_v2 = fit_c3(incident, output)
     return {
         "time_step_s": time_step_s,
         "gain_db": gain_db,
         "gain_freq_hz": GAIN_FREQ_HZ,
         "centre_hz": centre_hz,
         "q": q,
-        "c3_per_v2": fit_c3(incident, output),
+        "c3_per_v2": c3_per_v2,
         "noise_v2_per_hz": noise_density(nf_db),
         "seed": int(seed),
+        "gain_db_code1": float(code_gains[1]),
+        "gain_db_code2": float(code_gains[2]),
+        "gain_db_code3": float(code_gains[3]),
+        "noise_v2_per_hz_code1": noise_density(code_noise[1]),
+        "noise_v2_per_hz_code2": noise_density(code_noise[2]),
+        "noise_v2_per_hz_code3": noise_density(code_noise[3]),
+        "out_limit_v": fit_out_limit(swept_incident, swept_output, c3_per_v2),
     }

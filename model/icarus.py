@@ -8,7 +8,7 @@ from typing import NamedTuple
 import numpy as np
 
 from model import measure
-from model.params import read_params, write_params
+from model.params import NOISE_NAMES, read_params, write_params
 
 HERE = Path(__file__).resolve().parent
 SOURCES = (HERE / "lna.sv", HERE / "lna_tb.sv")
@@ -16,13 +16,21 @@ SOURCES = (HERE / "lna.sv", HERE / "lna_tb.sv")
 GAIN_FREQUENCY = 2.44e9
 GAIN_LEVEL_DBM = -40.0
 TONE_COUNT = 2**14
-# below the intercept that c3 implies, where compression of the tones moves the result by 0.04 dB
-IIP3_BACKOFF_DB = 25.0
+# below the intercept that c3 implies: at 25 db the output limiter's higher-order products moved
+# the result by 0.38 db at ss_cold, at 35 db by 0.01 db
+IIP3_BACKOFF_DB = 35.0
 # the band-pass of q 5 to 7 leaves few independent samples: over eight seeds at ff_cold the
 # noise figure spread 0.08 dB with 2^18 samples and 0.034 dB with 2^20. with seed 1 the first
 # 2^19 samples read within 0.015 dB of all 2^20 at every corner
 NOISE_COUNT = 2**19
 NOISE_SEED = 1
+# the compression sweep: 1 db steps from 8 db under the level at which the limiter or the cubic
+# alone would compress, on short records, until the gain has fallen 1 db
+CODES = (0, 1, 2, 3)
+P1DB_COUNT = 2**12
+P1DB_STEP_DB = 1.0
+P1DB_START_BELOW_DB = 8.0
+P1DB_STEPS_MAX = 30
 # filter start-up left out of every record, in time constants of the band-pass
 SETTLE_TIME_CONSTANTS = 40
 SETTLE_MAX = 2**20
@@ -133,7 +141,7 @@ class Model:
             raise RuntimeError(f"iverilog failed:\n{result.stdout}{result.stderr}")
         self.runs = 0
 
-    def start(self, params_path, stimulus, count, settle=None, **plusargs):
+    def start(self, params_path, stimulus, count, settle=None, code=0, **plusargs):
         """Starts one run and returns what finish() needs."""
         if settle is None:
             settle = settle_count(read_params(params_path))
@@ -142,7 +150,7 @@ class Model:
         samples.unlink(missing_ok=True)
         command = ["vvp", "-n", str(self.program), f"+params={Path(params_path).resolve()}",
                    f"+samples={samples}", f"+stimulus={stimulus}", f"+count={int(count)}",
-                   f"+settle={int(settle)}"]
+                   f"+settle={int(settle)}", f"+code={int(code)}"]
         command += [f"+{name}={value!r}" for name, value in plusargs.items()]
         process = subprocess.Popen(command, cwd=self.folder, stdout=subprocess.PIPE,
                                    stderr=subprocess.STDOUT, text=True,
@@ -158,11 +166,11 @@ class Model:
             return samples
         return load_samples(samples, count)
 
-    def run(self, params_path, stimulus, count, settle=None, **plusargs):
-        return self.finish(self.start(params_path, stimulus, count, settle, **plusargs))
+    def run(self, params_path, stimulus, count, settle=None, code=0, **plusargs):
+        return self.finish(self.start(params_path, stimulus, count, settle, code, **plusargs))
 
-    def tone(self, params_path, frequency, amplitude, count, settle=None):
-        return self.run(params_path, "tone", count, settle, frequency=float(frequency),
+    def tone(self, params_path, frequency, amplitude, count, settle=None, code=0):
+        return self.run(params_path, "tone", count, settle, code, frequency=float(frequency),
                         amplitude=float(amplitude))
 
     def two_tone(self, params_path, frequency1, frequency2, amplitude1, amplitude2, count,
@@ -180,7 +188,8 @@ def quiet_copy(params_path, folder):
     params = read_params(params_path)
     source = Path(params_path).resolve()
     path = Path(folder) / f"{source.stem}_quiet.par"
-    write_params(path, dict(params, noise_v2_per_hz=0.0), f"{source.parent.name}, without noise")
+    write_params(path, dict(params, **{name: 0.0 for name in NOISE_NAMES}),
+                 f"{source.parent.name}, without noise")
     return path
 
 
@@ -217,4 +226,35 @@ def characterise(params_path, work_folder):
     for path in model.folder.glob("noise_*.txt"):
         path.unlink()
 
-    return {"gain_model_db": gain, "iip3_dbm": iip3, "nf_model_db": figure}
+    results = {"gain_model_db": gain, "iip3_dbm": iip3, "nf_model_db": figure}
+
+    # every code: small-signal gain and input p1db, noise off
+    for code in CODES:
+        record = model.tone(quiet, frequency, amplitude_of(GAIN_LEVEL_DBM), TONE_COUNT, code=code)
+        small = measure.tone_gain_db(record.times, record.incident, record.output, frequency)
+        results[f"gain_model_code{code}_db"] = small
+        results[f"p1db_model_code{code}_dbm"] = compression_point(model, quiet, params, code, small)
+    return results
+
+
+def compression_point(model, params_path, params, code, small_db):
+    """Input level in dBm of available power at which the gain has fallen 1 dB."""
+    step = params["time_step_s"]
+    frequency = coherent(GAIN_FREQUENCY, P1DB_COUNT, step)
+    # the lower of the levels at which the limiter or the cubic alone would compress
+    estimates = [(params["out_limit_v"] / 10 ** (small_db / 20)) ** 2]
+    if params["c3_per_v2"] < 0:
+        estimates.append((1 - 10 ** (-1 / 20)) / (0.75 * -params["c3_per_v2"]))
+    level = math.floor(10 * math.log10(min(estimates) / (2 * 50.0) / 1e-3) - P1DB_START_BELOW_DB)
+    previous = None
+    for _ in range(P1DB_STEPS_MAX):
+        record = model.tone(params_path, frequency, amplitude_of(level), P1DB_COUNT, code=code)
+        loss = small_db - measure.tone_gain_db(record.times, record.incident, record.output, frequency)
+        if loss >= 1.0:
+            if previous is None:
+                raise RuntimeError(f"code {code}: the gain has fallen {loss:.2f} dB at the first level")
+            low_level, low_loss = previous
+            return low_level + (1.0 - low_loss) / (loss - low_loss) * (level - low_level)
+        previous = (level, loss)
+        level += P1DB_STEP_DB
+    raise RuntimeError(f"code {code}: no 1 dB compression up to {level:.1f} dBm")

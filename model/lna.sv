@@ -63,21 +63,27 @@ endpackage
 
 
 module lna_model (
-  input  logic clk,
-  input  real  incident,
-  output real  rfout
+  input  logic       clk,
+  input  logic       en,
+  input  logic [1:0] gain_code,
+  input  real        incident,
+  output real        rfout
 );
   import lna_random::*;
 
   localparam int unsigned model_stream = 1;
+  // order of the output limiter's knee, from a transistor sweep at tt (-26 to -14 dbm), which
+  // it follows within 0.05 db with the limit fitted
+  localparam real knee_order = 5.0;
 
   // parameter file
   real time_step_s, gain_db, gain_freq_hz, centre_hz, q, c3_per_v2, noise_v2_per_hz;
+  real code_gain_db[1:3], code_noise_v2_per_hz[1:3], out_limit_v;
   int unsigned seed;
   bit ready = 0;
 
   // derived
-  real sigma;
+  real sigma[0:3], code_scale[0:3];
   real b0, b2, a1, a2;
 
   // state
@@ -120,9 +126,9 @@ module lna_model (
 
   task automatic load_parameters();
     string path, line, token, name, text;
-    string names[8];
-    real values[8];
-    bit seen[8];
+    string names[15];
+    real values[15];
+    bit seen[15];
     int fd, character, number, count, i, start, found;
     real value;
 
@@ -134,6 +140,13 @@ module lna_model (
     names[5] = "c3_per_v2";
     names[6] = "noise_v2_per_hz";
     names[7] = "seed";
+    names[8] = "gain_db_code1";
+    names[9] = "gain_db_code2";
+    names[10] = "gain_db_code3";
+    names[11] = "noise_v2_per_hz_code1";
+    names[12] = "noise_v2_per_hz_code2";
+    names[13] = "noise_v2_per_hz_code3";
+    names[14] = "out_limit_v";
     foreach (seen[j]) seen[j] = 0;
 
     if (!$value$plusargs("params=%s", path))
@@ -203,6 +216,11 @@ module lna_model (
     q = values[4];
     c3_per_v2 = values[5];
     noise_v2_per_hz = values[6];
+    for (int code = 1; code <= 3; code++) begin
+      code_gain_db[code] = values[7 + code];
+      code_noise_v2_per_hz[code] = values[10 + code];
+    end
+    out_limit_v = values[14];
 
     // ranges the equations need
     if (!(time_step_s > 0.0))
@@ -215,6 +233,11 @@ module lna_model (
       $fatal(1, "lna_model: %s: q must be positive", path);
     if (!(noise_v2_per_hz >= 0.0))
       $fatal(1, "lna_model: %s: noise_v2_per_hz must not be negative", path);
+    for (int code = 1; code <= 3; code++)
+      if (!(code_noise_v2_per_hz[code] >= 0.0))
+        $fatal(1, "lna_model: %s: noise_v2_per_hz_code%0d must not be negative", path, code);
+    if (!(out_limit_v > 0.0))
+      $fatal(1, "lna_model: %s: out_limit_v must be positive", path);
     if (!(values[7] >= 0.0 && values[7] <= 2147483647.0 && values[7] == $floor(values[7])))
       $fatal(1, "lna_model: %s: seed must be a whole number from 0 to 2147483647", path);
     seed = int'(values[7]);
@@ -233,7 +256,12 @@ module lna_model (
     load_parameters();
 
     // white sequence of one-sided density S: variance S / (2 dt)
-    sigma = $sqrt(noise_v2_per_hz / (2.0 * time_step_s));
+    sigma[0] = $sqrt(noise_v2_per_hz / (2.0 * time_step_s));
+    code_scale[0] = 1.0;
+    for (int code = 1; code <= 3; code++) begin
+      sigma[code] = $sqrt(code_noise_v2_per_hz[code] / (2.0 * time_step_s));
+      code_scale[code] = 10.0 ** ((code_gain_db[code] - gain_db) / 20.0);
+    end
 
     // H(s) = (omega/q) s / (s^2 + (omega/q) s + omega^2), s = warp (1 - 1/z) / (1 + 1/z)
     omega = 2.0 * pi * centre_hz;
@@ -251,12 +279,22 @@ module lna_model (
     ready = 1;
   end
 
+  // the code scales the tank's output, and the follower limits the swing into the mixer. an
+  // unknown en or code gives no output
   always @(posedge clk) begin
-    real x, u, v;
+    real x, u, v, w, magnitude;
+    bit on;
+    int code;
+
+    on = (en === 1'b1) && (^gain_code !== 1'bx);
+    code = on ? int'(gain_code) : 0;
 
     // a quiet model draws no noise, which saves a quarter of its run
-    x = incident;
-    if (sigma > 0.0) x = x + sigma * noise.next();
+    x = 0.0;
+    if (on) begin
+      x = incident;
+      if (sigma[code] > 0.0) x = x + sigma[code] * noise.next();
+    end
     u = x + c3_per_v2 * x ** 3;
     v = b0 * u + b2 * u2 - a1 * v1 - a2 * v2;
 
@@ -264,7 +302,9 @@ module lna_model (
     u1 = u;
     v2 = v1;
     v1 = v;
-    rfout <= v;
+    w = code_scale[code] * v;
+    magnitude = (w < 0.0) ? -w : w;
+    rfout <= on ? w / (1.0 + (magnitude / out_limit_v) ** knee_order) ** (1.0 / knee_order) : 0.0;
   end
 
 endmodule

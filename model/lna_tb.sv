@@ -8,13 +8,15 @@ module lna_tb;
   localparam real source_density = boltzmann * 290.0 * 50.0;
 
   logic clk = 0;
+  logic en = 1;
+  logic [1:0] gain_code = 0;
   real incident = 0.0;
   real rfout;
 
-  lna_model dut (.clk(clk), .incident(incident), .rfout(rfout));
+  lna_model dut (.clk(clk), .en(en), .gain_code(gain_code), .incident(incident), .rfout(rfout));
 
   string samples, stimulus;
-  int count, settle, noise_seed;
+  int count, settle, noise_seed, code;
   real frequency1, frequency2, amplitude1, amplitude2;
   real time_step_s, half_period, source_sigma, t;
   int fd;
@@ -44,6 +46,9 @@ module lna_tb;
     if (!$value$plusargs("stimulus=%s", stimulus)) $fatal(1, "lna_tb: +stimulus= missing");
     count = required_int("count");
     settle = required_int("settle");
+    code = required_int("code");
+    if (code < 0 || code > 3) $fatal(1, "lna_tb: +code= must be 0 to 3");
+    gain_code = code[1:0];
     if (count < 1) $fatal(1, "lna_tb: +count= must be positive");
     if (settle < 0) $fatal(1, "lna_tb: +settle= must not be negative");
 

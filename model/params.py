@@ -3,7 +3,10 @@ import re
 from pathlib import Path
 
 NAMES = ("time_step_s", "gain_db", "gain_freq_hz", "centre_hz", "q", "c3_per_v2",
-         "noise_v2_per_hz", "seed")
+         "noise_v2_per_hz", "seed", "gain_db_code1", "gain_db_code2", "gain_db_code3",
+         "noise_v2_per_hz_code1", "noise_v2_per_hz_code2", "noise_v2_per_hz_code3", "out_limit_v")
+NOISE_NAMES = ("noise_v2_per_hz", "noise_v2_per_hz_code1", "noise_v2_per_hz_code2",
+               "noise_v2_per_hz_code3")
 
 # the grammar and blanks that lna_model accepts, so both readers stop on the same files
 NUMBER = re.compile(r"[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?")
@@ -20,8 +23,11 @@ def check_ranges(values, where):
             raise ValueError(f"{where}: {name} must lie between 0 and half the sample rate")
     if not values["q"] > 0:
         raise ValueError(f"{where}: q must be positive")
-    if not values["noise_v2_per_hz"] >= 0:
-        raise ValueError(f"{where}: noise_v2_per_hz must not be negative")
+    for name in NOISE_NAMES:
+        if not values[name] >= 0:
+            raise ValueError(f"{where}: {name} must not be negative")
+    if not values["out_limit_v"] > 0:
+        raise ValueError(f"{where}: out_limit_v must be positive")
     seed = values["seed"]
     if not (0 <= seed <= SEED_MAX and math.floor(seed) == seed):
         raise ValueError(f"{where}: seed must be a whole number from 0 to {SEED_MAX}")
@@ -86,7 +92,7 @@ def write_params(path, values, corner):
     lines = [f"# lna model parameters at corner {corner}"]
     for name in NAMES:
         text = str(int(numbers[name])) if name == "seed" else repr(numbers[name])
-        lines.append(f"{name:<16} {text}")
+        lines.append(f"{name:<22} {text}")
     path = Path(path)
     path.write_text("\n".join(lines) + "\n")
 

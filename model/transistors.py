@@ -21,6 +21,11 @@ SWEEP_POINTS = 33
 # the drawn core gives 0.19 there at -26 dbm and 0.26 at -27 dbm
 LEVELS_DBM = (-40.0, -33.0, -30.0, -28.0, -27.0)
 
+# the compression sweep brackets 1 db of compression at every corner: at tt the gain falls 0.37,
+# 0.86 and 1.76 db at -22, -20 and -18 dbm, as the follower's current reaches zero in each period
+COMPRESSION_LEVELS_DBM = (-40.0, -25.0, -23.0, -21.0, -19.0, -17.0, -15.0, -13.0)
+CODES = (0, 1, 2, 3)
+
 # at ss_hot, the slowest corner, the output of the tone started from zero is within 0.01 dB of
 # its settled amplitude after 16 periods and within 0.001 dB after 20, and each later step is
 # smaller. the level is then measured over its last 10 periods
@@ -129,8 +134,23 @@ def read_table(path, names):
     return data
 
 
-def small_signal(folder, header, netlist, root):
-    """Bias check, gain sweep and noise figure at 2.44 GHz."""
+def steering_pins(code):
+    """The six steering pins of a gain code from drivers of 1 kohm: group k into vdd in codes k and up."""
+    if code not in CODES:
+        raise ValueError(f"no gain code {code!r}")
+    lines = []
+    for group in (1, 2, 3):
+        dumped = group <= code
+        lines.append(f"rto_out{group} {'0' if dumped else 'vdd'} to_out{group} 1k")
+        lines.append(f"rto_dump{group} {'vdd' if dumped else '0'} to_dump{group} 1k")
+    return "\n".join(lines)
+
+
+def small_signal(folder, header, netlist, root, code=0):
+    """Bias check, gain sweep and noise figure at 2.44 GHz in one gain code."""
+    pins = steering_pins(code)
+    name = "small_signal" if code == 0 else f"small_signal_code{code}"
+    sweep_file = "sweep.txt" if code == 0 else f"sweep_code{code}.txt"
     body = f"""
 * supply
 vsupply supply 0 {{vdd}}
@@ -145,13 +165,8 @@ ren en_drive en 1k
 vport src 0 dc 0 ac 2
 rport src rfin 50 noisy=0
 
-* gain code 0, every group into the load: the steering pins from drivers of 1 kohm on the supply
-rto_out1 vdd to_out1 1k
-rto_out2 vdd to_out2 1k
-rto_out3 vdd to_out3 1k
-rto_dump1 to_dump1 0 1k
-rto_dump2 to_dump2 0 1k
-rto_dump3 to_dump3 0 1k
+* gain code, the steering pins
+{pins}
 xdut rfin rfout vdd 0 en to_out1 to_out2 to_out3 to_dump1 to_dump2 to_dump3 lna
 cmixer rfout 0 250f
 
@@ -166,7 +181,7 @@ let gain = db(v(rfout))
 meas ac gain_ac_db find gain at={TONE_HZ:.6g}
 set wr_singlescale
 set wr_vecnames
-wrdata sweep.txt gain
+wrdata {sweep_file} gain
 
 alter @vport[acmag] = 1
 noise v(rfout) vport lin 1 {TONE_HZ:.6g} {TONE_HZ:.6g}
@@ -176,13 +191,14 @@ let nf_db = 10 * log10(1 + inoise_spectrum^2 / source_density)
 print nf_db
 .endc
 """
-    text = _deck("lna model bench, bias, gain sweep and noise figure", header, netlist, root, body)
-    output = _run(folder, "small_signal", text, ["sweep.txt"])
-    figures = read_figures(output, ["ibias_ma", "gain_ac_db", "nf_db"], "small_signal.sp")
+    text = _deck(f"lna model bench, bias, gain sweep and noise figure in code {code}", header, netlist,
+                 root, body)
+    output = _run(folder, name, text, [sweep_file])
+    figures = read_figures(output, ["ibias_ma", "gain_ac_db", "nf_db"], f"{name}.sp")
 
-    sweep = read_table(Path(folder) / "sweep.txt", ["gain"])
+    sweep = read_table(Path(folder) / sweep_file, ["gain"])
     if sweep.shape[0] != SWEEP_POINTS:
-        raise RuntimeError(f"sweep.txt has {sweep.shape[0]} points, expected {SWEEP_POINTS}")
+        raise RuntimeError(f"{sweep_file} has {sweep.shape[0]} points, expected {SWEEP_POINTS}")
     figures["sweep_hz"] = sweep[:, 0]
     figures["sweep_gain_db"] = sweep[:, 1]
     return figures
@@ -244,7 +260,7 @@ def _rising(levels_dbm):
     return levels_dbm
 
 
-def stepped_tone(folder, header, netlist, root, levels_dbm=LEVELS_DBM):
+def stepped_tone(folder, header, netlist, root, levels_dbm=LEVELS_DBM, name="tone"):
     """One transient from the operating point through rising tone levels, measured per level."""
     levels_dbm = _rising(levels_dbm)
     level_s = LEVEL_PERIODS * PERIOD_S
@@ -264,13 +280,8 @@ ren en_drive en 1k
 {sources}
 rport {emf_node} rfin 50
 
-* gain code 0, every group into the load: the steering pins from drivers of 1 kohm on the supply
-rto_out1 vdd to_out1 1k
-rto_out2 vdd to_out2 1k
-rto_out3 vdd to_out3 1k
-rto_dump1 to_dump1 0 1k
-rto_dump2 to_dump2 0 1k
-rto_dump3 to_dump3 0 1k
+* gain code 0, every group into the load
+{steering_pins(0)}
 xdut rfin rfout vdd 0 en to_out1 to_out2 to_out3 to_dump1 to_dump2 to_dump3 lna
 cmixer rfout 0 250f
 
@@ -280,12 +291,12 @@ save {" ".join(vectors)}
 tran 10p {stop_s:.9e} 0 10p
 set wr_singlescale
 set wr_vecnames
-wrdata tone.txt {" ".join(vectors)}
+wrdata {name}.txt {" ".join(vectors)}
 .endc
 """
     text = _deck("lna model bench, 2.44 ghz tone in rising levels", header, netlist, root, body)
-    _run(folder, "tone", text, ["tone.txt"])
-    data = read_table(Path(folder) / "tone.txt", vectors)
+    _run(folder, name, text, [f"{name}.txt"])
+    data = read_table(Path(folder) / f"{name}.txt", vectors)
     # the kit's id reads the same whichever terminal the extraction calls the drain, so each
     # finger counts by its magnitude
     follower = np.abs(data[:, 3:]).sum(axis=1)
@@ -351,4 +362,19 @@ def run_transistors(folder, header, netlist, root, levels_dbm=LEVELS_DBM):
                            f"below half of {IBIAS_DESIGN_MA} mA: the bias is dead")
 
     figures.update(stepped_tone(folder, header, netlist, root, levels_dbm))
+
+    # the other codes' gain and noise figure
+    figures["gain_ac_code_db"] = [figures["gain_ac_db"]]
+    figures["nf_code_db"] = [figures["nf_db"]]
+    for code in CODES[1:]:
+        coded = small_signal(folder, header, netlist, root, code)
+        figures["gain_ac_code_db"].append(coded["gain_ac_db"])
+        figures["nf_code_db"].append(coded["nf_db"])
+
+    # compression into the mixer load
+    swept = stepped_tone(folder, header, netlist, root, COMPRESSION_LEVELS_DBM, "compression")
+    figures["compression_level_dbm"] = swept["level_dbm"]
+    figures["compression_incident_v"] = swept["incident_v"]
+    figures["compression_output_v"] = swept["output_v"]
+    figures["compression_gain_db"] = swept["level_gain_db"]
     return figures

@@ -7,7 +7,8 @@ import numpy as np
 import pytest
 
 from model import transistors
-from model.fit import band_pass_db, fit_band_pass, fit_c3, iip3_from_c3, model_parameters, noise_density
+from model.fit import (band_pass_db, fit_band_pass, fit_c3, fit_out_limit, iip3_from_c3, limited_fundamental,
+                       model_parameters, noise_density, p1db_dbm)
 from model.transistors import (LEVELS_DBM, PERIOD_S, follower_probes, measure_levels, read_figures,
                                read_table, run_transistors)
 
@@ -17,7 +18,9 @@ KT0_50 = 1.380649e-23 * 290 * 50
 BAND = (2.40e9, 2.48e9)
 SPAN = np.linspace(2.36e9, 2.52e9, 33)
 PARAMETER_NAMES = ["time_step_s", "gain_db", "gain_freq_hz", "centre_hz", "q", "c3_per_v2",
-                   "noise_v2_per_hz", "seed"]
+                   "noise_v2_per_hz", "seed", "gain_db_code1", "gain_db_code2", "gain_db_code3",
+                   "noise_v2_per_hz_code1", "noise_v2_per_hz_code2", "noise_v2_per_hz_code3",
+                   "out_limit_v"]
 
 
 def incident_of(level_dbm):
@@ -169,7 +172,18 @@ def synthetic_figures():
         "incident_v": incident,
         "output_v": compressed(incident, 11.8, -36.6),
         "nf_db": 10 * math.log10(2),
+        "gain_ac_code_db": [21.5, 15.5, 9.5, 3.5],
+        "nf_code_db": [10 * math.log10(2), 10.0, 20.0, 30.0],
+        "compression_incident_v": SWEPT,
+        "compression_output_v": limited(SWEPT, 11.8, -36.6, 0.47),
     }
+
+
+SWEPT = np.array([incident_of(level) for level in (-40, -25, -23, -21, -19, -17, -15, -13)])
+
+
+def limited(incident, small_signal, c3, limit_v):
+    return np.array([limited_fundamental(amplitude, limit_v) for amplitude in compressed(incident, small_signal, c3)])
 
 
 def test_model_parameters_in_file_order():
@@ -184,12 +198,18 @@ def test_model_parameters_in_file_order():
     assert parameters["c3_per_v2"] == pytest.approx(-36.6, rel=1e-6)
     assert parameters["noise_v2_per_hz"] == pytest.approx(KT0_50, rel=1e-9)
     assert parameters["seed"] == 1 and isinstance(parameters["seed"], int)
+    assert [parameters[f"gain_db_code{code}"] for code in (1, 2, 3)] == [15.5, 9.5, 3.5]
+    assert parameters["noise_v2_per_hz_code3"] == pytest.approx(999 * KT0_50, rel=1e-9)
+    assert parameters["out_limit_v"] == pytest.approx(0.47, rel=1e-3)
 
 
 @pytest.mark.parametrize("change", [
     {"nf_db": None},
     {"gain_ac_db": float("nan")},
     {"output_v": [0.1, 0.2]},
+    {"gain_ac_code_db": [21.5, 15.5, 9.5]},
+    {"nf_code_db": None},
+    {"compression_output_v": None},
 ])
 def test_model_parameters_bad_figures_raise(change):
     figures = synthetic_figures()
@@ -206,6 +226,55 @@ def test_model_parameters_bad_figures_raise(change):
 def test_model_parameters_bad_settings_raise(time_step_s, seed):
     with pytest.raises(ValueError):
         model_parameters(synthetic_figures(), time_step_s, seed)
+
+
+# output limit and compression point
+
+@pytest.mark.parametrize("limit_v, c3", [(0.47, -36.6), (0.2, -36.6), (0.9, -5.0)])
+def test_out_limit_recovers_a_known_limit(limit_v, c3):
+    output = limited(SWEPT, 11.8, c3, limit_v)
+    assert fit_out_limit(SWEPT, output, c3) == pytest.approx(limit_v, rel=1e-3)
+
+
+def test_out_limit_levels_in_either_order():
+    output = limited(SWEPT, 11.8, -36.6, 0.47)
+    assert fit_out_limit(SWEPT[::-1], output[::-1], -36.6) == pytest.approx(0.47, rel=1e-3)
+
+
+@pytest.mark.parametrize("incident, output", [
+    (SWEPT, compressed(SWEPT, 11.8, -36.6)),
+    (SWEPT[:2], compressed(SWEPT[:2], 11.8, -36.6)),
+    (SWEPT, [1.0] * 7),
+    (SWEPT, -compressed(SWEPT, 11.8, -36.6)),
+    ("levels", compressed(SWEPT, 11.8, -36.6)),
+])
+def test_out_limit_bad_sweep_raises(incident, output):
+    with pytest.raises(ValueError):
+        fit_out_limit(incident, output, -36.6)
+
+
+def test_limiter_is_linear_when_small_and_bounded_when_large():
+    assert limited_fundamental(1e-3, 0.5) == pytest.approx(1e-3, rel=1e-9)
+    assert limited_fundamental(50.0, 0.5) == pytest.approx(4 / math.pi * 0.5, rel=0.02)
+
+
+def test_p1db_known_and_either_order():
+    levels = [-40, -24, -22, -20, -18]
+    gains = [23.7, 23.6, 23.3, 22.9, 22.0]
+    assert p1db_dbm(levels, gains) == pytest.approx(-20 + 0.2 / 0.9 * 2, abs=1e-9)
+    assert p1db_dbm(levels[::-1], gains[::-1]) == pytest.approx(-20 + 0.2 / 0.9 * 2, abs=1e-9)
+
+
+@pytest.mark.parametrize("levels, gains", [
+    ([-40, -30, -20], [20.0, 19.9, 19.5]),
+    ([-40, -30, -20], [20.0, float("nan"), 17.0]),
+    ([-40, -40, -20], [20.0, 19.9, 18.0]),
+    ([-40, -30], [20.0]),
+    ([-40, "x"], [20.0, 19.0]),
+])
+def test_p1db_bad_sweep_raises(levels, gains):
+    with pytest.raises(ValueError):
+        p1db_dbm(levels, gains)
 
 
 # tone levels, measured from a synthetic transient
@@ -399,6 +468,9 @@ def test_run_model_parameters(band_pass_run):
     assert parameters["c3_per_v2"] == pytest.approx(-100, rel=0.03)
     assert parameters["noise_v2_per_hz"] == pytest.approx(KT0_50, rel=0.01)
     assert parameters["seed"] == 7
+    # the stand-in's own limiter of 0.5 v, and its gain in every code
+    assert parameters["out_limit_v"] == pytest.approx(0.5, rel=0.05)
+    assert [parameters[f"gain_db_code{code}"] for code in (1, 2, 3)] == pytest.approx([parameters["gain_db"]] * 3, abs=1e-6)
 
 
 @pytest.mark.parametrize("case, message", [

@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 from model import long, measure
-from model.icarus import (Model, amplitude_of, characterise, coherent, intercept_dbm,
+from model.fit import limited_fundamental
+from model.icarus import (Model, amplitude_of, characterise, coherent, compression_point, intercept_dbm,
                           load_samples, read_blocks, two_tone_frequencies)
 from model.params import NAMES, read_params, write_params
 
@@ -279,13 +280,46 @@ def test_noise_runs_repeat(model):
     assert not np.array_equal(first.incident, other.incident)
 
 
+def cubic_p1db_dbm(c3):
+    amplitude_squared = (1 - 10 ** (-1 / 20)) / (0.75 * -c3)
+    return 10 * math.log10(amplitude_squared / (2 * 50) / 1e-3)
+
+
 def test_characterise_known_model(tmp_path):
     result = characterise(CASES / "model_noise.par", tmp_path)
-    assert set(result) == {"gain_model_db", "iip3_dbm", "nf_model_db"}
+    codes = range(4)
+    assert set(result) == {"gain_model_db", "iip3_dbm", "nf_model_db"} \
+        | {f"gain_model_code{code}_db" for code in codes} | {f"p1db_model_code{code}_dbm" for code in codes}
     assert result["gain_model_db"] == pytest.approx(20.0, abs=0.02)
+    # the steps of the parameter file, and the cubic's own compression point in every code
+    for code in codes:
+        assert result[f"gain_model_code{code}_db"] == pytest.approx(20.0 - 6.0 * code, abs=0.02)
+        assert result[f"p1db_model_code{code}_dbm"] == pytest.approx(cubic_p1db_dbm(-25), abs=0.1)
     assert result["iip3_dbm"] == pytest.approx(intercept_dbm(-25), abs=0.1)
     # 3 standard errors of the 2^18-sample noise run
     assert result["nf_model_db"] == pytest.approx(10 * math.log10(2), abs=0.15)
+
+
+def test_compression_point_of_the_limiter(model):
+    # the limiter sets the compression point, which moves up with each code's step
+    ratio = 10 ** (-1 / 20)
+    low, high = 0.01, 10.0
+    for _ in range(60):
+        middle = (low + high) / 2
+        if limited_fundamental(middle, 0.5) / middle > ratio:
+            low = middle
+        else:
+            high = middle
+    incident = low / 10 ** (20.0 / 20)
+    expected = 10 * math.log10(incident ** 2 / (2 * 50) / 1e-3)
+    params = read_params(CASES / "model_limit.par")
+    frequency = coherent(2.44e9, 2**12, params["time_step_s"])
+    for code in range(4):
+        record = model.tone(CASES / "model_limit.par", frequency, amplitude_of(-40), 2**12, code=code)
+        small = measure.tone_gain_db(record.times, record.incident, record.output, frequency)
+        assert small == pytest.approx(20.0 - 6.0 * code, abs=0.02)
+        found = compression_point(model, CASES / "model_limit.par", params, code, small)
+        assert found == pytest.approx(expected + 6.0 * code, abs=0.1)
 
 
 def test_characterise_refuses_linear_model(tmp_path):
