@@ -9,7 +9,7 @@ WAVE_BENCHES := gain_curve sparam_curve startup_wave wake_wave
 WAVE_CORNERS := tt ss_hot ss_cold ff_cold
 SIGNOFF_RUN ?= build/signoff
 
-.PHONY: sim test tools deps signoff noise-table idle-table crossings layout layout-png steer-png datasheet-waves datasheet model-long clean $(BENCHES)
+.PHONY: sim test tools deps signoff ctrl noise-table idle-table crossings layout layout-png steer-png datasheet-waves datasheet model-long clean $(BENCHES)
 
 # the drawn blocks, from their klayout.db scripts; GDS stays in build/
 layout: $(LAYOUTS:%=build/gds/%.gds)
@@ -38,6 +38,10 @@ sim: tools layout
 
 $(BENCHES): tools layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# lna_ctrl's reset test and self-checking bench in icarus; no corner and no layout
+ctrl: tools
+	signoff sim $(CONFIG) ctrl
 
 noise-table: tools
 	signoff sim $(CONFIG) noise_parts --corner ss_hot --schematic

@@ -1,0 +1,87 @@
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL = ROOT / "rtl" / "lna_ctrl.sv"
+RESET_BENCH = ROOT / "rtl" / "lna_ctrl_reset_tb.sv"
+CHECK_BENCH = ROOT / "rtl" / "lna_ctrl_tb.sv"
+
+# both benches run a fixed sequence: fewer lines than these means they ended early
+RESET_SAMPLES = 400
+CHECK_CLOCKS = 30000
+
+FIGURE = re.compile(r"^(\w+) = (.*)$")
+
+
+def read_counts(text, names):
+    """Counts printed as 'name = N', each of the names exactly once."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if not match or match.group(1) not in names:
+            continue
+        name, value = match.groups()
+        if name in found:
+            raise ValueError(f"{name} is printed twice")
+        if not re.fullmatch(r"\d+", value):
+            raise ValueError(f"{name} = {value} is not a count")
+        found[name] = int(value)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ValueError(f"no {', '.join(missing)} in the bench's output")
+    return found
+
+
+def simulate(bench, rtl, folder):
+    """Compiles one bench with the RTL in Icarus, runs it and returns its output."""
+    for source in (rtl, bench):
+        if not Path(source).is_file():
+            raise FileNotFoundError(f"{source} is missing")
+    folder.mkdir(parents=True, exist_ok=True)
+    compiled = folder / Path(bench).stem
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(compiled), str(rtl), str(bench)],
+                           capture_output=True, text=True)
+    if build.returncode != 0:
+        raise RuntimeError(f"iverilog failed on {bench}:\n{build.stdout}{build.stderr}")
+    run = subprocess.run(["vvp", "-n", str(compiled)], capture_output=True, text=True,
+                         cwd=folder)
+    (folder / f"{compiled.name}.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise RuntimeError(f"vvp failed on {bench}:\n{run.stdout}{run.stderr}")
+    return run.stdout
+
+
+def run_benches(rtl, folder):
+    reset = read_counts(simulate(RESET_BENCH, rtl, folder), ["unknown", "failures", "samples"])
+    check = read_counts(simulate(CHECK_BENCH, rtl, folder), ["failures", "clocks"])
+    if reset["samples"] < RESET_SAMPLES:
+        raise RuntimeError(f"the reset test ended after {reset['samples']} samples")
+    if check["clocks"] < CHECK_CLOCKS:
+        raise RuntimeError(f"the self-checking bench ended after {check['clocks']} clocks")
+    return {"failures": reset["failures"] + check["failures"], "unknown": reset["unknown"]}
+
+
+def main(argv):
+    rtl = Path(argv[1]) if len(argv) > 1 else RTL
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "ctrl"))
+    start = time.monotonic()
+
+    # every line with an equals sign on stdout is read as a figure, so the logs go to stderr
+    try:
+        figures = run_benches(rtl, folder)
+    except Exception as error:
+        print(f"ctrl bench failed: {error}", file=sys.stderr)
+        return 1
+
+    print(f"ctrl bench: {time.monotonic() - start:.1f} s", file=sys.stderr)
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

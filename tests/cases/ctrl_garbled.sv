@@ -1,0 +1,7 @@
+module lna_ctrl (
+    input  logic       clk,
+    input  logic       rst_n
+    output logic       en
+);
+  assign en = ;
+endmodule

@@ -67,6 +67,51 @@ The design is described in doc/design.rst, the model in doc/model.rst, the revie
 of the circuit and of the modes in doc/design_review.rst and the failures met on the way in
 doc/design_notes.rst.
 
+## Control logic
+
+lna_ctrl (rtl/lna_ctrl.sv) drives en and the steering pins from the radio's registers, which
+belong to another clock domain. It is synthesisable SystemVerilog for the kit's sky130hd cells.
+
+| port | direction | function |
+|---|---|---|
+| clk | input | 32 MHz system clock |
+| rst_n | input | reset, asserted low asynchronously and released in step with clk |
+| rx_on | input | request to amplify |
+| gain_code[1:0] | input | 0 for high gain; 1, 2 and 3 for steps of 6, 12 and 18 dB |
+| en | output | the lna's en |
+| to_out[3:1], to_dump[3:1] | output | the lna's to_out1..3 and to_dump1..3 |
+| ready | output | high once the amplifier has settled after a wake and after each gain change |
+
+rx_on and each bit of gain_code pass two flip-flops, and en follows the synchronised rx_on at
+once. A synchronised code is taken only when three samples in a row agree, so a code whose bits
+resolve on different clocks never reaches the lines. A change turns on the new side of every
+moving group and turns off the old side one make-to-break count later. ready falls at the
+change and rises again after the make-to-break and settling counts, and after a wake it rises
+once the wake count has passed since en rose. ready is a flip-flop's output, because the radio
+synchronises it, so it falls one clock after en. Reset leaves en and ready low and every group
+on the load side.
+
+While en is low only the rx_on synchroniser and the flip-flop that marks en's rising edge are
+clocked, and ready falls on the first such clock. Every other register holds, so their clock
+can be gated. On a wake the gain code is sampled afresh, and a change that a
+power-down interrupted resumes.
+
+| parameter | clocks | at 32 MHz | reason |
+|---|---|---|---|
+| WAKE_COUNT | 128 | 4.0 us | the slowest wake-up is 2.27 us (powerdown bench, ss_hot) |
+| MAKE_BREAK_COUNT | 64 | 2.0 us | the steer benches break 2.0 us after the make; the slowest new line is within 2 mV of vcas from 1.57 us (ss_cold) |
+| SETTLE_COUNT | 16 | 0.5 us | M1's current and vcas are within 0.06 % and 0.22 mV 0.3 us after a break at ss_cold, and the output within 5 ns |
+
+The ctrl bench (`make ctrl`, rtl/ctrl_bench.py) runs two Icarus benches in about a second. The
+reset test (rtl/lna_ctrl_reset_tb.sv) counts output bits that are x or z in reset and over 400
+clocks after it, row ctrl_unknown. The self-checking bench (rtl/lna_ctrl_tb.sv) checks on every
+clock that each group has a side on, that each break comes exactly the make-to-break count
+after its make, that no code is taken midway when the bits of gain_code change on different
+clocks, that ready rises exactly when its counts allow, and that the registers hold while en is
+low. It runs directed changes between every pair of codes, power-downs during a change and 400
+steps of a fixed-seed sequence, and its failures and the reset test's are row ctrl_failures.
+Both rows must be 0.
+
 ## Results
 
 Every figure below comes from the extracted lna_core, lna_bias, cgm_ref and sf_buffer (Magic,
@@ -201,7 +246,8 @@ make test    # installs the Python packages, then the tests of the measurements,
 ```
 
 `make gain` (and noise, sparam, startup, tran, interstage, bias_points, powerdown, gain_step,
-steer_a, steer_b, steer_c, model) runs one bench, at another corner with `CORNER=ss_hot`. `make steer-png` draws
+steer_a, steer_b, steer_c, model) runs one bench, at another corner with `CORNER=ss_hot`.
+`make ctrl` runs the logic bench of lna_ctrl, which has no corner. `make steer-png` draws
 the change from code 3 to code 0 at ss_cold into doc/steer_ss_cold.png (about 3 minutes). `make noise-table` prints each part's share of the noise
 factor at ss_hot, and `make idle-table` each device's share of the supply current with en low
 at ff, 85 C, 1.98 V, both on the schematic, since they name devices. `make crossings` runs the
@@ -234,8 +280,15 @@ Icarus on parameter files of known answer (a band-pass, a cubic of known interce
 noise density) and on missing, garbled and out-of-range ones that must stop it.
 `tests/test_fit.py` checks the band-pass, cubic and noise fits on synthetic data and the model
 bench's transistor runs on kit-free stand-in circuits, and `tests/test_datasheet.py` the
-datasheet's reader. `tests/faults/` holds the planted faults that `signoff run` applies to a
+datasheet's reader. `tests/test_ctrl.py` runs the ctrl bench on lna_ctrl, which must pass, and
+on broken copies, which must fail: the break-before-make fault, each count halved and doubled,
+the old side kept at the break, a code taken without its hold, a take left pending by a
+power-down, the code registers clocked with en low, ready left high after en falls or at a wake,
+and an output with no reset value. It also reads logs of known count, and garbled, doubled,
+negative and truncated ones that must stop the bench, and a garbled or missing RTL file must
+make the command fail. `tests/faults/` holds the planted faults that `signoff run` applies to a
 copy of the project: a start-up device on the wrong node and a start-up hold device gated by en
 instead of its inverse, each in cgm_ref's schematic and drawing alike, which the startup and
-powerdown benches must show, a load coil ten times too large, which the model must show
-(signoff/lna.toml), and a replica gate drawn onto M1's gate bus (signoff/lna_core.toml).
+powerdown benches must show, a load coil ten times too large, which the model must show,
+lna_ctrl breaking before it makes, which the ctrl bench must show (signoff/lna.toml), and a
+replica gate drawn onto M1's gate bus (signoff/lna_core.toml).
