@@ -9,6 +9,22 @@ ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "lna_ctrl.sv"
 RESET_BENCH = ROOT / "rtl" / "lna_ctrl_reset_tb.sv"
 CHECK_BENCH = ROOT / "rtl" / "lna_ctrl_tb.sv"
+MODEL = ROOT / "model" / "lna.sv"
+sys.path.insert(0, str(ROOT))
+
+from model.params import write_params  # noqa: E402
+
+# the model bench's figures at tt in the sign-off run; the self-checking bench checks that the
+# model's gain follows the code on the lines, which these figures do not bear on
+MODEL_TT = {
+    "time_step_s": 1 / (32 * 2.44e9), "gain_db": 23.649, "gain_freq_hz": 2.44e9,
+    "centre_hz": 2.4978e9, "q": 6.9714, "c3_per_v2": -56.821, "noise_v2_per_hz": 0.0, "seed": 1,
+    "gain_db_code1": 17.446, "gain_db_code2": 11.146, "gain_db_code3": 5.3824,
+    "noise_v2_per_hz_code1": 0.0, "noise_v2_per_hz_code2": 0.0, "noise_v2_per_hz_code3": 0.0,
+    "out_limit_v": 0.47,
+}
+# every code is visited, so the model is checked in each
+MODEL_CHECKS = 4
 
 # both benches run a fixed sequence: fewer lines than these means they ended early
 RESET_SAMPLES = 400
@@ -36,18 +52,18 @@ def read_counts(text, names):
     return found
 
 
-def simulate(bench, rtl, folder):
+def simulate(bench, rtl, folder, extra=(), plusargs=()):
     """Compiles one bench with the RTL in Icarus, runs it and returns its output."""
-    for source in (rtl, bench):
+    for source in (rtl, bench, *extra):
         if not Path(source).is_file():
             raise FileNotFoundError(f"{source} is missing")
     folder.mkdir(parents=True, exist_ok=True)
     compiled = folder / Path(bench).stem
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(compiled), str(rtl), str(bench)],
-                           capture_output=True, text=True)
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(compiled), *map(str, extra), str(rtl),
+                            str(bench)], capture_output=True, text=True)
     if build.returncode != 0:
         raise RuntimeError(f"iverilog failed on {bench}:\n{build.stdout}{build.stderr}")
-    run = subprocess.run(["vvp", "-n", str(compiled)], capture_output=True, text=True,
+    run = subprocess.run(["vvp", "-n", str(compiled), *plusargs], capture_output=True, text=True,
                          cwd=folder)
     (folder / f"{compiled.name}.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
@@ -57,11 +73,17 @@ def simulate(bench, rtl, folder):
 
 def run_benches(rtl, folder):
     reset = read_counts(simulate(RESET_BENCH, rtl, folder), ["unknown", "failures", "samples"])
-    check = read_counts(simulate(CHECK_BENCH, rtl, folder), ["failures", "clocks"])
+    folder.mkdir(parents=True, exist_ok=True)
+    parameters = folder / "lna_model.par"
+    write_params(parameters, MODEL_TT, "tt, for the self-checking bench")
+    check = read_counts(simulate(CHECK_BENCH, rtl, folder, [MODEL], [f"+params={parameters}"]),
+                        ["failures", "clocks", "model_checks"])
     if reset["samples"] < RESET_SAMPLES:
         raise RuntimeError(f"the reset test ended after {reset['samples']} samples")
     if check["clocks"] < CHECK_CLOCKS:
         raise RuntimeError(f"the self-checking bench ended after {check['clocks']} clocks")
+    if check["model_checks"] < MODEL_CHECKS:
+        raise RuntimeError(f"the model was checked in {check['model_checks']} settled codes only")
     return {"failures": reset["failures"] + check["failures"], "unknown": reset["unknown"]}
 
 

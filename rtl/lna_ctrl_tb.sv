@@ -74,8 +74,59 @@ module lna_ctrl_tb;
   endfunction
 
   // model check
-  // lna_model is to take en and gain_code, and its gain is compared with each settled code here
+  // lna_model runs a -40 dbm tone in the code that the lines hold, on its own fast clock, so a
+  // check ends well inside one clock of lna_ctrl
+  localparam real pi = 3.14159265358979323846;
+  localparam real MODEL_AMPLITUDE = 6.325e-3;
+  localparam real MODEL_TOLERANCE_DB = 0.1;
+  localparam int MODEL_SETTLE = 3072;
+  localparam int MODEL_COUNT = 1024;
+  localparam int MODEL_CHECKS = 24;
+
+  logic model_clk = 1'b0;
+  logic [1:0] model_code = 2'd0;
+  real model_in = 0.0;
+  real model_out;
+  int model_checks = 0;
+  int model_last = -1;
+  bit measuring = 1'b0;
+
+  lna_model model (.clk(model_clk), .en(1'b1), .gain_code(model_code), .incident(model_in),
+                   .rfout(model_out));
+
+  task automatic measure_model(input logic [1:0] code);
+    real step, frequency, in_phase, quadrature, gain_db, expected_db;
+    measuring = 1'b1;
+    model_code = code;
+    step = model.time_step_s;
+    frequency = model.gain_freq_hz;
+    in_phase = 0.0;
+    quadrature = 0.0;
+    for (int k = 0; k < MODEL_SETTLE + MODEL_COUNT; k++) begin
+      model_in = MODEL_AMPLITUDE * $cos(2.0 * pi * frequency * k * step);
+      #0.001 model_clk = 1'b1;
+      #0.001 model_clk = 1'b0;
+      if (k >= MODEL_SETTLE) begin
+        in_phase += model_out * $cos(2.0 * pi * frequency * (k - 1) * step);
+        quadrature += model_out * $sin(2.0 * pi * frequency * (k - 1) * step);
+      end
+    end
+    gain_db = 20.0 * $log10(2.0 * $sqrt(in_phase ** 2 + quadrature ** 2) / MODEL_COUNT
+                            / MODEL_AMPLITUDE);
+    expected_db = (code == 0) ? model.gain_db : model.code_gain_db[code];
+    if (gain_db > expected_db + MODEL_TOLERANCE_DB || gain_db < expected_db - MODEL_TOLERANCE_DB)
+      fail($sformatf("model gain %.2f dB in code %0d, not %.2f dB", gain_db, code, expected_db));
+    model_checks++;
+    measuring = 1'b0;
+  endtask
+
   task automatic settled(input logic [1:0] code);
+    if (!measuring && model_checks < MODEL_CHECKS && int'(code) != model_last) begin
+      model_last = code;
+      fork
+        measure_model(code);
+      join_none
+    end
   endtask
 
   // checks on every clock, read at the falling edge
@@ -336,6 +387,7 @@ module lna_ctrl_tb;
 
     $display("failures = %0d", failures);
     $display("clocks = %0d", clocks);
+    $display("model_checks = %0d", model_checks);
     $finish;
   end
 

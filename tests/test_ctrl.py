@@ -57,14 +57,15 @@ def test_counts_empty():
 ])
 def test_failures_of_both_benches(monkeypatch, tmp_path, reset, check, failures, unknown):
     outputs = {ctrl_bench.RESET_BENCH: case(reset), ctrl_bench.CHECK_BENCH: case(check)}
-    monkeypatch.setattr(ctrl_bench, "simulate", lambda bench, rtl, folder: outputs[bench])
+    monkeypatch.setattr(ctrl_bench, "simulate", lambda bench, rtl, folder, *rest: outputs[bench])
     assert ctrl_bench.run_benches(RTL, tmp_path) == {"failures": failures, "unknown": unknown}
 
 
-def test_short_run_fails(monkeypatch, tmp_path):
+@pytest.mark.parametrize("check", ["ctrl_check_short.log", "ctrl_check_unmodelled.log"])
+def test_short_run_fails(monkeypatch, tmp_path, check):
     outputs = {ctrl_bench.RESET_BENCH: case("ctrl_reset_clean.log"),
-               ctrl_bench.CHECK_BENCH: case("ctrl_check_short.log")}
-    monkeypatch.setattr(ctrl_bench, "simulate", lambda bench, rtl, folder: outputs[bench])
+               ctrl_bench.CHECK_BENCH: case(check)}
+    monkeypatch.setattr(ctrl_bench, "simulate", lambda bench, rtl, folder, *rest: outputs[bench])
     with pytest.raises(RuntimeError):
         ctrl_bench.run_benches(RTL, tmp_path)
 
