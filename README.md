@@ -30,8 +30,11 @@ corner (powerdown bench, extracted core, in the sign-off run named under Results
                                                         lna_bias --> vcas (group D's gate), vbuf (buffer sink)
                                                         lna_bias --> pmos_gate --> lna_steer --> gout1..3, gdump1..3
                                                             ^                             ^            ^
- en >-------------------------------------------------------+-----------------------------+            |   (high to amplify)
- to_out1..3, to_dump1..3 >-----------------------------------------------------------------------------+   (the gain code)
+                                                            |                             |            |
+                          +----------+  en -----------------+-----------------------------+            |
+ clk, rst_n, rx_on >------| lna_ctrl |  to_out1..3, to_dump1..3 ----------------------------------------+
+ gain_code[1:0] >---------|          |--> ready
+                          +----------+
 ```
 
 ## Pins
@@ -45,6 +48,17 @@ corner (powerdown bench, extracted core, in the sign-off run named under Results
 | en | input | 1.8 V CMOS enable, high to amplify; low leaves leakage alone |
 | to_out1, to_out2, to_out3 | input | 1.8 V CMOS, group k of the cascode (A, B, C) conducts into the load while high |
 | to_dump1, to_dump2, to_dump3 | input | 1.8 V CMOS, group k's twin conducts into vdd while high |
+
+With lna_ctrl the receiver drives the IP from its registers, and lna_ctrl drives en and the six
+steering pins above.
+
+| pin | direction | function |
+|---|---|---|
+| clk | input | 32 MHz system clock |
+| rst_n | input | reset, asserted low asynchronously, released in step with clk |
+| rx_on | input | request to amplify, from a register of another clock domain |
+| gain_code[1:0] | input | 0 high gain; 1, 2 and 3 steps of 6, 12 and 18 dB lower |
+| ready | output | high once the amplifier has settled after rx_on rises and after each gain change |
 
 ## Blocks
 
