@@ -9,7 +9,7 @@ WAVE_BENCHES := gain_curve sparam_curve startup_wave wake_wave
 WAVE_CORNERS := tt ss_hot ss_cold ff_cold
 SIGNOFF_RUN ?= build/signoff
 
-.PHONY: sim test tools deps signoff noise-table idle-table crossings layout layout-png steer-png datasheet-waves datasheet model-long clean $(BENCHES)
+.PHONY: sim test tools deps signoff flow noise-table idle-table crossings layout layout-png steer-png datasheet-waves datasheet model-long clean $(BENCHES)
 
 # the drawn blocks, from their klayout.db scripts; GDS stays in build/
 layout: $(LAYOUTS:%=build/gds/%.gds)
@@ -51,6 +51,10 @@ idle-table: tools
 model-long: tools layout
 	signoff sim $(CONFIG) model
 	$(PYTHON) -m model.long build/signoff/lna.sim.model/spec/model
+
+# lna_ctrl from its RTL to a routed GDS through the stock OpenROAD flow, in build/flow
+flow:
+	$(PYTHON) flow/run.py
 
 crossings: tools layout
 	crossings/run.sh

@@ -188,7 +188,8 @@ named there (doc/crossings.rst).
 
 The project needs ngspice (45), the SKY130 kit under `$PDK_ROOT`, Icarus Verilog (12 or 13,
 for the model), Python 3 with pytest, numpy, klayout (the klayout.db module draws the blocks)
-and matplotlib (the datasheet's plots), GNU make, and `signoff`, the project's
+and matplotlib (the datasheet's plots), GNU make, the OpenROAD flow scripts under `$FLOW_HOME`
+with Yosys, OpenROAD and KLayout (for lna_ctrl), and `signoff`, the project's
 sign-off command, which also runs Magic and Netgen for DRC, LVS and extraction. Only the last
 line of a `signoff run`, SIGNOFF PASS, is signed off. SIGNOFF OPEN means that everything that
 failed is on the pending list.
@@ -214,6 +215,15 @@ waveform of the wake_wave bench). `make model-long`
 runs the model's long two-tone sweep and noise sequence at the four corners (outside CI, about
 20 minutes; results in doc/model.rst).
 
+`make flow` takes lna_ctrl from rtl/lna_ctrl.sv through the stock flow (platform sky130hd,
+flow/config.mk and flow/constraint.sdc) to a routed GDS in build/flow in about two minutes. It
+prints what the flow bench prints under `signoff`: the detailed router's violations, those of
+the kit's KLayout deck on the GDS, the worst setup and hold slack at the slow
+(ss_100C_1v60) and fast (ff_n40C_1v95) libraries, the cell area, and the idle power and current
+of the 1.8 V digital supply at tt_025C_1v80. The idle figures come from OpenROAD's power
+analysis with every input held (rx_on and gain_code low, rst_n high), so only the clock
+toggles.
+
 ## Tests
 
 `tests/test_benches.py` runs each bench deck in plain ngspice on small circuits with known
@@ -232,6 +242,10 @@ bias, which reads as a full dip, and a dead output, which gives no settling figu
 garbled netlist and one with no Ls, which must fail. `tests/test_model.py` runs the model in
 Icarus on parameter files of known answer (a band-pass, a cubic of known intercept, a known
 noise density) and on missing, garbled and out-of-range ones that must stop it.
+`tests/test_flow.py` checks the flow bench's readers on report excerpts: router logs with a
+last count of 3 and 0 and one cut short, DRC databases with two items, none and a truncated
+one, and timing, area and power reports with each slack table in both orders, and garbled,
+unbounded, empty, unconstrained and missing entries that must fail.
 `tests/test_fit.py` checks the band-pass, cubic and noise fits on synthetic data and the model
 bench's transistor runs on kit-free stand-in circuits, and `tests/test_datasheet.py` the
 datasheet's reader. `tests/faults/` holds the planted faults that `signoff run` applies to a
