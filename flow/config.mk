@@ -20,3 +20,7 @@ export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # repaired to 0.1 ns, since the final extraction moves slack by a few tens of picoseconds
 export SETUP_SLACK_MARGIN = 0.1
 export HOLD_SLACK_MARGIN = 0.1
+
+# small clock buffers: on a tree this small the default clkbuf_16 stages add about a quarter
+# to the idle power
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4
