@@ -56,6 +56,26 @@ STEER_FIGURES = ["ibias_dip_pct", "vcas_dip_mv", "make_break_us"]
 STEER_BENCHES = {"steer_a": STEER_FIGURES, "steer_b": STEER_FIGURES + ["settle_step_us"],
                  "steer_c": STEER_FIGURES + ["settle_step_us"]}
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+CTRL_PINS = {
+    "clk": ("input", "32 MHz system clock"),
+    "rst_n": ("input", "reset, asserted low asynchronously, released in step with clk"),
+    "rx_on": ("input", "request to amplify, from a register of another clock domain"),
+    "gain_code": ("input", "[1:0], 0 high gain; 1, 2 and 3 steps of 6, 12 and 18 dB lower"),
+    "en": ("output", "to lna's en"),
+    "to_out": ("output", "[3:1], to lna's to_out1 to to_out3"),
+    "to_dump": ("output", "[3:1], to lna's to_dump1 to to_dump3"),
+    "ready": ("output", "high once the amplifier has settled after a wake and after each change"),
+}
+CTRL_COUNTS = {
+    "WAKE_COUNT": "from en rising to ready",
+    "MAKE_BREAK_COUNT": "from a change's make to its break",
+    "SETTLE_COUNT": "from the break to ready",
+}
+CTRL_CLOCK_HZ = 32e6
+FLOW_FIGURES = ["route_violations", "drc_violations", "setup_slack_slow_ns", "hold_slack_slow_ns",
+                "setup_slack_fast_ns", "hold_slack_fast_ns", "cell_area_um2", "idle_power_uw",
+                "idle_current_ua"]
+CTRL_FIGURES = ["failures", "unknown"]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?nan|[-+]?inf"
 FIGURE_LINE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})(?=\s|$)", re.I)
 STRETCH_NOTE = re.compile(r"^stretch row (\S+), ([^:]+):")
@@ -480,6 +500,11 @@ def gather(signoff, waves, root=ROOT):
     elif model_measured:
         raise DatasheetError(f"missing folder: {spec / 'model'}, though the model rows were measured")
 
+    # benches with no corners keep their run under the first corner's name
+    first = corners[0]
+    bench_figures["ctrl"] = read_figures(spec / "ctrl" / first / "command.log", CTRL_FIGURES)
+    bench_figures["flow"] = read_figures(spec / "flow" / first / "command.log", FLOW_FIGURES)
+
     curves = {bench: {corner: read_curve(waves / corner / f"{bench}.txt", columns) for corner in corners}
               for bench, columns in CURVE_BENCHES.items()}
     noise_parts = read_figures(waves / "ss_hot" / "noise_parts.log", [key for key, _ in NOISE_PARTS] + ["nf_db"])
@@ -497,10 +522,30 @@ def gather(signoff, waves, root=ROOT):
         raise DatasheetError(f"nf_244 has no value at {', '.join(missing)}")
 
     ports = read_ports(Path(root) / "netlist" / "lna.spice")
+    ctrl_ports, ctrl_counts = read_ctrl(Path(root) / "rtl" / "lna_ctrl.sv")
     provenance = compare_inputs([run[name]["report"] for name in CONFIGS], root)
     return {"run": run, "corners": corners, "figures": bench_figures, "curves": curves, "nf": nf,
             "noise_parts": noise_parts, "areas": areas, "ports": ports, "provenance": provenance,
-            "model_rows": model_rows}
+            "model_rows": model_rows, "ctrl_ports": ctrl_ports, "ctrl_counts": ctrl_counts}
+
+
+def read_ctrl(path):
+    """Port names and the counts of lna_ctrl, from its RTL."""
+    if not path.is_file():
+        raise DatasheetError(f"missing file: {path}")
+    text = path.read_text()
+    counts = {}
+    for name in CTRL_COUNTS:
+        match = re.search(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", text)
+        if not match:
+            raise DatasheetError(f"{path}: no parameter {name}")
+        counts[name] = int(match.group(1))
+    header = text[text.find("module lna_ctrl"):]
+    header = header[:header.find(");")]
+    ports = re.findall(r"\b(?:input|output)\s+logic\s*(?:\[[^]]*\])?\s*(\w+)", header)
+    if sorted(ports) != sorted(CTRL_PINS):
+        raise DatasheetError(f"{path}: ports {ports}, expected {sorted(CTRL_PINS)}")
+    return ports, counts
 
 
 def read_ports(path):
@@ -751,6 +796,40 @@ def render(data, signoff, waves, plots, root=ROOT):
         [[corner, f"{figures['steer'][corner]['make_break_us']:.2f}",
           f"{figures['steer'][corner]['ibias_dip_pct']:.2f}", f"{figures['steer'][corner]['vcas_dip_mv']:.1f}",
           f"{figures['steer'][corner]['settle_step_us']:.3f}"] for corner in corners]))
+
+    # control logic
+    out.append(heading("Control logic"))
+    out.append(
+        "lna_ctrl (rtl/lna_ctrl.sv) drives en and the six steering pins from the receiver's "
+        "registers. rx_on and each bit of gain_code pass two flip-flops, en follows the synchronised "
+        "rx_on at once, and a synchronised code is taken once it has held for two clocks. A change "
+        "turns on the new side of each moving group and turns off the old side the make-to-break "
+        "count later. ready rises the wake count after en and, after a change, the make-to-break and "
+        "settling counts after the make. Reset leaves en and ready low and every group on the load "
+        "side.\n")
+    out.append(list_table("Ports of lna_ctrl", ["pin", "direction", "description"],
+                          [[f"``{port}``", *CTRL_PINS[port]] for port in data["ctrl_ports"]]))
+    out.append(list_table(
+        "Counts of lna_ctrl at 32 MHz", ["count", "clocks", "time (us)", "runs"],
+        [[f"``{name}``", str(clocks), f"{clocks / CTRL_CLOCK_HZ * 1e6:.2f}", CTRL_COUNTS[name]]
+         for name, clocks in data["ctrl_counts"].items()]))
+    flow = figures["flow"]
+    out.append(
+        f"The ctrl bench (reset test and self-checking bench in Icarus) found "
+        f"{int(figures['ctrl']['failures'])} failures and {int(figures['ctrl']['unknown'])} unknown "
+        "output bits. The stock OpenROAD flow (platform sky130hd, slow and fast corners with a 5 % "
+        "derate) gives:\n")
+    out.append(list_table("lna_ctrl through the stock flow, sign-off run", ["figure", "value"], [
+        ["detailed router violations", f"{int(flow['route_violations'])}"],
+        ["KLayout DRC violations, final GDS", f"{int(flow['drc_violations'])}"],
+        ["setup / hold slack, ss, 100 C, 1.60 V (ns)",
+         f"{flow['setup_slack_slow_ns']:.2f} / {flow['hold_slack_slow_ns']:.2f}"],
+        ["setup / hold slack, ff, -40 C, 1.95 V (ns)",
+         f"{flow['setup_slack_fast_ns']:.2f} / {flow['hold_slack_fast_ns']:.2f}"],
+        ["cell area (um2)", f"{flow['cell_area_um2']:.0f}"],
+        ["idle power, clock running, inputs held, tt (uW)", f"{flow['idle_power_uw']:.1f}"],
+        ["idle current on the 1.8 V digital supply (uA)", f"{flow['idle_current_ua']:.1f}"],
+    ]))
 
     # model
     out.append(heading("Model"))

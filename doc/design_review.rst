@@ -226,22 +226,30 @@ the figures of the sign-off run after the gain step.
    * - DR20
      - The logic's break-before-make fault is not caught by the steer bench.
      - serious
-     - Not built yet: lna_ctrl, its self-checking bench and the logic's fault come later. The
-       steer bench drives the pins from sources, made before broken by 2.0 us, the time the
-       logic is to take as its count.
-     - None yet; the fault is not planted.
+     - lna_ctrl makes each change before it breaks it, by a make-to-break count of 64 clocks
+       (2.0 us, the steer benches' time). Its self-checking bench asserts on every clock that
+       each group has a side on and that each break comes exactly that count after its make.
+     - The planted patch tests/faults/ctrl_break_before_make.patch (a [[fault]] of
+       signoff/lna.toml) fails the row ctrl_failures; tests/test_ctrl.py runs it and 13
+       broken copies of lna_ctrl, each of which must fail the ctrl bench.
    * - DR21
      - gain_code synchronised bit by bit passes through a wrong code.
      - serious
-     - Not built yet: lna_ctrl is later work.
-     - None yet.
+     - A synchronised code is taken only when three samples in a row agree, that is once it
+       has held for two clocks, and the flow bounds the skew of the two bits' wires to 10 ns.
+     - The self-checking bench changes the bits one and two clocks apart in both orders for 1
+       to 2 and 2 to 1, and 0 to 3 and back, and asserts that no other code reaches the lines
+       (row ctrl_failures, 0).
    * - DR22
      - The idle budget left out lna_ctrl's clocked flip-flops, about 6 uA at 32 MHz.
      - minor
-     - The idle rows cover the analog supply of lna alone. lna_ctrl is not built yet, so its
-       idle current is not measured.
-     - Rows idle (tt) and idle_ff_hot on the analog supply. lna_ctrl's own figure is to come
-       from the flow's power report once the block exists.
+     - The idle rows cover the analog supply of lna alone. While en is low every register of
+       lna_ctrl but the rx_on synchroniser, the flip-flop that marks en's rising edge and
+       ready holds its value through its enable; the clock itself is not gated, so every
+       flip-flop's clock pin still toggles.
+     - The flow bench's power report at tt with the clock running and every input held: 72.2
+       uW, 40.1 uA on the 1.8 V digital supply, 48 uW of it the flip-flops' clock pins and 24
+       uW the clock tree (37 flip-flops). A gated clock is not built.
    * - DR23
      - More fingers at M2 would lengthen the extracted tran bench by far more than 30 %.
      - minor

@@ -37,18 +37,31 @@ def characterise_corner():
     centre_hz, q, misfit_db = fit.fit_band_pass(figures["sweep_hz"], figures["sweep_gain_db"],
                                                 anchor_hz=2.44e9, band=(2.40e9, 2.48e9))
 
+    # the transistors' compression point, which a sweep that never reaches 1 dB does not give
+    try:
+        p1db_tran = fit.p1db_dbm(figures["compression_level_dbm"], figures["compression_gain_db"])
+    except ValueError as failure:
+        print(f"model bench: no compression figures: {failure}", file=sys.stderr)
+        p1db_tran = None
+
     # the model in icarus
-    model = icarus.characterise(parameter_file, folder / "icarus")
+    model = icarus.characterise(parameter_file, folder / "icarus", compression=p1db_tran is not None)
 
     # every code, and compression into the mixer load
     code_errors = [abs(model[f"gain_model_code{code}_db"] - figures["gain_ac_code_db"][code])
                    for code in range(4)]
-    p1db_tran = fit.p1db_dbm(figures["compression_level_dbm"], figures["compression_gain_db"])
     coded = {}
     for code in range(4):
         coded[f"gain_ac_code{code}_db"] = figures["gain_ac_code_db"][code]
         coded[f"gain_model_code{code}_db"] = model[f"gain_model_code{code}_db"]
-        coded[f"p1db_model_code{code}_dbm"] = model[f"p1db_model_code{code}_dbm"]
+    compression = {}
+    if p1db_tran is not None:
+        compression = {f"p1db_model_code{code}_dbm": model[f"p1db_model_code{code}_dbm"] for code in range(4)}
+        compression.update({
+            "p1db_tran_dbm": p1db_tran,
+            "p1db_model_dbm": model["p1db_model_code0_dbm"],
+            "p1db_error_db": abs(model["p1db_model_code0_dbm"] - p1db_tran),
+        })
 
     return {
         "ibias_ma": figures["ibias_ma"],
@@ -72,9 +85,7 @@ def characterise_corner():
         **coded,
         "gain_code_error_db": max(code_errors),
         "out_limit_v": values["out_limit_v"],
-        "p1db_tran_dbm": p1db_tran,
-        "p1db_model_dbm": model["p1db_model_code0_dbm"],
-        "p1db_error_db": abs(model["p1db_model_code0_dbm"] - p1db_tran),
+        **compression,
     }
 
 

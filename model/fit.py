@@ -296,5 +296,19 @@ def model_parameters(figures, time_step_s, seed, band=(2.40e9, 2.48e9)):
         "noise_v2_per_hz_code1": noise_density(code_noise[1]),
         "noise_v2_per_hz_code2": noise_density(code_noise[2]),
         "noise_v2_per_hz_code3": noise_density(code_noise[3]),
-        "out_limit_v": fit_out_limit(swept_incident, swept_output, c3_per_v2),
+        "out_limit_v": out_limit_or_none(swept_incident, swept_output, c3_per_v2),
     }
+
+
+def out_limit_or_none(incident_amplitudes, output_amplitudes, c3_per_v2):
+    """The fitted output limit, or the top of its range where the sweep sets none.
+
+    A circuit that never compresses in the sweep (a broken one, such as a fault) still gets a
+    model of its gain, and the bench then prints no compression figures.
+    """
+    try:
+        return fit_out_limit(incident_amplitudes, output_amplitudes, c3_per_v2)
+    except ValueError as failure:
+        if "sets no output limit" not in str(failure):
+            raise
+        return LIMIT_RANGE_V[1]

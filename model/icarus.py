@@ -199,8 +199,9 @@ def two_tone_frequencies(centre, count, time_step):
     return (middle - 1) / (count * time_step), (middle + 1) / (count * time_step)
 
 
-def characterise(params_path, work_folder):
-    """Mid-band gain, input IP3 and noise figure of the model at one parameter file."""
+def characterise(params_path, work_folder, compression=True):
+    """Mid-band gain, input IP3 and noise figure of the model at one parameter file, and with
+    compression its input P1dB in every code."""
     params = read_params(params_path)
     if params["c3_per_v2"] == 0:
         raise ValueError(f"{params_path}: c3_per_v2 is 0, so the model has no intercept to measure")
@@ -233,7 +234,8 @@ def characterise(params_path, work_folder):
         record = model.tone(quiet, frequency, amplitude_of(GAIN_LEVEL_DBM), TONE_COUNT, code=code)
         small = measure.tone_gain_db(record.times, record.incident, record.output, frequency)
         results[f"gain_model_code{code}_db"] = small
-        results[f"p1db_model_code{code}_dbm"] = compression_point(model, quiet, params, code, small)
+        if compression:
+            results[f"p1db_model_code{code}_dbm"] = compression_point(model, quiet, params, code, small)
     return results
 
 

@@ -224,6 +224,18 @@ def test_ports():
                                                                   "to_out3", "to_dump1", "to_dump2", "to_dump3"]
 
 
+def test_ctrl():
+    ports, counts = datasheet.read_ctrl(CASES / "ctrl.sv")
+    assert ports == ["rx_on", "clk", "rst_n", "gain_code", "ready", "en", "to_out", "to_dump"]
+    assert counts == {"WAKE_COUNT": 96, "MAKE_BREAK_COUNT": 40, "SETTLE_COUNT": 8}
+    with pytest.raises(DatasheetError, match="SETTLE_COUNT"):
+        datasheet.read_ctrl(CASES / "ctrl_no_settle.sv")
+    with pytest.raises(DatasheetError, match="ports"):
+        datasheet.read_ctrl(CASES / "ctrl_extra_port.sv")
+    with pytest.raises(DatasheetError, match="missing"):
+        datasheet.read_ctrl(CASES / "ctrl_absent.sv")
+
+
 def test_number():
     assert datasheet.number(21.55813) == "21.56"
     assert datasheet.number(-12.87125) == "-12.87"

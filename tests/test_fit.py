@@ -7,8 +7,8 @@ import numpy as np
 import pytest
 
 from model import transistors
-from model.fit import (band_pass_db, fit_band_pass, fit_c3, fit_out_limit, iip3_from_c3, limited_fundamental,
-                       model_parameters, noise_density, p1db_dbm)
+from model.fit import (LIMIT_RANGE_V, band_pass_db, fit_band_pass, fit_c3, fit_out_limit, iip3_from_c3,
+                       limited_fundamental, model_parameters, noise_density, out_limit_or_none, p1db_dbm)
 from model.transistors import (LEVELS_DBM, PERIOD_S, follower_probes, measure_levels, read_figures,
                                read_table, run_transistors)
 
@@ -251,6 +251,13 @@ def test_out_limit_levels_in_either_order():
 def test_out_limit_bad_sweep_raises(incident, output):
     with pytest.raises(ValueError):
         fit_out_limit(incident, output, -36.6)
+
+
+def test_out_limit_of_an_uncompressed_sweep_is_the_top_of_its_range():
+    assert out_limit_or_none(SWEPT, compressed(SWEPT, 11.8, -36.6), -36.6) == LIMIT_RANGE_V[1]
+    assert out_limit_or_none(SWEPT, limited(SWEPT, 11.8, -36.6, 0.47), -36.6) == pytest.approx(0.47, rel=1e-3)
+    with pytest.raises(ValueError):
+        out_limit_or_none(SWEPT[:2], compressed(SWEPT[:2], 11.8, -36.6), -36.6)
 
 
 def test_limiter_is_linear_when_small_and_bounded_when_large():
