@@ -460,3 +460,43 @@ Follower short of spare current again after the redraw
    ss_cold; the input IP3 fitted at ss_cold is -10.1 dBm, under the stretch row's -10 dBm.
    The model bench's test on a band-pass stand-in of known cubic then read c3 2 % low (the
    stand-in compresses 0.13 dB at -27 dBm), and its tolerance is 3 %.
+
+Control logic and model of the modes
+------------------------------------
+
+Registers of lna_ctrl moved with en low
+   Cause: the first cut let its wake flag and ready change on clocks with en low, and a code
+   sampled before a power-down was still pending after the wake, so the lines moved towards an
+   outdated code. Fix: every register but the rx_on synchroniser, en's edge flag and ready
+   holds while en is low, and on a wake the code samples are refilled from the code on the
+   lines. The self-checking bench found both.
+
+ready one or two clocks late
+   Cause: in the first cut the wake count was loaded a clock after en rose, and ready was
+   registered from the counters, a further clock. Fix: the counts are aligned so that ready
+   rises exactly 128 clocks after en and 64 + 16 clocks after a make, which the self-checking
+   bench asserts.
+
+Clock tree of lna_ctrl drew a third of its idle power
+   Cause: the flow built its clock tree of clkbuf_16 cells, 95.3 uW idle at tt. Fix: the tree
+   is limited to clkbuf_2 and clkbuf_4, 72.2 uW with timing met at both corners.
+
+Model's two-tone intercept moved by the output limiter
+   Cause: at 25 dB under the intercept that c3 implies the limiter's higher-order products
+   added to the third-order ones, and the two-tone figure at ss_cold read -10.47 dBm against
+   -10.10 dBm from c3. Fix: the two tones run 35 dB under the intercept, where the two agree
+   within 0.01 dB.
+
+Model bench stopped on the load-coil fault
+   Cause: a load coil ten times too large leaves the output too small to compress in the
+   compression sweep, and the limit fit stopped the bench, so the fault's row gain_model had no
+   value. Fix: a sweep that never compresses by 0.1 dB beyond the cubic sets the limit to the top
+   of its range (10 V), and the bench then prints no compression figures, whose rows fail for
+   want of a value.
+
+lna_ctrl drew 40 uA idle with its registers held by enables alone
+   Cause: an enable holds a flip-flop's value but not its clock pin, so all 37 flip-flops and
+   the clock tree still toggled at 32 MHz with en low, 72.2 uW at tt. Fix: the held registers
+   run from a clock gated by en (a latch open while clk is low and an AND gate), 25.0 uW with
+   timing met at both corners. The enables stay, so the gate saves power and never decides a
+   value; a test runs the bench with the gate held open.

@@ -245,11 +245,12 @@ the figures of the sign-off run after the gain step.
      - minor
      - The idle rows cover the analog supply of lna alone. While en is low every register of
        lna_ctrl but the rx_on synchroniser, the flip-flop that marks en's rising edge and
-       ready holds its value through its enable; the clock itself is not gated, so every
-       flip-flop's clock pin still toggles.
-     - The flow bench's power report at tt with the clock running and every input held: 72.2
-       uW, 40.1 uA on the 1.8 V digital supply, 48 uW of it the flip-flops' clock pins and 24
-       uW the clock tree (37 flip-flops). A gated clock is not built.
+       ready holds its value through its enable, and runs from a clock gated by en through a
+       latch and an AND gate.
+     - The flow bench's power report at tt with every input held and en low: 25.0 uW, 13.9 uA
+       on the 1.8 V digital supply, against 72.2 uW with the clock reaching every flip-flop
+       (``python3 flow/run.py`` on a copy without the gate). Timing met at both corners with
+       the gate.
    * - DR23
      - More fingers at M2 would lengthen the extracted tran bench by far more than 30 %.
      - minor

@@ -42,6 +42,15 @@ module lna_ctrl #(
 
   assign en = rx_sync[1];
 
+  // clock gate for the registers that hold in power-down: en is latched while clk is low, so
+  // the gated clock never carries a short pulse
+  logic gate_open, held_clk;
+
+  always_latch
+    if (!clk) gate_open = en;
+
+  assign held_clk = clk & gate_open;
+
   // gain_code synchroniser and hold check; from here every register but ready holds while en is
   // low
   logic [1:0] code_meta, code_sync, code_last, code_now;
@@ -49,7 +58,7 @@ module lna_ctrl #(
   logic       code_taken;
   logic       changing;
 
-  always_ff @(posedge clk or negedge rst_n)
+  always_ff @(posedge held_clk or negedge rst_n)
     if (!rst_n) begin
       code_meta <= '0;
       code_sync <= '0;
@@ -77,7 +86,7 @@ module lna_ctrl #(
   // wake count
   logic [WAKE_WIDTH-1:0] wake_left;
 
-  always_ff @(posedge clk or negedge rst_n)
+  always_ff @(posedge held_clk or negedge rst_n)
     if (!rst_n) wake_left <= '0;
     else if (en) begin
       // en rose a clock ago and ready is registered, so two clocks of the count are spent
@@ -88,7 +97,7 @@ module lna_ctrl #(
   // make before break
   logic [STEP_WIDTH-1:0] step;
 
-  always_ff @(posedge clk or negedge rst_n)
+  always_ff @(posedge held_clk or negedge rst_n)
     if (!rst_n) begin
       changing <= 1'b0;
       step <= '0;

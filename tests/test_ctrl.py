@@ -98,8 +98,12 @@ def test_break_before_make_fault(tmp_path):
     ("code_same && ", ""),
     # a take left pending by a power-down
     ("en_last && code_same", "code_same"),
-    # the code registers clocked in power-down
-    ("    end else if (en) begin\n      code_meta", "    end else begin\n      code_meta"),
+    # the code registers clocked in power-down, by the free clock and without their enable
+    ("  always_ff @(posedge held_clk or negedge rst_n)\n    if (!rst_n) begin\n      code_meta <= '0;\n"
+     "      code_sync <= '0;\n      code_last <= '0;\n      code_same <= 1'b0;\n    end else if (en) begin",
+     "  always_ff @(posedge clk or negedge rst_n)\n    if (!rst_n) begin\n      code_meta <= '0;\n"
+     "      code_sync <= '0;\n      code_last <= '0;\n      code_same <= 1'b0;\n    end else begin"),
+
     # ready held a clock longer after en falls, and raised on the stale count at a wake
     ("ready <= en && en_last && ", "ready <= en_last && "),
     ("ready <= en && en_last && ", "ready <= en && "),
@@ -107,6 +111,12 @@ def test_break_before_make_fault(tmp_path):
 def test_broken_copy_fails(tmp_path, old, new):
     figures = run(tmp_path, variant(tmp_path, old, new))
     assert figures["failures"] > 0
+
+
+def test_open_clock_gate_still_holds(tmp_path):
+    # the gate saves power; the enables alone keep every held register still with en low
+    figures = run(tmp_path, variant(tmp_path, "if (!clk) gate_open = en;", "if (!clk) gate_open = 1'b1;"))
+    assert figures["failures"] == 0
 
 
 def test_unreset_output_is_unknown(tmp_path):

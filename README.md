@@ -105,10 +105,12 @@ once the wake count has passed since en rose. ready is a flip-flop's output, bec
 synchronises it, so it falls one clock after en. Reset leaves en and ready low and every group
 on the load side.
 
-While en is low only the rx_on synchroniser and the flip-flop that marks en's rising edge are
-clocked, and ready falls on the first such clock. Every other register holds, so their clock
-can be gated. On a wake the gain code is sampled afresh, and a change that a
-power-down interrupted resumes.
+While en is low only the rx_on synchroniser, the flip-flop that marks en's rising edge and
+ready are clocked, and ready falls on the first such clock. Every other register holds through
+its enable and runs from a clock gated by en (a latch that is open while clk is low, and an AND
+gate), so with en low the flow reports 25 uW on the 1.8 V digital supply at tt, 72 uW with the
+clock running to every flip-flop. On a wake the gain code is sampled afresh, and a change that
+a power-down interrupted resumes.
 
 | parameter | clocks | at 32 MHz | reason |
 |---|---|---|---|
