@@ -1039,6 +1039,45 @@ diode from 38 nA to 4 nA.
 A planted fault gates the start-up hold device by en instead of its inverse, so the reference
 stays at zero after en rises and both wake-up rows read 1000 us at every corner.
 
+Control logic
+-------------
+
+lna_ctrl (rtl/lna_ctrl.sv) turns the receiver's registers into the IP's seven pins. rx_on and
+each bit of gain_code pass two flip-flops, and en follows the synchronised rx_on at once. The
+two bits of gain_code can resolve on different clocks, so a change from 1 to 2 could pass
+through 3 or 0 for a clock (DR21). A synchronised code is therefore taken only when three
+samples in a row agree, and the flow bounds the skew of the two bits' wires to 10 ns. A change
+turns on the new side of every moving group, and the old side goes off 64 clocks (2.0 us)
+later, the make-to-break time that the steer benches use. ready falls at the make and rises
+again 16 clocks (0.5 us) after the break, and after a wake it rises 128 clocks (4.0 us) after
+en. Each count is set with margin over the transistor benches: the slowest wake is 2.27 us
+(powerdown bench, ss_hot), the slowest new line is within 2 mV of vcas after 1.57 us (ss_cold),
+and M1's current and vcas are back within 0.06 % and 0.22 mV 0.3 us after a break.
+
+While en is low every register but the rx_on synchroniser, en's edge flag and ready holds
+through its enable and runs from a clock gated by en, a latch that is open while clk is low and
+an AND gate. On a wake the code samples are refilled from the code on the lines, so only fresh
+samples can move them. A change may run during a wake, and ready then waits for both counts;
+the steer benches made their changes with the bias settled, so a break before the bias has
+settled has not been simulated on its own.
+
+The ctrl bench runs a reset test, which counts output bits that are x or z in reset and for 400
+clocks after it, and a self-checking bench of 35,436 clocks around lna_ctrl and the model. On
+every clock it asserts that each group has a side on, that each break comes exactly 64 clocks
+after its make, that no code is taken midway when the bits change one or two clocks apart,
+that ready rises exactly when its counts allow and that the held registers do not move with en
+low. In each settled code it runs lna_model on a fast clock of its own with a -40 dBm tone and
+checks its gain against the code's within 0.1 dB (24 checks). Both print 0 failures (rows
+ctrl_failures and ctrl_unknown), and the planted break-before-make fault fails the first.
+
+The stock OpenROAD flow (flow/run.py, platform sky130hd, corners slow and fast with a 5 %
+derate, the clock tree of clkbuf_2 and clkbuf_4) routes lna_ctrl with no violation of the
+router or of the kit's KLayout deck. In ``python3 flow/run.py`` on the commit that carries this
+text the worst setup and hold slack are 8.83 and 0.61 ns at ss, 100 C, 1.60 V and 9.67 and
+0.15 ns at ff, -40 C, 1.95 V, the cells cover 2084 um2, and with en low the block draws 25.0 uW
+(13.9 uA) from the 1.8 V digital supply at tt. The setup figure is the 10 ns bound on the
+asynchronous inputs' wires; the register paths have about 18 ns (18.6 ns before the clock gate).
+
 Run times
 ---------
 
