@@ -1,5 +1,5 @@
 CONFIG := signoff/lna.toml
-BENCHES := gain noise sparam startup tran interstage bias_points powerdown gain_step steer_a steer_b steer_c model
+BENCHES := gain noise sparam startup tran interstage bias_points powerdown gain_step steer_a steer_b steer_c ctrl_cosim model
 CORNER ?= tt
 PYTHON ?= python3
 

@@ -14,9 +14,11 @@ CASES = ROOT / "tests" / "cases"
 FIGURE = re.compile(r"^(\w+)\s+=\s+([-+0-9.eE]+)", re.M)
 
 
-def run_bench(tmp_path, bench, case, temp=27.0, vdd=1.8, params=None, netlist="lna.spice", kit=False):
+def run_bench(tmp_path, bench, case, temp=27.0, vdd=1.8, params=None, netlist="lna.spice", kit=False, root=ROOT):
     deck = (ROOT / "benches" / f"{bench}.sp").read_text()
     title, body = deck.split("\n", 1)
+    # the project's root, which signoff writes into a deck for its rtl and other sources
+    body = body.replace("$ROOT", str(root))
     body = body.replace(f".include ../netlist/{netlist}", f".include {CASES / case}")
     body = body.replace(".include ../netlist/coil.spice", f".include {ROOT / 'netlist' / 'coil.spice'}")
     # measurement blocks that the deck shares with other benches, beside it in benches/
