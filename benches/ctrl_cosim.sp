@@ -106,8 +106,9 @@ cmixer rfout 0 250f
 set num_threads=1
 
 * xspice devices cut trtol from 7 to 1 for the whole circuit, which took the run from 134 to 200 s
-* at tt. 7 is kept: the margins agree within 0.1 ns and the steps within 0.03 db, and each gain
-* reads 0.15 db higher, as the steer benches' 20 ps step reads against 10 ps
+* at tt. 7 is kept, since the margins agree within 1 ns and the steps within 0.04 db at tt and
+* ss_cold. each gain reads within 0.21 db of its figure at 1 (0.15 db high at tt, 0.21 db low at
+* ss_cold), as the steer benches' 20 ps step reads against 10 ps
 set xtrtol=7
 set changes = ( "0_to_3" "3_to_0" "0_to_1" "1_to_2" )
 set readings = ( "code0" "code3" "code0_return" "code1" "code2" )

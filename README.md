@@ -156,6 +156,19 @@ The gain step's change of codes is run by three benches side by side: steer_a (c
 0), steer_b (0 3 1 2 1, with a tone around the break of 0 to 3) and steer_c (1 3 2 3 0, with a
 tone around the break of 3 to 0), each from the operating point of its first code.
 
+The whole circuit also runs with lna_ctrl acting (ctrl_cosim bench). The logic is compiled by
+Icarus Verilog at the start of each run and co-simulated in ngspice, its pins are driven by the
+transistors of the kit's sky130_fd_sc_hd__buf_2, and rx_on rises, then the gain code goes 0, 3,
+0, 1 and 2 with a tone in each code, at the product's counts. The figures below come from
+`signoff sim signoff/lna.toml ctrl_cosim` at each corner on the circuit of the commit that
+carries this text, not from the sign-off run named above.
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| ready's margin over the analog settling, least (us) | at least 0 (own row) | 0.518 | 0.509 | 0.515 | 0.523 |
+| ready's margin after the wake (us) | printed | 2.42 | 1.81 | 2.27 | 3.12 |
+| step error with lna_ctrl acting, largest (dB) | at most 1 (own row) | 0.44 | 0.17 | 0.15 | 0.40 |
+
 The drawn blocks alone, extracted, in the same run:
 
 | block | row | limit | tt | ss_hot | ss_cold | ff_cold |
@@ -187,7 +200,7 @@ named there (doc/crossings.rst).
 ## Tools
 
 The project needs ngspice (45), the SKY130 kit under `$PDK_ROOT`, Icarus Verilog (12 or 13,
-for the model), Python 3 with pytest, numpy, klayout (the klayout.db module draws the blocks)
+for the model and for lna_ctrl in the ctrl_cosim bench), Python 3 with pytest, numpy, klayout (the klayout.db module draws the blocks)
 and matplotlib (the datasheet's plots), GNU make, and `signoff`, the project's
 sign-off command, which also runs Magic and Netgen for DRC, LVS and extraction. Only the last
 line of a `signoff run`, SIGNOFF PASS, is signed off. SIGNOFF OPEN means that everything that
@@ -201,7 +214,7 @@ make test    # installs the Python packages, then the tests of the measurements,
 ```
 
 `make gain` (and noise, sparam, startup, tran, interstage, bias_points, powerdown, gain_step,
-steer_a, steer_b, steer_c, model) runs one bench, at another corner with `CORNER=ss_hot`. `make steer-png` draws
+steer_a, steer_b, steer_c, ctrl_cosim, model) runs one bench, at another corner with `CORNER=ss_hot`. `make steer-png` draws
 the change from code 3 to code 0 at ss_cold into doc/steer_ss_cold.png (about 3 minutes). `make noise-table` prints each part's share of the noise
 factor at ss_hot, and `make idle-table` each device's share of the supply current with en low
 at ff, 85 C, 1.98 V, both on the schematic, since they name devices. `make crossings` runs the
@@ -229,7 +242,12 @@ stability is worst at either end, current dips early or late in a change and out
 settle down or up, each worst found in both orders; a stand-in whose current dips only while
 both pins of a group are low, which the bench's make-before-break order must not show; a dead
 bias, which reads as a full dip, and a dead output, which gives no settling figure; and a
-garbled netlist and one with no Ls, which must fail. `tests/test_model.py` runs the model in
+garbled netlist and one with no Ls, which must fail. `tests/test_ctrl_cosim.py` runs the
+ctrl_cosim bench with lna_ctrl acting on stand-ins whose settling is known: a wake past ready,
+which must read a negative margin, and tails of M1's current, vcas, vbuf and a line after chosen
+breaks, each worst found in both orders, with ready at the product's counts and the gain steps
+of wide and narrow groups. A dead bias reads -1000 us at every ready, and a failed compile and a
+garbled netlist must fail. `tests/test_model.py` runs the model in
 Icarus on parameter files of known answer (a band-pass, a cubic of known intercept, a known
 noise density) and on missing, garbled and out-of-range ones that must stop it.
 `tests/test_fit.py` checks the band-pass, cubic and noise fits on synthetic data and the model
