@@ -8,7 +8,7 @@ lna with lna_ctrl acting in icarus: rx_on, the wake, then gain codes 0 3 0 1 2, 
 .param rst_release={3.5 * clock}
 .param rx_rise=0.2u
 
-* ready rises 130 clocks after en and 85 clocks after the first clock edge past a change. the run
+* ready rises 128 clocks after en and 84 clocks after the first clock edge past a change. the run
 * starts from the operating point with en low
 .param first_change=4.7u
 .param change_period=3u
@@ -36,8 +36,10 @@ rsupply supply vdd 0.2
 vdigital digital_supply 0 {vdd}
 rdigital digital_supply vccd 0.2
 
-* clock, reset and request
-vclk clk 0 pulse(0 {vdd} 0 {logic_edge} {logic_edge} {clock / 2 - logic_edge} {clock})
+* clock, reset and request. the clock is a digital oscillator, since an analog clock's edges
+* held the analog step down at every edge and took the run from 72 to 120 s at tt; the logic
+* sees the same edges either way
+vclock_rate clock_rate 0 1
 vrst_n rst_n 0 pwl(0 0 {rst_release} 0 {rst_release + logic_edge} {vdd})
 vrx_on rx_on 0 pwl(0 0 {rx_rise} 0 {rx_rise + logic_edge} {vdd})
 
@@ -54,7 +56,10 @@ vcode0 code0 0 pwl(0 0 {change1} 0 {change1 + logic_edge} {vdd} {change2} {vdd}
 
 * lna_ctrl at its product counts. the bridges' default 1 ns delays are cut, and the outputs take
 * the 0.35 ns from clock to q of sky130_fd_sc_hd__dfrtp_1 at tt instead
-ain [clk rst_n rx_on code1 code0] [clk_d rst_n_d rx_on_d code1_d code0_d] to_logic
+aclock clock_rate clk_d clock_source
+.model clock_source d_osc cntl_array=[0 2] freq_array=[{1 / clock} {1 / clock}] duty_cycle=0.5
++ init_phase=180 rise_delay=1p fall_delay=1p
+ain [rst_n rx_on code1 code0] [rst_n_d rx_on_d code1_d code0_d] to_logic
 .model to_logic adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p
 actrl [clk_d rst_n_d rx_on_d code1_d code0_d]
 + [en_d to_out3_d to_out2_d to_out1_d to_dump3_d to_dump2_d to_dump1_d ready_d] lna_ctrl
@@ -67,14 +72,7 @@ aout [en_d to_out3_d to_out2_d to_out1_d to_dump3_d to_dump2_d to_dump1_d ready_
 * each pin driven by an output cell, the transistors of the kit's sky130_fd_sc_hd__buf_2, whose
 * edge and output resistance into the pin's own load are the cell's. its netlist has no diffusion
 * areas, and into en's 37 ff at tt it comes within 10 % of the liberty's edges and delay
-.subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X
-X0 X a_27_47# VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
-X1 a_27_47# A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=640000u l=150000u
-X2 VGND a_27_47# X VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
-X3 X a_27_47# VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
-X4 VPWR a_27_47# X VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
-X5 a_27_47# A VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
-.ends
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 xen_cell en_cell 0 0 vccd vccd en sky130_fd_sc_hd__buf_2
 xto_out1_cell to_out1_cell 0 0 vccd vccd to_out1 sky130_fd_sc_hd__buf_2
 xto_out2_cell to_out2_cell 0 0 vccd vccd to_out2 sky130_fd_sc_hd__buf_2

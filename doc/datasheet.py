@@ -76,6 +76,8 @@ FLOW_FIGURES = ["route_violations", "drc_violations", "setup_slack_slow_ns", "ho
                 "setup_slack_fast_ns", "hold_slack_fast_ns", "cell_area_um2", "idle_power_uw",
                 "idle_current_ua"]
 CTRL_FIGURES = ["failures", "unknown"]
+COSIM_FIGURES = ["ready_margin_wake_us", "ready_margin_us", "step_code1_db", "step_code2_db",
+                 "step_code3_db", "step_err_db"]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?nan|[-+]?inf"
 FIGURE_LINE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})(?=\s|$)", re.I)
 STRETCH_NOTE = re.compile(r"^stretch row (\S+), ([^:]+):")
@@ -504,6 +506,8 @@ def gather(signoff, waves, root=ROOT):
     first = corners[0]
     bench_figures["ctrl"] = read_figures(spec / "ctrl" / first / "command.log", CTRL_FIGURES)
     bench_figures["flow"] = read_figures(spec / "flow" / first / "command.log", FLOW_FIGURES)
+    bench_figures["ctrl_cosim"] = {corner: read_figures(spec / "ctrl_cosim" / corner / "run.log", COSIM_FIGURES)
+                                   for corner in corners}
 
     curves = {bench: {corner: read_curve(waves / corner / f"{bench}.txt", columns) for corner in corners}
               for bench, columns in CURVE_BENCHES.items()}
@@ -830,6 +834,21 @@ def render(data, signoff, waves, plots, root=ROOT):
         ["idle power, clock running, inputs held, tt (uW)", f"{flow['idle_power_uw']:.1f}"],
         ["idle current on the 1.8 V digital supply (uA)", f"{flow['idle_current_ua']:.1f}"],
     ]))
+
+    cosim = figures["ctrl_cosim"]
+    out.append(
+        "The ctrl_cosim bench runs the whole circuit with lna_ctrl co-simulated in Icarus, its pins "
+        "driven by the kit's sky130_fd_sc_hd__buf_2 transistors: rx_on rises, then the gain code goes "
+        "0, 3, 0, 1 and 2 with a -40 dBm tone read in each code. The margin runs from the last moment "
+        "that M1's current or vbuf is outside 1 % of its settled value, or vcas or a steering line "
+        "further than 1 % of vcas from its own, to ready rising; the least margin is taken over the "
+        "wake and the four changes.\n")
+    out.append(list_table(
+        "lna_ctrl acting on the transistors, sign-off run",
+        ["corner", "wake margin (us)", "least margin (us)", "steps 1 / 2 / 3 (dB)", "step error (dB)"],
+        [[corner, f"{cosim[corner]['ready_margin_wake_us']:.2f}", f"{cosim[corner]['ready_margin_us']:.3f}",
+          " / ".join(f"{cosim[corner][f'step_code{code}_db']:.2f}" for code in (1, 2, 3)),
+          f"{cosim[corner]['step_err_db']:.2f}"] for corner in corners]))
 
     # model
     out.append(heading("Model"))

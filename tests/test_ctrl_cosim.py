@@ -9,12 +9,12 @@ CLOCK = 31.25e-9
 CHANGES = ["0_to_3", "3_to_0", "0_to_1", "1_to_2"]
 READINGS = {"code0": 0, "code3": 3, "code0_return": 0, "code1": 1, "code2": 2}
 
-# lna_ctrl's counts under the deck's clock: ready 130 clocks after en, and 85 clocks after the
-# first clock edge past a change, which comes 18.75 ns after it; the break comes 17 clocks
+# lna_ctrl's counts under the deck's clock: ready 128 clocks after en, and 84 clocks after the
+# first clock edge past a change, which comes 18.75 ns after it; the break comes 16 clocks
 # before ready
-WAKE_READY_US = 1e6 * 130 * CLOCK
-CHANGE_READY_US = 1e6 * (18.75e-9 + 85 * CLOCK)
-BREAK_READY_US = 1e6 * 17 * CLOCK
+WAKE_READY_US = 1e6 * 128 * CLOCK
+CHANGE_READY_US = 1e6 * (18.75e-9 + 84 * CLOCK)
+BREAK_READY_US = 1e6 * 16 * CLOCK
 
 # within the bench's largest step of 5 ns and the output cells' delays
 TIME_US = 0.005
