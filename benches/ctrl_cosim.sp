@@ -36,10 +36,11 @@ rsupply supply vdd 0.2
 vdigital digital_supply 0 {vdd}
 rdigital digital_supply vccd 0.2
 
-* clock, reset and request. the clock is a digital oscillator, since an analog clock's edges
-* held the analog step down at every edge and took the run from 72 to 120 s at tt; the logic
-* sees the same edges either way
-vclock_rate clock_rate 0 1
+* clock, reset and request. the clock's edges also give the analog solver a breakpoint at every
+* edge of the logic: with a digital oscillator in its place the run took 72 s in place of 120 s
+* at tt, but at ss_cold the analog step was cut back behind a clock edge that icarus had already
+* passed, which d_cosim cannot undo (time reversal)
+vclk clk 0 pulse(0 {vdd} 0 {logic_edge} {logic_edge} {clock / 2 - logic_edge} {clock})
 vrst_n rst_n 0 pwl(0 0 {rst_release} 0 {rst_release + logic_edge} {vdd})
 vrx_on rx_on 0 pwl(0 0 {rx_rise} 0 {rx_rise + logic_edge} {vdd})
 
@@ -56,10 +57,7 @@ vcode0 code0 0 pwl(0 0 {change1} 0 {change1 + logic_edge} {vdd} {change2} {vdd}
 
 * lna_ctrl at its product counts. the bridges' default 1 ns delays are cut, and the outputs take
 * the 0.35 ns from clock to q of sky130_fd_sc_hd__dfrtp_1 at tt instead
-aclock clock_rate clk_d clock_source
-.model clock_source d_osc cntl_array=[0 2] freq_array=[{1 / clock} {1 / clock}] duty_cycle=0.5
-+ init_phase=180 rise_delay=1p fall_delay=1p
-ain [rst_n rx_on code1 code0] [rst_n_d rx_on_d code1_d code0_d] to_logic
+ain [clk rst_n rx_on code1 code0] [clk_d rst_n_d rx_on_d code1_d code0_d] to_logic
 .model to_logic adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p
 actrl [clk_d rst_n_d rx_on_d code1_d code0_d]
 + [en_d to_out3_d to_out2_d to_out1_d to_dump3_d to_dump2_d to_dump1_d ready_d] lna_ctrl

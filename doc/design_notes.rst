@@ -500,3 +500,19 @@ lna_ctrl drew 40 uA idle with its registers held by enables alone
    run from a clock gated by en (a latch open while clk is low and an AND gate), 25.0 uW with
    timing met at both corners. The enables stay, so the gate saves power and never decides a
    value; a test runs the bench with the gate held open.
+
+Co-simulation two thirds slower with the XSPICE devices
+   Cause: any XSPICE device cuts ngspice's trtol from 7 to 1 for the whole circuit, and the
+   ctrl_cosim bench took 200 s at tt. Fix: the deck sets xtrtol back to 7, 134 s, with the
+   margins within 1 ns and the steps within 0.04 dB of the run at 1.
+
+Co-simulation stopped on a time reversal
+   Cause: with the logic's clock from a digital oscillator in place of an analog source, the
+   run took 72 s in place of 120 s at tt, but at ss_cold ngspice cut an analog step back behind
+   a clock edge that Icarus had already simulated, which d_cosim cannot undo. Fix: the analog
+   clock source stays, whose edges put an analog breakpoint at every edge of the logic.
+
+Co-simulation's expectations one clock off
+   Cause: its known-answer tests were written against the first cut of lna_ctrl, whose ready
+   came 130 clocks after en and 17 after a break. Fix: the tests expect the final counts, 128
+   clocks after en and 16 after the break.
