@@ -341,6 +341,9 @@ def read_figures(path, names):
         if not match:
             continue
         name, value = match.group(1), float(match.group(2))
+        # a bench may print its working values more than once; only the figures asked for count
+        if name not in names:
+            continue
         if name in figures and not math.isclose(figures[name], value, rel_tol=1e-6, abs_tol=1e-12):
             raise DatasheetError(f"{path}: {name} is printed twice with different values")
         figures[name] = value

@@ -1091,14 +1091,14 @@ edges and delay come within 10 % of the kit's Liberty tables. At the pins the be
 rising in 0.29 ns at tt and 0.46 ns at ss_cold.
 
 The run starts from the operating point with en low. rx_on rises at 0.2 us, en follows on the
-second clock edge, and ready rises 130 clocks after en. The gain code then goes 0, 3, 0, 1 and 2
-every 3 us. Ready falls when a change is taken and rises 85 clocks after the first clock edge
-past it, 17 clocks after the break. A -40 dBm tone is read over 40 periods in each code, in a
+second clock edge, and ready rises 128 clocks after en. The gain code then goes 0, 3, 0, 1 and 2
+every 3 us. Ready falls when a change is taken and rises 84 clocks after the first clock edge
+past it, 16 clocks after the break. A -40 dBm tone is read over 40 periods in each code, in a
 window that ends 20 ns before the next change. The margin of each ready rise is the time from
 the last sample at which M1's current (at Ls) or vbuf is outside 1 % of its settled value, or
 vcas or a line is further than 1 % of vcas from its own, to ready rising.
 
-.. list-table:: lna_ctrl acting, ctrl_cosim bench, extracted blocks with lna_steer as schematic
+.. list-table:: lna_ctrl acting, ctrl_cosim bench, extracted blocks with lna_steer as schematic, sign-off run
    :header-rows: 1
 
    * - figure
@@ -1107,15 +1107,15 @@ vcas or a line is further than 1 % of vcas from its own, to ready rising.
      - ss_cold
      - ff_cold
    * - margin after the wake (us)
-     - 2.42
-     - 1.81
-     - 2.27
-     - 3.12
+     - 2.36
+     - 1.75
+     - 2.21
+     - 3.06
    * - least margin after a change, of 0 to 3, 3 to 0, 0 to 1 and 1 to 2 (us, row at least 0)
-     - 0.518
-     - 0.509
-     - 0.515
-     - 0.523
+     - 0.487
+     - 0.477
+     - 0.483
+     - 0.492
    * - steps of codes 1, 2 and 3 against code 0 (dB)
      - 6.20 / 12.48 / 18.23
      - 5.96 / 12.21 / 17.97
@@ -1127,15 +1127,15 @@ vcas or a line is further than 1 % of vcas from its own, to ready rising.
      - 0.15
      - 0.40
    * - run time (s)
-     - 124
+     - 135
      - 131
-     - 114
-     - 126
+     - 131
+     - 129
 
 After a change the last sample outside is the old side's lines draining through their
 pull-downs, 8 ns (ff_cold) to 23 ns (ss_hot) after the break, while at ss_cold M1's current
-leaves its 1 % band for a few nanoseconds at the break alone. So the margin is the 17 clocks
-from break to ready less that drain. The wake margin is ready's 130 clocks less the wake-up of
+leaves its 1 % band for a few nanoseconds at the break alone. So the margin is the 16 clocks
+from break to ready less that drain. The wake margin is ready's 128 clocks less the wake-up of
 the powerdown bench. ngspice holds trtol at 1 for the whole circuit when XSPICE devices are
 present. The bench sets it back to 7 (``set xtrtol=7``), which cut the run at tt from 200 to
 134 s. The margins moved by under 1 ns and the steps by under 0.04 dB at tt and ss_cold, and each

@@ -176,7 +176,7 @@ benches. The noise figure at ss_hot has 0.38 dB of margin, and its 30 fixed-seed
 samples (the project's row nf_244_mismatch) lie at 3.55 to 3.68 dB; at the crossing ss, 85 C,
 1.62 V, res and cap low it is 3.78 dB with samples up to 3.82 dB (doc/design.rst, section
 Noise, and doc/crossings.rst). The stretch row for the model's input IP3 is missed at ss_cold,
--10.13 dBm against -10 dBm: the redrawn core has 0.6 dB more gain there.
+-10.10 dBm against -10 dBm: the redrawn core has 0.6 dB more gain there.
 
 Power-down, from the powerdown bench in the same run. The idle row at ff, 85 C, 1.98 V runs
 the ff_cold corner with its temperature set to 85 C, the leakiest case that the ranges allow.
@@ -220,15 +220,19 @@ tone around the break of 3 to 0), each from the operating point of its first cod
 The whole circuit also runs with lna_ctrl acting (ctrl_cosim bench). The logic is compiled by
 Icarus Verilog at the start of each run and co-simulated in ngspice, its pins are driven by the
 transistors of the kit's sky130_fd_sc_hd__buf_2, and rx_on rises, then the gain code goes 0, 3,
-0, 1 and 2 with a tone in each code, at the product's counts. The figures below come from
-`signoff sim signoff/lna.toml ctrl_cosim` at each corner on the circuit of the commit that
-carries this text, not from the sign-off run named above.
+0, 1 and 2 with a tone in each code, at the product's counts. The figures below come from the
+same sign-off run.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| ready's margin over the analog settling, least (us) | at least 0 (own row) | 0.518 | 0.509 | 0.515 | 0.523 |
-| ready's margin after the wake (us) | printed | 2.42 | 1.81 | 2.27 | 3.12 |
+| ready's margin over the analog settling, least (us) | at least 0 (own row) | 0.487 | 0.477 | 0.483 | 0.492 |
+| ready's margin after the wake (us) | printed | 2.36 | 1.75 | 2.21 | 3.06 |
 | step error with lna_ctrl acting, largest (dB) | at most 1 (own row) | 0.44 | 0.17 | 0.15 | 0.40 |
+
+lna_ctrl alone, in the same run: the ctrl bench finds 0 failures and 0 unknown output bits, and
+the stock flow routes it with 0 router and 0 KLayout DRC violations, setup and hold slack of
+8.83 and 0.61 ns at ss, 100 C, 1.60 V and 9.67 and 0.15 ns at ff, -40 C, 1.95 V, 2084 um2 of
+cells and 25.0 uW (13.9 uA) on the 1.8 V digital supply with en low at tt.
 
 The drawn blocks alone, extracted, in the same run:
 
@@ -247,10 +251,14 @@ transient of the extracted circuit. Its rows:
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | model gain against the transistors' transient gain, difference (dB) | at most 1 | 0.07 | 0.07 | 0.07 | 0.11 |
-| input IP3 from the model (dBm) | at least -10 (stretch) | -6.33 | -8.04 | -10.13 | -4.32 |
+| input IP3 from the model (dBm) | at least -10 (stretch) | -6.36 | -8.02 | -10.10 | -4.34 |
 | model noise figure against .noise, difference (dB) | at most 0.3 (own row) | 0.07 | 0.08 | 0.05 | 0.06 |
 | model gain at 2.44 GHz (dB) | at least 12 (own row) | 23.64 | 22.74 | 22.61 | 21.83 |
 | follower's least current at the top tone level, share of idle | at least 0.2 (own row) | 0.38 | 0.41 | 0.26 | 0.52 |
+| model gain in codes 0 to 3 against the transistors' .ac gain, largest difference (dB) | at most 1 (own row) | 0.004 | 0.006 | 0.009 | 0.002 |
+| transistors' input P1dB, code 0, tone sweep (dBm) | printed | -19.75 | -19.95 | -22.09 | -17.46 |
+| model input P1dB, codes 0 / 1 / 2 / 3 (dBm) | printed | -19.84 / -16.44 / -15.94 / -15.93 | -19.80 / -17.80 / -17.66 / -17.65 | -21.52 / -19.83 / -19.72 / -19.72 | -17.61 / -14.41 / -13.93 / -13.92 |
+| model input P1dB in code 0 against the transistors', difference (dB) | at most 1 (own row) | 0.09 | 0.15 | 0.57 | 0.15 |
 
 The datasheet, doc/datasheet.rst, gives every row with its corner and its source, the pins,
 the supply current, the start-up and wake-up waveforms, the power-down figures, the gain, S11
