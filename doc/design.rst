@@ -1144,17 +1144,16 @@ gain reads within 0.21 dB of the run at trtol 1. The bench's time-out is 15 minu
 Run times
 ---------
 
-The clean-clone ``.ci/run`` at commit d7c42f4 took 6 min 28 s on 8 cores with an empty HOME and
-nothing else running: the tests 99 s, the layouts a few seconds, the sign-off of lna about 4.5
-minutes (its spec check 192 s with the mismatch samples, its faults check 72 s for three faults
-at four corners) and each drawn block's own sign-off 5 to 7 s. The table gives each bench's run
-at each corner in that run, from its deck to the end of its log, on the extracted circuit, and
-its time-out. Every time-out is at least six times the bench's longest run there: the tone
-benches steer_b and steer_c, at 77 s, have 15 minutes (11.7 times), and the model bench, at 49
-s, 10 minutes (12 times). The faults rerun the model, startup and powerdown benches, each under
-a minute a corner.
+The clean-clone ``.ci/run`` at commit 85983c5 took 11 min 11 s on 8 cores with an empty HOME and
+nothing else running: the tests 174 s, the layouts a few seconds, the sign-off of lna about 8
+minutes (its spec check 311 s with the mismatch samples, its faults check 161 s for four faults)
+and each drawn block's own sign-off 5 to 7 s. The table gives each bench's run at each corner in
+that run, from its deck to the end of its log, on the extracted circuit, and its time-out. Every
+time-out is at least six times the bench's longest run there: ctrl_cosim, at 124 s, has 15
+minutes (7.3 times), the flow bench, at 109 s, and the model bench, at 89 s, 15 minutes each.
+The faults rerun the model, startup, powerdown and ctrl benches.
 
-.. list-table:: Bench run times, clean-clone CI run at commit d7c42f4
+.. list-table:: Bench run times, clean-clone CI run at commit 85983c5
    :header-rows: 1
 
    * - bench
@@ -1163,101 +1162,120 @@ a minute a corner.
      - ss_cold (s)
      - ff_cold (s)
      - time-out (minutes)
-   * - steer_c
-     - 77.0
-     - 76.3
-     - 77.0
-     - 67.9
+   * - ctrl_cosim
+     - 124.3
+     - 123.8
+     - 123.7
+     - 122.1
      - 15
-   * - steer_b
-     - 76.0
-     - 76.6
-     - 76.2
-     - 75.0
+   * - flow (command, no corner)
+     - 109.3
+     - 
+     - 
+     - 
      - 15
    * - model (command)
-     - 48.9
-     - 49.1
-     - 43.8
-     - 48.8
-     - 10
+     - 89.4
+     - 86.6
+     - 87.7
+     - 83.3
+     - 15
+   * - steer_b
+     - 70.8
+     - 78.6
+     - 72.6
+     - 71.3
+     - 15
+   * - steer_c
+     - 73.0
+     - 75.3
+     - 76.6
+     - 69.6
+     - 15
    * - gain_step
-     - 29.5
-     - 29.9
-     - 27.9
-     - 36.3
+     - 26.7
+     - 27.0
+     - 25.8
+     - 28.8
      - 30
    * - tran
-     - 32.4
-     - 26.9
-     - 21.3
-     - 27.4
+     - 18.5
+     - 20.4
+     - 17.4
+     - 20.6
      - 10
-   * - startup (mismatch samples up to 19.0 s)
-     - 12.2
-     - 14.9
-     - 12.2
-     - 13.2
-     - 60
-   * - powerdown (ff_cold at 85 C, 13.3 s)
+   * - powerdown (ff_cold at 85 C, 12.2 s)
+     - 11.9
+     - 14.3
      - 12.7
-     - 15.2
-     - 15.3
-     - 15.1
+     - 12.7
      - 30
    * - steer_a
-     - 13.5
-     - 12.5
-     - 13.7
-     - 15.2
+     - 11.1
+     - 10.6
+     - 10.8
+     - 11.4
      - 5
-   * - sparam
-     - 4.3
-     - 4.2
-     - 3.4
-     - 5.0
-     - 30
+   * - startup (mismatch samples up to 11.0 s)
+     - 10.1
+     - 10.7
+     - 9.9
+     - 8.7
+     - 60
    * - interstage
+     - 3.1
      - 2.9
-     - 2.7
-     - 2.5
+     - 2.6
      - 4.4
      - 30
-   * - gain (mismatch samples up to 1.9 s)
-     - 1.6
-     - 2.0
+   * - sparam
+     - 2.8
+     - 2.8
+     - 2.8
+     - 3.0
+     - 30
+   * - gain (mismatch samples up to 1.8 s)
      - 1.6
      - 1.9
-     - 30
-   * - noise (30 samples at ss_hot, up to 2.2 s each)
-     - 1.5
-     - 1.5
      - 1.8
-     - 1.5
+     - 1.8
+     - 30
+   * - noise (30 samples at ss_hot, up to 1.7 s each)
+     - 1.3
+     - 1.3
+     - 1.2
+     - 1.3
      - 30
    * - bias_points
-     - 1.4
-     - 1.4
      - 1.3
+     - 1.5
      - 1.3
+     - 1.6
      - 30
+   * - ctrl (command, no corner)
+     - 1.2
+     - 
+     - 
+     - 
+     - 2
    * - cgm_ref start (block alone)
-     - 1.1
      - 1.0
      - 1.0
+     - 0.9
      - 1.0
      - 30
    * - lna_core ratio, lna_bias mirror, sf_buffer gain (blocks alone)
-     - 0.6 or less
-     - 0.6 or less
-     - 0.6 or less
-     - 0.6 or less
+     - 0.7 or less
+     - 0.7 or less
+     - 0.7 or less
+     - 0.7 or less
      - 30
 
-A clean clone of 84b8df3 took 13 min 23 s on this machine and 34 min 32 s on one about three
-times slower, where the tran bench ran 508 to 600 s against its 10-minute time-out and the
-single steer bench 861 to 910 s against 20 minutes (DR28). The tran bench read the last 100 ns
-of 0.42 us. It now reads 60 periods from 30 ns: its output is within 0.02 dB of its final
+Before the modes' logic, at commit d7c42f4, the clean-clone run took 6 min 28 s, the model bench
+49 s a corner. A clean clone of 84b8df3 took 13 min 23 s on this machine and 34 min 32 s on one
+about three times slower, where the tran bench ran 508 to 600 s against its 10-minute time-out
+and the single steer bench 861 to 910 s against 20 minutes (DR28). The tran bench read the last
+100 ns of 0.42 us. It now reads 60 periods from 30 ns: its output is within 0.02 dB of its final
 amplitude by 25 ns and M1's current within 0.1 % of its final value by 21 ns at ss_cold and
 ss_hot, the slowest corners, and the new window reads the gain within 0.004 dB of the old one.
 The steer bench's twelve changes run in three benches side by side (section Gain step), and the

@@ -327,7 +327,8 @@ the figures of the sign-off run after the gain step.
        periods. Every time-out is at least six times the bench's longest clean-clone run, and
        every fault reruns a bench of under a minute a corner.
      - The clean-clone CI run at commit d7c42f4: 6 min 28 s on 8 cores, the longest bench
-       (steer_c) 77 s a corner against its 15 minutes; each bench's longest run beside its time-out in doc/design.rst, section Run
+       (steer_c) 77 s a corner against its 15 minutes; with the modes' logic, at commit
+       85983c5, 11 min 11 s, the longest bench (ctrl_cosim) 124 s a corner against 15 minutes; each bench's longest run beside its time-out in doc/design.rst, section Run
        times.
    * - layout fault
      - A replica finger group drawn with M1's gate: its gate strap joins M1's gate bus and
