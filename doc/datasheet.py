@@ -38,6 +38,7 @@ MODEL_FIGURES = [
     ("gain_model_code3_db", "model gain, code 3 (dB)"),
     ("gain_code_error_db", "gain error against .ac, worst code (dB)"),
     ("out_limit_v", "output limit (V)"),
+    ("out_knee_order", "output limiter's knee order"),
     ("p1db_tran_dbm", "transistor input P1dB, code 0 (dBm)"),
     ("p1db_model_code0_dbm", "model input P1dB, code 0 (dBm)"),
     ("p1db_model_code1_dbm", "model input P1dB, code 1 (dBm)"),

@@ -184,7 +184,10 @@ mirrored places about the row's centre. The dummy fingers between the diffusions
 row's ends, and those at the ends of M2's row and of the replica cascode, stand on diffusions of
 their own with every terminal on vss: Magic gives a device whose gate, drain and source share
 one net that net's whole junction area again, so dummies on a group's end strip had doubled s2's
-extracted diffusion (section Noise). Gates are strapped by poly
+extracted diffusion (section Noise). The dummies keep the poly pitch at each group's ends but no
+longer extend its diffusion, so each group's end fingers sit at a diffusion edge. The extraction
+gives no distances to the diffusion edge, so the stress that this puts on the end fingers, and
+so on the replica's ratio and the steps of the gain code, is not simulated. Gates are strapped by poly
 bars on both sides of the row, contacted at every strip position, under a met1 and met3 gate
 bus on both sides. M2's row of 64 fingers of 12 um sits above M1's, with the replica cascode (2
 fingers) at its right end; the four res_high_po of the Ls-drop copy sit beside the replica's

@@ -516,3 +516,19 @@ Co-simulation's expectations one clock off
    Cause: its known-answer tests were written against the first cut of lna_ctrl, whose ready
    came 130 clocks after en and 17 after a break. Fix: the tests expect the final counts, 128
    clocks after en and 16 after the break.
+
+Datasheet stopped on a working value printed twice
+   Cause: the ctrl_cosim bench prints each line's settled value once for every change, and the
+   datasheet's reader refused any name printed twice with different values. Fix: the reader
+   checks only the figures that it asks for.
+
+Limiter's knee order typed in
+   Cause: the model's output limiter took a knee order of 5, fitted once to an exploratory sweep
+   at tt, while its limit came from each corner's sweep. Fix: the model bench fits the order too,
+   from 2 to 10, at each corner, and writes it to the parameter file (out_knee_order).
+
+Self-checking bench's model check took the tt figures as typed-in values
+   Cause: the first model check in lna_ctrl's bench read a parameter file of figures copied from
+   a model bench run at tt, a model of no corner that it runs. Fix: the ctrl bench writes a linear
+   model with steps of exactly 6 dB, a stimulus that the check of the code mapping needs, and the
+   model bench judges the figures at every corner.

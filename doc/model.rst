@@ -11,7 +11,7 @@ fixed time step of 1/(32 x 2.44 GHz), 12.81 ps, and every step computes, in gain
    u[k] = x[k] + c3 x[k]^3
    v    = H(u)                          H: second-order band-pass
    w    = G_c v                         G_c: the code's gain against code 0
-   y    = w / (1 + |w / L|^5)^(1/5)     L: output limit
+   y    = w / (1 + |w / L|^n)^(1/n)     L: output limit, n: knee order
 
 with s_c = sqrt(S_c / (2 dt)), so that the added noise has the code's one-sided density S_c. H
 is the band-pass (w0/q) s / (s^2 + (w0/q) s + w0^2) through the bilinear transform, prewarped at
@@ -28,7 +28,9 @@ out within 0.06 dB of its small-signal gain up to -18 dBm while rfout lost 0.37,
 at -22, -20 and -18 dBm. The follower's drain current reached zero in each period from -20 dBm
 on: the sink (2.2 mA at tt) cannot pull 250 fF down as fast as the output swings, so the
 compression is the buffer's and not the core's, and rfout's amplitude stops near 0.56 V. The
-limiter of order 5 follows that sweep within 0.05 dB from -26 to -14 dBm with L = 0.47 V.
+limiter follows that sweep within 0.05 dB from -26 to -14 dBm with n = 5 and L = 0.47 V (a fit of
+the exploratory sweep). The model bench fits L and n at each corner: n from 2, 3, 4, 5, 6, 8 and
+10, and L by golden-section search for each n, the pair of least squared dB error kept.
 The Gaussian sequence is a combined linear congruential generator with Box-Muller, run in
 reals, because Icarus' ``$dist_normal`` returns integers whose variance came out 6 % low over
 half a million draws in an exploratory run.
@@ -75,12 +77,12 @@ reads and writes the same format with the same checks.
    * - noise_v2_per_hz_code1 to noise_v2_per_hz_code3
      - input-referred noise density in codes 1 to 3
      - .noise at 2.44 GHz with the code's steering pins
-   * - out_limit_v
-     - output limit L (V)
+   * - out_limit_v, out_knee_order
+     - output limit L (V) and knee order n
      - fit to a second tone sweep, -40 and -25 to -13 dBm in 2 dB steps
 
 The ranges are: a positive time step, gain_freq_hz and centre_hz between 0 and half the sample
-rate, q above 0, every noise density 0 or more, an output limit above 0, and a seed that is a
+rate, q above 0, every noise density 0 or more, an output limit above 0, a knee order of 1 or more, and a seed that is a
 whole number from 0 to 2^31 - 1.
 
 Model bench
@@ -103,9 +105,9 @@ netlist/lna.spice and coil model, with the kit's ngspice init (model/transistors
 * .ac and .noise once more in each of codes 1 to 3, with the code's steering pins.
 * a second transient in code 0 with the tone at -40 dBm and from -25 to -13 dBm in 2 dB steps,
   which brackets 1 dB of compression at every corner. Its gains give the transistors' input
-  P1dB (linear interpolation of the loss against the -40 dBm gain) and the output limit L,
-  fitted by golden-section search so that the model's tone amplitudes through the cubic and
-  the limiter match the sweep's in the least-squares sense.
+  P1dB (linear interpolation of the loss against the -40 dBm gain) and the output limit L and
+  knee order n, fitted so that the model's tone amplitudes through the cubic and the limiter
+  match the sweep's in the least-squares sense.
 
 model/fit.py then fits the band-pass (damped Gauss-Newton on the dB error), c3 from the gain
 at the five levels (g1 (1 + 0.75 c3 A^2) by least squares) and the noise density, and
@@ -155,7 +157,7 @@ measurements. The bench prints:
        band_misfit_db, c3_per_v2, iip3_fit_dbm, top_level_dbm, follower_idle_ma,
        follower_min_ma, ibias_ma, gain_ac_code0_db to gain_ac_code3_db, gain_model_code0_db to
        gain_model_code3_db, p1db_model_code0_dbm to p1db_model_code3_dbm, p1db_tran_dbm,
-       p1db_model_dbm, out_limit_v
+       p1db_model_dbm, out_limit_v, out_knee_order
      - the figures behind the rows
      -
 

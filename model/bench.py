@@ -85,6 +85,7 @@ def characterise_corner():
         **coded,
         "gain_code_error_db": max(code_errors),
         "out_limit_v": values["out_limit_v"],
+        "out_knee_order": values["out_knee_order"],
         **compression,
     }
 

@@ -6,8 +6,9 @@ BOLTZMANN = 1.380649e-23
 REFERENCE_KELVIN = 290.0
 PORT_OHMS = 50.0
 GAIN_FREQ_HZ = 2.44e9
-# order of lna_model's output limiter, y = w / (1 + |w / limit|^order)^(1 / order)
-KNEE_ORDER = 5.0
+# orders of lna_model's output limiter, y = w / (1 + |w / limit|^order)^(1 / order), among which
+# the fit chooses at each corner
+KNEE_ORDERS = (2.0, 3.0, 4.0, 5.0, 6.0, 8.0, 10.0)
 LIMIT_RANGE_V = (0.01, 10.0)
 
 
@@ -195,7 +196,7 @@ def noise_density(nf_db):
     return (10 ** (nf_db / 10) - 1) * BOLTZMANN * REFERENCE_KELVIN * PORT_OHMS
 
 
-def limited_fundamental(amplitude, limit_v, order=KNEE_ORDER, points=1024):
+def limited_fundamental(amplitude, limit_v, order, points=1024):
     """Fundamental amplitude of a sine of this amplitude through lna_model's output limiter."""
     phase = 2 * np.pi * (np.arange(points) + 0.5) / points
     wave = amplitude * np.cos(phase)
@@ -204,7 +205,7 @@ def limited_fundamental(amplitude, limit_v, order=KNEE_ORDER, points=1024):
 
 
 def fit_out_limit(incident_amplitudes, output_amplitudes, c3_per_v2):
-    """Output limit (V) that takes the model's compression onto a tone sweep's.
+    """Output limit (V) and knee order that take the model's compression onto a tone sweep's.
 
     The first level must be small: the sweep's gain there is taken as the linear gain.
     """
@@ -220,23 +221,29 @@ def fit_out_limit(incident_amplitudes, output_amplitudes, c3_per_v2):
     if np.all(output >= core * 10 ** (-0.1 / 20)):
         raise ValueError("the sweep never compresses by 0.1 dB, so it sets no output limit")
 
-    def misfit(limit_v):
-        model = np.array([limited_fundamental(amplitude, limit_v) for amplitude in core])
+    def misfit(limit_v, knee):
+        model = np.array([limited_fundamental(amplitude, limit_v, knee) for amplitude in core])
         return float(np.sum((20 * np.log10(model / output)) ** 2))
 
-    # golden section on the logarithm of the limit
-    low, high = (math.log(value) for value in LIMIT_RANGE_V)
-    ratio = (math.sqrt(5) - 1) / 2
-    for _ in range(80):
-        first, second = high - ratio * (high - low), low + ratio * (high - low)
-        if misfit(math.exp(first)) < misfit(math.exp(second)):
-            high = second
-        else:
-            low = first
-    limit_v = math.exp((low + high) / 2)
+    # golden section on the logarithm of the limit, for each order
+    best = None
+    for knee in KNEE_ORDERS:
+        low, high = (math.log(value) for value in LIMIT_RANGE_V)
+        ratio = (math.sqrt(5) - 1) / 2
+        for _ in range(60):
+            first, second = high - ratio * (high - low), low + ratio * (high - low)
+            if misfit(math.exp(first), knee) < misfit(math.exp(second), knee):
+                high = second
+            else:
+                low = first
+        limit_v = math.exp((low + high) / 2)
+        error = misfit(limit_v, knee)
+        if best is None or error < best[0]:
+            best = (error, limit_v, knee)
+    _, limit_v, knee = best
     if not LIMIT_RANGE_V[0] * 1.01 < limit_v < LIMIT_RANGE_V[1] / 1.01:
         raise ValueError(f"the output limit fit ran to the edge of its range ({limit_v:.3g} V)")
-    return limit_v
+    return limit_v, knee
 
 
 def p1db_dbm(levels_dbm, gains_db):
@@ -281,6 +288,7 @@ def model_parameters(figures, time_step_s, seed, band=(2.40e9, 2.48e9)):
 
     centre_hz, q, _ = fit_band_pass(sweep_hz, sweep_gain_db, anchor_hz=GAIN_FREQ_HZ, band=band)
     c3_per_v2 = fit_c3(incident, output)
+    limit_v, knee = out_limit_or_none(swept_incident, swept_output, c3_per_v2)
     return {
         "time_step_s": time_step_s,
         "gain_db": gain_db,
@@ -296,12 +304,14 @@ def model_parameters(figures, time_step_s, seed, band=(2.40e9, 2.48e9)):
         "noise_v2_per_hz_code1": noise_density(code_noise[1]),
         "noise_v2_per_hz_code2": noise_density(code_noise[2]),
         "noise_v2_per_hz_code3": noise_density(code_noise[3]),
-        "out_limit_v": out_limit_or_none(swept_incident, swept_output, c3_per_v2),
+        "out_limit_v": limit_v,
+        "out_knee_order": knee,
     }
 
 
 def out_limit_or_none(incident_amplitudes, output_amplitudes, c3_per_v2):
-    """The fitted output limit, or the top of its range where the sweep sets none.
+    """The fitted output limit and knee order, or the top of the limit's range where the sweep
+    sets none.
 
     A circuit that never compresses in the sweep (a broken one, such as a fault) still gets a
     model of its gain, and the bench then prints no compression figures.
@@ -311,4 +321,5 @@ def out_limit_or_none(incident_amplitudes, output_amplitudes, c3_per_v2):
     except ValueError as failure:
         if "sets no output limit" not in str(failure):
             raise
-        return LIMIT_RANGE_V[1]
+        # the sharpest knee, which leaves every swing under the limit the least compressed
+        return LIMIT_RANGE_V[1], KNEE_ORDERS[-1]

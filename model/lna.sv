@@ -72,13 +72,10 @@ module lna_model (
   import lna_random::*;
 
   localparam int unsigned model_stream = 1;
-  // order of the output limiter's knee, from a transistor sweep at tt (-26 to -14 dbm), which
-  // it follows within 0.05 db with the limit fitted
-  localparam real knee_order = 5.0;
 
   // parameter file
   real time_step_s, gain_db, gain_freq_hz, centre_hz, q, c3_per_v2, noise_v2_per_hz;
-  real code_gain_db[1:3], code_noise_v2_per_hz[1:3], out_limit_v;
+  real code_gain_db[1:3], code_noise_v2_per_hz[1:3], out_limit_v, knee_order;
   int unsigned seed;
   bit ready = 0;
 
@@ -126,9 +123,9 @@ module lna_model (
 
   task automatic load_parameters();
     string path, line, token, name, text;
-    string names[15];
-    real values[15];
-    bit seen[15];
+    string names[16];
+    real values[16];
+    bit seen[16];
     int fd, character, number, count, i, start, found;
     real value;
 
@@ -147,6 +144,7 @@ module lna_model (
     names[12] = "noise_v2_per_hz_code2";
     names[13] = "noise_v2_per_hz_code3";
     names[14] = "out_limit_v";
+    names[15] = "out_knee_order";
     foreach (seen[j]) seen[j] = 0;
 
     if (!$value$plusargs("params=%s", path))
@@ -221,6 +219,7 @@ module lna_model (
       code_noise_v2_per_hz[code] = values[10 + code];
     end
     out_limit_v = values[14];
+    knee_order = values[15];
 
     // ranges the equations need
     if (!(time_step_s > 0.0))
@@ -238,6 +237,8 @@ module lna_model (
         $fatal(1, "lna_model: %s: noise_v2_per_hz_code%0d must not be negative", path, code);
     if (!(out_limit_v > 0.0))
       $fatal(1, "lna_model: %s: out_limit_v must be positive", path);
+    if (!(knee_order >= 1.0))
+      $fatal(1, "lna_model: %s: out_knee_order must be 1 or more", path);
     if (!(values[7] >= 0.0 && values[7] <= 2147483647.0 && values[7] == $floor(values[7])))
       $fatal(1, "lna_model: %s: seed must be a whole number from 0 to 2147483647", path);
     seed = int'(values[7]);

@@ -4,7 +4,8 @@ from pathlib import Path
 
 NAMES = ("time_step_s", "gain_db", "gain_freq_hz", "centre_hz", "q", "c3_per_v2",
          "noise_v2_per_hz", "seed", "gain_db_code1", "gain_db_code2", "gain_db_code3",
-         "noise_v2_per_hz_code1", "noise_v2_per_hz_code2", "noise_v2_per_hz_code3", "out_limit_v")
+         "noise_v2_per_hz_code1", "noise_v2_per_hz_code2", "noise_v2_per_hz_code3", "out_limit_v",
+         "out_knee_order")
 NOISE_NAMES = ("noise_v2_per_hz", "noise_v2_per_hz_code1", "noise_v2_per_hz_code2",
                "noise_v2_per_hz_code3")
 
@@ -28,6 +29,8 @@ def check_ranges(values, where):
             raise ValueError(f"{where}: {name} must not be negative")
     if not values["out_limit_v"] > 0:
         raise ValueError(f"{where}: out_limit_v must be positive")
+    if not values["out_knee_order"] >= 1:
+        raise ValueError(f"{where}: out_knee_order must be 1 or more")
     seed = values["seed"]
     if not (0 <= seed <= SEED_MAX and math.floor(seed) == seed):
         raise ValueError(f"{where}: seed must be a whole number from 0 to {SEED_MAX}")

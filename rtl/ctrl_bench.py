@@ -14,14 +14,15 @@ sys.path.insert(0, str(ROOT))
 
 from model.params import write_params  # noqa: E402
 
-# the model bench's figures at tt in the sign-off run; the self-checking bench checks that the
-# model's gain follows the code on the lines, which these figures do not bear on
-MODEL_TT = {
-    "time_step_s": 1 / (32 * 2.44e9), "gain_db": 23.649, "gain_freq_hz": 2.44e9,
-    "centre_hz": 2.4978e9, "q": 6.9714, "c3_per_v2": -56.821, "noise_v2_per_hz": 0.0, "seed": 1,
-    "gain_db_code1": 17.446, "gain_db_code2": 11.146, "gain_db_code3": 5.3824,
+# a linear model with steps of exactly 6 dB a code, which is a stimulus and not a corner's model:
+# the self-checking bench checks that the model's gain follows the code on the lines, which does
+# not depend on the figures, and the model bench judges the figures at every corner
+MODEL_STEPS = {
+    "time_step_s": 1 / (32 * 2.44e9), "gain_db": 20.0, "gain_freq_hz": 2.44e9,
+    "centre_hz": 2.44e9, "q": 5.0, "c3_per_v2": 0.0, "noise_v2_per_hz": 0.0, "seed": 1,
+    "gain_db_code1": 14.0, "gain_db_code2": 8.0, "gain_db_code3": 2.0,
     "noise_v2_per_hz_code1": 0.0, "noise_v2_per_hz_code2": 0.0, "noise_v2_per_hz_code3": 0.0,
-    "out_limit_v": 0.47,
+    "out_limit_v": 10.0, "out_knee_order": 10.0,
 }
 # every code is visited, so the model is checked in each
 MODEL_CHECKS = 4
@@ -75,7 +76,7 @@ def run_benches(rtl, folder):
     reset = read_counts(simulate(RESET_BENCH, rtl, folder), ["unknown", "failures", "samples"])
     folder.mkdir(parents=True, exist_ok=True)
     parameters = folder / "lna_model.par"
-    write_params(parameters, MODEL_TT, "tt, for the self-checking bench")
+    write_params(parameters, MODEL_STEPS, "none, steps of 6 dB for the self-checking bench")
     check = read_counts(simulate(CHECK_BENCH, rtl, folder, [MODEL], [f"+params={parameters}"]),
                         ["failures", "clocks", "model_checks"])
     if reset["samples"] < RESET_SAMPLES:

@@ -20,7 +20,7 @@ SPAN = np.linspace(2.36e9, 2.52e9, 33)
 PARAMETER_NAMES = ["time_step_s", "gain_db", "gain_freq_hz", "centre_hz", "q", "c3_per_v2",
                    "noise_v2_per_hz", "seed", "gain_db_code1", "gain_db_code2", "gain_db_code3",
                    "noise_v2_per_hz_code1", "noise_v2_per_hz_code2", "noise_v2_per_hz_code3",
-                   "out_limit_v"]
+                   "out_limit_v", "out_knee_order"]
 
 
 def incident_of(level_dbm):
@@ -182,8 +182,9 @@ def synthetic_figures():
 SWEPT = np.array([incident_of(level) for level in (-40, -25, -23, -21, -19, -17, -15, -13)])
 
 
-def limited(incident, small_signal, c3, limit_v):
-    return np.array([limited_fundamental(amplitude, limit_v) for amplitude in compressed(incident, small_signal, c3)])
+def limited(incident, small_signal, c3, limit_v, knee=5.0):
+    return np.array([limited_fundamental(amplitude, limit_v, knee)
+                     for amplitude in compressed(incident, small_signal, c3)])
 
 
 def test_model_parameters_in_file_order():
@@ -201,6 +202,7 @@ def test_model_parameters_in_file_order():
     assert [parameters[f"gain_db_code{code}"] for code in (1, 2, 3)] == [15.5, 9.5, 3.5]
     assert parameters["noise_v2_per_hz_code3"] == pytest.approx(999 * KT0_50, rel=1e-9)
     assert parameters["out_limit_v"] == pytest.approx(0.47, rel=1e-3)
+    assert parameters["out_knee_order"] == 5.0
 
 
 @pytest.mark.parametrize("change", [
@@ -230,15 +232,18 @@ def test_model_parameters_bad_settings_raise(time_step_s, seed):
 
 # output limit and compression point
 
-@pytest.mark.parametrize("limit_v, c3", [(0.47, -36.6), (0.2, -36.6), (0.9, -5.0)])
-def test_out_limit_recovers_a_known_limit(limit_v, c3):
-    output = limited(SWEPT, 11.8, c3, limit_v)
-    assert fit_out_limit(SWEPT, output, c3) == pytest.approx(limit_v, rel=1e-3)
+@pytest.mark.parametrize("limit_v, c3, knee", [(0.47, -36.6, 5.0), (0.2, -36.6, 3.0), (0.9, -5.0, 8.0)])
+def test_out_limit_recovers_a_known_limit_and_knee(limit_v, c3, knee):
+    output = limited(SWEPT, 11.8, c3, limit_v, knee)
+    found_limit, found_knee = fit_out_limit(SWEPT, output, c3)
+    assert found_limit == pytest.approx(limit_v, rel=1e-3)
+    assert found_knee == knee
 
 
 def test_out_limit_levels_in_either_order():
-    output = limited(SWEPT, 11.8, -36.6, 0.47)
-    assert fit_out_limit(SWEPT[::-1], output[::-1], -36.6) == pytest.approx(0.47, rel=1e-3)
+    output = limited(SWEPT, 11.8, -36.6, 0.47, 4.0)
+    found_limit, found_knee = fit_out_limit(SWEPT[::-1], output[::-1], -36.6)
+    assert found_limit == pytest.approx(0.47, rel=1e-3) and found_knee == 4.0
 
 
 @pytest.mark.parametrize("incident, output", [
@@ -254,15 +259,15 @@ def test_out_limit_bad_sweep_raises(incident, output):
 
 
 def test_out_limit_of_an_uncompressed_sweep_is_the_top_of_its_range():
-    assert out_limit_or_none(SWEPT, compressed(SWEPT, 11.8, -36.6), -36.6) == LIMIT_RANGE_V[1]
-    assert out_limit_or_none(SWEPT, limited(SWEPT, 11.8, -36.6, 0.47), -36.6) == pytest.approx(0.47, rel=1e-3)
+    assert out_limit_or_none(SWEPT, compressed(SWEPT, 11.8, -36.6), -36.6) == (LIMIT_RANGE_V[1], 10.0)
+    assert out_limit_or_none(SWEPT, limited(SWEPT, 11.8, -36.6, 0.47), -36.6) == (pytest.approx(0.47, rel=1e-3), 5.0)
     with pytest.raises(ValueError):
         out_limit_or_none(SWEPT[:2], compressed(SWEPT[:2], 11.8, -36.6), -36.6)
 
 
 def test_limiter_is_linear_when_small_and_bounded_when_large():
-    assert limited_fundamental(1e-3, 0.5) == pytest.approx(1e-3, rel=1e-9)
-    assert limited_fundamental(50.0, 0.5) == pytest.approx(4 / math.pi * 0.5, rel=0.02)
+    assert limited_fundamental(1e-3, 0.5, 5.0) == pytest.approx(1e-3, rel=1e-9)
+    assert limited_fundamental(50.0, 0.5, 5.0) == pytest.approx(4 / math.pi * 0.5, rel=0.02)
 
 
 def test_p1db_known_and_either_order():
@@ -477,6 +482,7 @@ def test_run_model_parameters(band_pass_run):
     assert parameters["seed"] == 7
     # the stand-in's own limiter of 0.5 v, and its gain in every code
     assert parameters["out_limit_v"] == pytest.approx(0.5, rel=0.05)
+    assert parameters["out_knee_order"] in (4.0, 5.0, 6.0)
     assert [parameters[f"gain_db_code{code}"] for code in (1, 2, 3)] == pytest.approx([parameters["gain_db"]] * 3, abs=1e-6)
 
 

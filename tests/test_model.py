@@ -306,7 +306,7 @@ def test_compression_point_of_the_limiter(model):
     low, high = 0.01, 10.0
     for _ in range(60):
         middle = (low + high) / 2
-        if limited_fundamental(middle, 0.5) / middle > ratio:
+        if limited_fundamental(middle, 0.5, 5.0) / middle > ratio:
             low = middle
         else:
             high = middle
