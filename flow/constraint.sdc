@@ -14,7 +14,9 @@ set_timing_derate -late 1.05
 
 # drivers and loads
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
-set_load 0.01 [all_outputs]
+# each output drives an lna pin: en takes about 37 fF (ctrl_cosim bench), the rest of its own
+# wire and gates, so 40 fF on every output
+set_load 0.04 [all_outputs]
 
 # rst_n and ready meet the microcontroller's registers on clk, and a third of the period is
 # given to the far register's clock-to-output or setup and the wires across the die

@@ -151,6 +151,10 @@ def small_signal(folder, header, netlist, root, code=0):
     pins = steering_pins(code)
     name = "small_signal" if code == 0 else f"small_signal_code{code}"
     sweep_file = "sweep.txt" if code == 0 else f"sweep_code{code}.txt"
+    # m1's current is read at ld in code 0 alone, where ld carries all of it; in the other codes
+    # the twins return part of it to vdd inside the core
+    bias = f"op\nlet ibias_ma = -{LOAD_COIL_CURRENT} * 1e3\nprint ibias_ma\n" if code == 0 else ""
+    names = ["ibias_ma", "gain_ac_db", "nf_db"] if code == 0 else ["gain_ac_db", "nf_db"]
     body = f"""
 * supply
 vsupply supply 0 {{vdd}}
@@ -172,10 +176,7 @@ cmixer rfout 0 250f
 
 .control
 set num_threads=1
-op
-let ibias_ma = -{LOAD_COIL_CURRENT} * 1e3
-print ibias_ma
-
+{bias}
 ac lin {SWEEP_POINTS} {SWEEP_START_HZ:.6g} {SWEEP_STOP_HZ:.6g}
 let gain = db(v(rfout))
 meas ac gain_ac_db find gain at={TONE_HZ:.6g}
@@ -194,7 +195,7 @@ print nf_db
     text = _deck(f"lna model bench, bias, gain sweep and noise figure in code {code}", header, netlist,
                  root, body)
     output = _run(folder, name, text, [sweep_file])
-    figures = read_figures(output, ["ibias_ma", "gain_ac_db", "nf_db"], f"{name}.sp")
+    figures = read_figures(output, names, f"{name}.sp")
 
     sweep = read_table(Path(folder) / sweep_file, ["gain"])
     if sweep.shape[0] != SWEEP_POINTS:

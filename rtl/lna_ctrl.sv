@@ -3,8 +3,8 @@
 module lna_ctrl #(
     // powerdown bench: the slowest wake is 2.27 us (ss_hot), so 4.0 us
     parameter int WAKE_COUNT = 128,
-    // steer benches: they break 2.0 us after the make, and the slowest new line (ss_cold) is
-    // within 2 mV of vcas from 1.57 us
+    // steer benches: they break 2.0 us after the make, and the slowest new line (ss_cold) was
+    // within 2 mV of vcas from 1.57 us in exploratory schematic runs
     parameter int MAKE_BREAK_COUNT = 64,
     // steer benches: m1's current and vcas are back within 0.06 % and 0.22 mV 0.3 us after a
     // break at ss_cold, and the output within 5 ns, so 0.5 us

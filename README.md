@@ -108,15 +108,16 @@ on the load side.
 While en is low only the rx_on synchroniser, the flip-flop that marks en's rising edge and
 ready are clocked, and ready falls on the first such clock. Every other register holds through
 its enable and runs from a clock gated by en (a latch that is open while clk is low, and an AND
-gate), so with en low the flow reports 25 uW on the 1.8 V digital supply at tt, 72 uW with the
-clock running to every flip-flop. On a wake the gain code is sampled afresh, and a change that
-a power-down interrupted resumes.
+gate), so with en low the flow bench reports 25 uW on the 1.8 V digital supply at tt in the
+sign-off run named under Results, and reported 72 uW with the clock running to every flip-flop
+(an exploratory run on an earlier cut of lna_ctrl, not kept). On a wake the gain code is
+sampled afresh, and a change that a power-down interrupted resumes.
 
 | parameter | clocks | at 32 MHz | reason |
 |---|---|---|---|
 | WAKE_COUNT | 128 | 4.0 us | the slowest wake-up is 2.27 us (powerdown bench, ss_hot) |
-| MAKE_BREAK_COUNT | 64 | 2.0 us | the steer benches break 2.0 us after the make; the slowest new line is within 2 mV of vcas from 1.57 us (ss_cold) |
-| SETTLE_COUNT | 16 | 0.5 us | M1's current and vcas are within 0.06 % and 0.22 mV 0.3 us after a break at ss_cold, and the output within 5 ns |
+| MAKE_BREAK_COUNT | 64 | 2.0 us | the steer benches break 2.0 us after the make; the slowest new line is within 2 mV of vcas from 1.57 us (ss_cold, exploratory schematic runs) |
+| SETTLE_COUNT | 16 | 0.5 us | M1's current and vcas are within 0.06 % and 0.22 mV 0.3 us after a break at ss_cold (exploratory copies of the steer benches, extracted), and the output within 5 ns (steer_b and steer_c, sign-off run) |
 
 The ctrl bench (`make ctrl`, rtl/ctrl_bench.py) runs two Icarus benches in about a second. The
 reset test (rtl/lna_ctrl_reset_tb.sv) counts output bits that are x or z in reset and over 400
