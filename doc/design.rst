@@ -1075,11 +1075,12 @@ ctrl_failures and ctrl_unknown), and the planted break-before-make fault fails t
 
 The stock OpenROAD flow (flow/run.py, platform sky130hd, corners slow and fast with a 5 %
 derate, the clock tree of clkbuf_2 and clkbuf_4) routes lna_ctrl with no violation of the
-router or of the kit's KLayout deck. In ``python3 flow/run.py`` on the commit that carries this
-text the worst setup and hold slack are 8.83 and 0.61 ns at ss, 100 C, 1.60 V and 9.67 and
-0.15 ns at ff, -40 C, 1.95 V, the cells cover 2084 um2, and with en low the block draws 25.0 uW
-(13.9 uA) from the 1.8 V digital supply at tt. The setup figure is the 10 ns bound on the
-asynchronous inputs' wires; the register paths have about 18 ns (18.6 ns before the clock gate).
+router or of the kit's KLayout deck. In the flow bench of the sign-off run, with each output
+loaded by 40 fF, the worst setup and hold slack are 8.83 and 0.65 ns at ss, 100 C, 1.60 V and
+9.67 and 0.16 ns at ff, -40 C, 1.95 V, the cells cover 2108 um2, and with en low the block draws
+24.7 uW (13.7 uA) from the 1.8 V digital supply at tt. The setup figure is the 10 ns bound on the
+asynchronous inputs' wires; the register paths had about 18.6 ns in an exploratory run of the
+flow before the clock gate.
 
 Control logic acting
 --------------------

@@ -447,6 +447,8 @@ Tone benches near their time-outs on a slower machine
    within 0.06 % and 0.22 mV by then at ss_cold) and the tone benches' step held at 20 ps in
    place of 10 ps, 13 to 19 s and 70 to 73 s a corner; the model bench draws no noise when it
    is quiet, draws 2^19 noise samples and measures each level over 26 periods, 38 s at ss_hot.
+   On the steering stand-ins the 20 ps step reads the tone's level 0.7 % low, and the known-answer
+   test of that level now allows 1.2 % in place of 0.6 %.
 
 Steer bench test read no first level of a dc pin
    Cause: the test's pattern ended in a word boundary, which never follows ``{vdd}`` and never

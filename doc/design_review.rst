@@ -252,7 +252,7 @@ the figures of the sign-off run after the gain step.
        lna_ctrl but the rx_on synchroniser, the flip-flop that marks en's rising edge and
        ready holds its value through its enable, and runs from a clock gated by en through a
        latch and an AND gate.
-     - The flow bench's power report at tt with every input held and en low: 25.0 uW, 13.9 uA
+     - The flow bench's power report at tt with every input held and en low: 24.7 uW, 13.7 uA
        on the 1.8 V digital supply, against 72.2 uW with the clock reaching every flip-flop
        (flow bench in an exploratory run on an earlier cut of lna_ctrl without the gate,
        not kept). Timing met at both corners with the gate (sign-off run).
@@ -303,8 +303,8 @@ the figures of the sign-off run after the gain step.
        model gains an output limiter whose limit and knee order are fitted at each corner to a
        transistor sweep from -25 to -13 dBm, and reports its input P1dB in every code.
      - Row p1db_model_agree (own, at most 1 dB): the model's P1dB in code 0 against the
-       transistors' sweep, 0.09 dB at tt (-19.85 against -19.75 dBm, ``signoff sim
-       signoff/lna.toml model --corner tt``); doc/model.rst. Known-answer tests of the limit
+       transistors' sweep, 0.05 to 0.30 dB at the four corners (0.14 dB at tt, -19.61 against
+       -19.75 dBm, sign-off run); doc/model.rst. Known-answer tests of the limit
        fit, the compression point and the model's P1dB in tests/test_fit.py and
        tests/test_model.py.
    * - DR27

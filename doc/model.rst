@@ -175,12 +175,14 @@ follower's share at -26 dBm fell to 0.19 there, so the top level is now -27 dBm,
 0.26 at ss_cold and 0.52 at ff_cold (``signoff sim signoff/lna.toml model --corner
 ss_cold`` and ``--corner ff_cold`` on the circuit of this change). The extracted buffer comes back as 30 renumbered follower fingers, so the bench
 finds them by their nets (an lvt nfet between vdd and out) and sums their currents. At 35 dB
-under the intercept the model's two-tone figure lies within 0.01 dB of the intercept fitted to
-the five levels at ss_cold (``signoff sim signoff/lna.toml model --corner ss_cold`` and a run of
-model/icarus.py on its parameter file).
+under the intercept the model's two-tone figure lay within 0.01 dB of the intercept fitted to
+the five levels at ss_cold with a knee of order 5 (``signoff sim signoff/lna.toml model --corner
+ss_cold`` and a run of model/icarus.py on its parameter file); with the knee fitted at each
+corner the two lie within 0.10 dB at every corner in the sign-off run (-10.19 against -10.09 dBm
+at ss_cold, where the knee came out at order 4).
 
-In codes 2 and 3 the input P1dB stays near that of code 1 (at ss_cold -21.5, -19.8, -19.7 and
--19.7 dBm in codes 0 to 3), because the output is small enough there that the cubic on the input
+In codes 2 and 3 the input P1dB stays near that of code 1 (at ss_cold -21.8, -19.9, -19.7 and
+-19.7 dBm in codes 0 to 3, sign-off run), because the output is small enough there that the cubic on the input
 compresses first. The cubic stands for the whole chain's low-level compression, which the
 transistors show at -40 to -27 dBm; whether M1 alone compresses at -20 dBm in code 3 was not
 simulated.

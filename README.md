@@ -108,7 +108,7 @@ on the load side.
 While en is low only the rx_on synchroniser, the flip-flop that marks en's rising edge and
 ready are clocked, and ready falls on the first such clock. Every other register holds through
 its enable and runs from a clock gated by en (a latch that is open while clk is low, and an AND
-gate), so with en low the flow bench reports 25 uW on the 1.8 V digital supply at tt in the
+gate), so with en low the flow bench reports 24.7 uW on the 1.8 V digital supply at tt in the
 sign-off run named under Results, and reported 72 uW with the clock running to every flip-flop
 (an exploratory run on an earlier cut of lna_ctrl, not kept). On a wake the gain code is
 sampled afresh, and a change that a power-down interrupted resumes.
@@ -177,7 +177,7 @@ benches. The noise figure at ss_hot has 0.38 dB of margin, and its 30 fixed-seed
 samples (the project's row nf_244_mismatch) lie at 3.55 to 3.68 dB; at the crossing ss, 85 C,
 1.62 V, res and cap low it is 3.78 dB with samples up to 3.82 dB (doc/design.rst, section
 Noise, and doc/crossings.rst). The stretch row for the model's input IP3 is missed at ss_cold,
--10.10 dBm against -10 dBm: the redrawn core has 0.6 dB more gain there.
+-10.19 dBm against -10 dBm: the redrawn core has 0.6 dB more gain there.
 
 Power-down, from the powerdown bench in the same run. The idle row at ff, 85 C, 1.98 V runs
 the ff_cold corner with its temperature set to 85 C, the leakiest case that the ranges allow.
@@ -232,8 +232,8 @@ same sign-off run.
 
 lna_ctrl alone, in the same run: the ctrl bench finds 0 failures and 0 unknown output bits, and
 the stock flow routes it with 0 router and 0 KLayout DRC violations, setup and hold slack of
-8.83 and 0.61 ns at ss, 100 C, 1.60 V and 9.67 and 0.15 ns at ff, -40 C, 1.95 V, 2084 um2 of
-cells and 25.0 uW (13.9 uA) on the 1.8 V digital supply with en low at tt.
+8.83 and 0.65 ns at ss, 100 C, 1.60 V and 9.67 and 0.16 ns at ff, -40 C, 1.95 V, 2108 um2 of
+cells and 24.7 uW (13.7 uA) on the 1.8 V digital supply with en low at tt.
 
 The drawn blocks alone, extracted, in the same run:
 
@@ -252,14 +252,14 @@ transient of the extracted circuit. Its rows:
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | model gain against the transistors' transient gain, difference (dB) | at most 1 | 0.07 | 0.07 | 0.07 | 0.11 |
-| input IP3 from the model (dBm) | at least -10 (stretch) | -6.36 | -8.02 | -10.10 | -4.34 |
+| input IP3 from the model (dBm) | at least -10 (stretch) | -6.30 | -8.02 | -10.19 | -4.29 |
 | model noise figure against .noise, difference (dB) | at most 0.3 (own row) | 0.07 | 0.08 | 0.05 | 0.06 |
 | model gain at 2.44 GHz (dB) | at least 12 (own row) | 23.64 | 22.74 | 22.61 | 21.83 |
 | follower's least current at the top tone level, share of idle | at least 0.2 (own row) | 0.38 | 0.41 | 0.26 | 0.52 |
 | model gain in codes 0 to 3 against the transistors' .ac gain, largest difference (dB) | at most 1 (own row) | 0.004 | 0.006 | 0.009 | 0.002 |
 | transistors' input P1dB, code 0, tone sweep (dBm) | printed | -19.75 | -19.95 | -22.09 | -17.46 |
-| model input P1dB, codes 0 / 1 / 2 / 3 (dBm) | printed | -19.84 / -16.44 / -15.94 / -15.93 | -19.80 / -17.80 / -17.66 / -17.65 | -21.52 / -19.83 / -19.72 / -19.72 | -17.61 / -14.41 / -13.93 / -13.92 |
-| model input P1dB in code 0 against the transistors', difference (dB) | at most 1 (own row) | 0.09 | 0.15 | 0.57 | 0.15 |
+| model input P1dB, codes 0 / 1 / 2 / 3 (dBm) | printed | -19.61 / -16.26 / -15.93 / -15.93 | -19.80 / -17.80 / -17.66 / -17.65 | -21.78 / -19.93 / -19.73 / -19.72 | -17.41 / -14.24 / -13.92 / -13.92 |
+| model input P1dB in code 0 against the transistors', difference (dB) | at most 1 (own row) | 0.14 | 0.15 | 0.30 | 0.05 |
 
 The datasheet, doc/datasheet.rst, gives every row with its corner and its source, the pins,
 the supply current, the start-up and wake-up waveforms, the power-down figures, the gain, S11
