@@ -1148,16 +1148,16 @@ gain reads within 0.21 dB of the run at trtol 1. The bench's time-out is 15 minu
 Run times
 ---------
 
-The clean-clone ``.ci/run`` at commit 85983c5 took 11 min 11 s on 8 cores with an empty HOME and
-nothing else running: the tests 174 s, the layouts a few seconds, the sign-off of lna about 8
-minutes (its spec check 311 s with the mismatch samples, its faults check 161 s for four faults)
+The clean-clone ``.ci/run`` at commit bec7475 took 10 min 43 s on 8 cores with an empty HOME and
+nothing else running: the tests 170 s, the layouts a few seconds, the sign-off of lna about 7.5
+minutes (its spec check 296 s with the mismatch samples, its faults check 152 s for four faults)
 and each drawn block's own sign-off 5 to 7 s. The table gives each bench's run at each corner in
 that run, from its deck to the end of its log, on the extracted circuit, and its time-out. Every
-time-out is at least six times the bench's longest run there: ctrl_cosim, at 124 s, has 15
-minutes (7.3 times), the flow bench, at 109 s, and the model bench, at 89 s, 15 minutes each.
+time-out is at least six times the bench's longest run there: ctrl_cosim, at 127 s, has 15
+minutes (7.1 times), the flow bench, at 106 s, and the model bench, at 78 s, 15 minutes each.
 The faults rerun the model, startup, powerdown and ctrl benches.
 
-.. list-table:: Bench run times, clean-clone CI run at commit 85983c5
+.. list-table:: Bench run times, clean-clone CI run at commit bec7475
    :header-rows: 1
 
    * - bench
@@ -1167,94 +1167,94 @@ The faults rerun the model, startup, powerdown and ctrl benches.
      - ff_cold (s)
      - time-out (minutes)
    * - ctrl_cosim
-     - 124.3
-     - 123.8
-     - 123.7
-     - 122.1
+     - 126.9
+     - 125.6
+     - 125.7
+     - 124.9
      - 15
    * - flow (command, no corner)
-     - 109.3
+     - 105.6
      - 
      - 
      - 
      - 15
    * - model (command)
-     - 89.4
-     - 86.6
-     - 87.7
-     - 83.3
+     - 76.6
+     - 77.2
+     - 78.0
+     - 76.4
      - 15
    * - steer_b
-     - 70.8
-     - 78.6
-     - 72.6
      - 71.3
+     - 70.3
+     - 69.5
+     - 72.0
      - 15
    * - steer_c
-     - 73.0
-     - 75.3
-     - 76.6
-     - 69.6
+     - 66.4
+     - 72.1
+     - 69.4
+     - 64.0
      - 15
    * - gain_step
-     - 26.7
-     - 27.0
-     - 25.8
-     - 28.8
+     - 22.9
+     - 23.0
+     - 23.7
+     - 25.2
      - 30
    * - tran
-     - 18.5
-     - 20.4
-     - 17.4
-     - 20.6
+     - 18.0
+     - 16.5
+     - 16.8
+     - 16.0
      - 10
-   * - powerdown (ff_cold at 85 C, 12.2 s)
-     - 11.9
-     - 14.3
-     - 12.7
-     - 12.7
+   * - powerdown (ff_cold at 85 C, 11.5 s)
+     - 11.0
+     - 12.9
+     - 12.9
+     - 11.5
      - 30
    * - steer_a
-     - 11.1
+     - 9.8
+     - 9.3
      - 10.6
-     - 10.8
-     - 11.4
+     - 10.4
      - 5
-   * - startup (mismatch samples up to 11.0 s)
-     - 10.1
-     - 10.7
-     - 9.9
-     - 8.7
+   * - startup (mismatch samples up to 10.0 s)
+     - 8.6
+     - 8.4
+     - 8.6
+     - 8.6
      - 60
    * - interstage
-     - 3.1
-     - 2.9
-     - 2.6
-     - 4.4
+     - 2.8
+     - 2.4
+     - 2.2
+     - 3.9
      - 30
    * - sparam
-     - 2.8
-     - 2.8
-     - 2.8
+     - 2.6
+     - 2.7
+     - 2.6
      - 3.0
      - 30
-   * - gain (mismatch samples up to 1.8 s)
-     - 1.6
-     - 1.9
-     - 1.8
-     - 1.8
+   * - gain (mismatch samples up to 1.5 s)
+     - 1.5
+     - 1.5
+     - 1.4
+     - 1.5
      - 30
-   * - noise (30 samples at ss_hot, up to 1.7 s each)
-     - 1.3
+   * - noise (30 samples at ss_hot, up to 1.2 s each)
+     - 1.2
      - 1.3
      - 1.2
      - 1.3
      - 30
    * - bias_points
+     - 1.2
      - 1.3
-     - 1.5
+     - 1.1
      - 1.3
-     - 1.6
      - 30
    * - ctrl (command, no corner)
      - 1.2
@@ -1269,10 +1269,10 @@ The faults rerun the model, startup, powerdown and ctrl benches.
      - 1.0
      - 30
    * - lna_core ratio, lna_bias mirror, sf_buffer gain (blocks alone)
-     - 0.7 or less
-     - 0.7 or less
-     - 0.7 or less
-     - 0.7 or less
+     - 0.6 or less
+     - 0.6 or less
+     - 0.6 or less
+     - 0.6 or less
      - 30
 
 Before the modes' logic, at commit d7c42f4, the clean-clone run took 6 min 28 s, the model bench

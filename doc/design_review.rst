@@ -267,8 +267,8 @@ the figures of the sign-off run after the gain step.
        and was listed in signoff/pending. In the clean-clone run at 4227561 the tran bench took
        135 to 144 s a corner against its 10-minute time-out. Since it reads 60 periods from 30
        ns (DR28) it takes 22.5 s at tt against 19.2 s for the same deck on the circuit before
-       the gain step (commit cc06547, run together on one machine), 17 % over, and 17 to 21 s
-       a corner in the clean-clone run at 85983c5; the budget was set against the 98 s that the
+       the gain step (commit cc06547, run together on one machine), 17 % over, and 16 to 18 s
+       a corner in the clean-clone run at bec7475; the budget was set against the 98 s that the
        bench then took, so the row left signoff/pending (doc/design.rst, section Gain step).
    * - DR24
      - The 85 C leakage check ran at ss_hot, the least leaky of the locked corners.
@@ -338,7 +338,7 @@ the figures of the sign-off run after the gain step.
        every fault reruns a bench of under a minute a corner.
      - The clean-clone CI run at commit d7c42f4: 6 min 28 s on 8 cores, the longest bench
        (steer_c) 77 s a corner against its 15 minutes; with the modes' logic, at commit
-       85983c5, 11 min 11 s, the longest bench (ctrl_cosim) 124 s a corner against 15 minutes; each bench's longest run beside its time-out in doc/design.rst, section Run
+       bec7475, 10 min 43 s, the longest bench (ctrl_cosim) 127 s a corner against 15 minutes; each bench's longest run beside its time-out in doc/design.rst, section Run
        times.
    * - layout fault
      - A replica finger group drawn with M1's gate: its gate strap joins M1's gate bus and
